@@ -1,0 +1,38 @@
+"""GDS layer map of sky130A, by the kit's layer names."""
+
+NWELL = (64, 20)
+NWELL_LABEL = (64, 5)
+NWELL_PIN = (64, 16)
+PWELL_LABEL = (64, 59)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+POLY_LABEL = (66, 5)
+LICON = (66, 44)
+NPC = (95, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+HVTP = (78, 44)
+LI1 = (67, 20)
+LI1_LABEL = (67, 5)
+LI1_PIN = (67, 16)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_LABEL = (68, 5)
+MET1_PIN = (68, 16)
+VIA = (68, 44)
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+MET2_PIN = (69, 16)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_LABEL = (70, 5)
+MET3_PIN = (70, 16)
+AREAID_SC = (81, 4)
+BOUNDARY = (235, 4)
+
+LABEL_OF = {LI1: LI1_LABEL, MET1: MET1_LABEL, MET2: MET2_LABEL, MET3: MET3_LABEL, NWELL: NWELL_LABEL}
+PIN_OF = {LI1: LI1_PIN, MET1: MET1_PIN, MET2: MET2_PIN, MET3: MET3_PIN, NWELL: NWELL_PIN}
+
+# LEF routing layer of each drawn metal
+LEF_NAME = {LI1: "li1", MET1: "met1", MET2: "met2", MET3: "met3"}
