@@ -25,6 +25,8 @@ switch4_tile_extra    resistance that the test tile adds from N to S   <= 1     
 ====================  ===============================================  ========  =======
 
 Each path of the test tile passes through two devices, one from each terminal to the centre.
+The extraction gives the centre diffusion no resistance, so the opposite and adjacent figures come
+out equal.
 The simulated figure contains the devices' own source and drain resistance but not the contacts
 and the lengthened arms of the test tile. The bench adds those up from the PDK's corner values
 (one licon on n-diffusion, ``rcn``, one mcon, ``rcl1``, and the arm's extra squares at ``rdn``)
