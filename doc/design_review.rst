@@ -4,9 +4,8 @@ Design review
 Before design work, concrete failing cases were worked through the plan of the library with only
 the requirements and the plan at hand, and the plan was fixed for each (R1 to R12). A second set
 of cases, found by reading the plan and the specification without simulation, was added later
-(S1 to S4). Where the part that a finding concerns is not
-built yet, the row of ``signoff/pending`` that stands for it is named, and the finding's fix is
-part of that part's description.
+(S1 to S4). Where the part that a finding concerns is not built yet, the row of
+``signoff/pending`` that stands for it is named, and the finding's fix is part of that row.
 
 .. list-table::
    :header-rows: 1
