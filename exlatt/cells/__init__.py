@@ -1,4 +1,5 @@
-"""The library's cells: generator, whether the cell sits on a row, and the direction of each signal pin."""
+"""The library's cells: generator, whether the cell sits on a row, the direction of each signal pin, and the
+Boolean function of each output in Liberty syntax."""
 
 import dataclasses
 import importlib
@@ -10,14 +11,25 @@ class CellSpec:
     function: str
     row: bool
     pins: dict
+    logic: dict = dataclasses.field(default_factory=dict)
+    summary: str = ""
 
     def generator(self):
         return getattr(importlib.import_module(self.module), self.function)
 
+    def inputs(self):
+        return [pin for pin, direction in self.pins.items() if direction == "INPUT"]
+
+    def outputs(self):
+        return [pin for pin, direction in self.pins.items() if direction == "OUTPUT"]
+
 
 CELLS = {
     "xl_switch4": CellSpec("exlatt.cells.switch_tile", "build", False,
-                           {"N": "INOUT", "E": "INOUT", "S": "INOUT", "W": "INOUT", "G": "INPUT"}),
-    "xl_inv_1": CellSpec("exlatt.cells.inv", "inv_1", True, {"A": "INPUT", "Y": "OUTPUT"}),
-    "xl_tap": CellSpec("exlatt.cells.tap", "build", True, {}),
+                           {"N": "INOUT", "E": "INOUT", "S": "INOUT", "W": "INOUT", "G": "INPUT"},
+                           summary="one four-terminal switch with contacted arms"),
+    "xl_inv_1": CellSpec("exlatt.cells.inv", "inv_1", True, {"A": "INPUT", "Y": "OUTPUT"}, {"Y": "!A"},
+                         summary="inverter"),
+    "xl_tap": CellSpec("exlatt.cells.tap", "build", True, {},
+                       summary="ties the nwell to VPWR and the substrate to VGND"),
 }
