@@ -70,8 +70,11 @@ of cases, found by reading the plan and the specification without simulation, wa
        of characterisation.
      - medium
      - One process per cell and corner with every sweep inside it, 3 x 3 constraint tables and
-       bisections that start from the neighbouring bracket.
-     - not built yet (``exlatt:liberty``)
+       bisections that start from the neighbouring bracket. With the continuous model files of
+       ``libs.tech/combined`` the models load in 0.3 s here, and one cell at one corner takes
+       about 2 s.
+     - ``python3 -m exlatt.characterize`` and its timed run in ``doc/ci_budget.rst``; constraint
+       tables come with xl_latq_1 (``plan:cell:xl_latq_1``)
    * - R9
      - A latch enabled by CLK passes the precharge 0 of Y and drops a stored 1 at every access.
      - medium

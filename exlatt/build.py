@@ -28,7 +28,7 @@ def main(argv=None):
             raise SystemExit(f"the generator of {name} made a cell called {top.name}")
         gds = out / "gds" / f"{name}.gds"
         draw.write(top, gds)
-        lef.write_lef(gds, name, out / "lef" / f"{name}.lef", spec.pins, row=spec.row)
+        lef.write_lef(gds, name, out / "lef" / f"{name}.lef", spec.pins, row=spec.row, lef_class=spec.lef_class)
         print(f"{name}: {gds}")
 
 

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from exlatt import layers, template
+from exlatt import layers, rules, template
 
 DBU = 0.001
 
@@ -57,7 +57,7 @@ def row_frame(cell, width, implants=True):
         pin(cell, layers.MET1, name, 0, y - half, width, y + half)
         box(cell, layers.LI1, 0, y - li_half, width, y + li_half)
         for index in range(round(width / template.SITE_WIDTH)):
-            square(cell, layers.MCON, template.li_track(index), y, 0.17)
+            square(cell, layers.MCON, template.li_track(index), y, rules.MCON_SIZE)
 
     # wells and implants
     box(cell, layers.NWELL, -template.NWELL_OVERHANG, template.NWELL_Y, width + template.NWELL_OVERHANG,

@@ -3,7 +3,7 @@ VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 MACRO xl_tap
-  CLASS CORE ;
+  CLASS CORE WELLTAP ;
   FOREIGN xl_tap ;
   ORIGIN 0 0 ;
   SIZE 0.46 BY 4.08 ;

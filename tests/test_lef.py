@@ -101,3 +101,11 @@ def test_missing_boundary_fails(tmp_path):
 def test_site(tmp_path):
     text = (lef.write_site(tmp_path / "site.lef") or (tmp_path / "site.lef")).read_text()
     assert "SITE xl12\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE 0.46 BY 4.08 ;" in text
+
+
+def test_class_of_tap_and_fill(tmp_path):
+    gds = small_cell(tmp_path / "probe.gds")
+    text = lef.write_lef(gds, "xl_probe", tmp_path / "probe.lef", PINS, lef_class="CORE WELLTAP").read_text()
+    assert "  CLASS CORE WELLTAP ;" in text
+    block = lef.write_lef(gds, "xl_probe", tmp_path / "block.lef", PINS, row=False, lef_class="CORE SPACER").read_text()
+    assert "  CLASS BLOCK ;" in block

@@ -13,6 +13,7 @@ class CellSpec:
     pins: dict
     logic: dict = dataclasses.field(default_factory=dict)
     summary: str = ""
+    lef_class: str = "CORE"
 
     def generator(self):
         return getattr(importlib.import_module(self.module), self.function)
@@ -31,5 +32,7 @@ CELLS = {
     "xl_inv_1": CellSpec("exlatt.cells.inv", "inv_1", True, {"A": "INPUT", "Y": "OUTPUT"}, {"Y": "!A"},
                          summary="inverter"),
     "xl_tap": CellSpec("exlatt.cells.tap", "build", True, {},
-                       summary="ties the nwell to VPWR and the substrate to VGND"),
+                       summary="ties the nwell to VPWR and the substrate to VGND", lef_class="CORE WELLTAP"),
+    "xl_fill": CellSpec("exlatt.cells.fill", "build", True, {}, summary="fills one site of a row",
+                        lef_class="CORE SPACER"),
 }

@@ -3,29 +3,18 @@
 import dataclasses
 import math
 
-from exlatt import draw, layers, template
+from exlatt import draw, layers, rules, template
 
-CONTACT = 0.17
-CONTACT_PITCH = 0.34
-GATE_LENGTH = 0.15
-CONTACT_TO_GATE = 0.055
-DIFF_END_ENCLOSURE = 0.06
-DIFF_SIDE_ENCLOSURE = 0.04
-LI_END_ENCLOSURE = 0.08
-POLY_ENCLOSURE = 0.05
-POLY_END_ENCLOSURE = 0.08
-POLY_ENDCAP = 0.13
-NPC_ENCLOSURE = 0.1
-LI_SPACE = 0.17
+GATE_LENGTH = rules.GATE_MIN_LENGTH
 
-# npc keeps half of its 0.27 um spacing from the side edges, since any cell may be placed alongside
-NPC_SIDE_MARGIN = 0.135
+# npc keeps half of its spacing from the side edges, since any cell may be placed alongside
+NPC_SIDE_MARGIN = rules.NPC_SPACE / 2
 
 # the input contact sits in the gap between the two devices, which must fit it at any contact count
 NMOS_TOP = 1.43
-PMOS_BOTTOM = template.NWELL_Y + 0.18
+PMOS_BOTTOM = template.NWELL_Y + rules.PDIFF_NWELL_ENCLOSURE
 
-COLUMN_PITCH = CONTACT + 2 * CONTACT_TO_GATE + GATE_LENGTH
+COLUMN_PITCH = rules.LICON_SIZE + 2 * rules.LICON_GATE_SPACE + GATE_LENGTH
 
 
 @dataclasses.dataclass
@@ -39,19 +28,20 @@ class Stage:
 
 def contact_rows(bottom, top):
     """Centres of the contacts that fit in a column of diffusion from bottom to top."""
-    usable = top - bottom - 2 * DIFF_SIDE_ENCLOSURE
-    count = math.floor((usable - CONTACT) / CONTACT_PITCH + 1e-9) + 1
+    usable = top - bottom - 2 * rules.LICON_DIFF_ENCLOSURE
+    count = math.floor((usable - rules.LICON_SIZE) / rules.LICON_PITCH + 1e-9) + 1
     if count < 1:
         raise ValueError(f"no contact fits in diffusion {top - bottom:.3f} um wide")
-    first = (bottom + top) / 2 - (count - 1) * CONTACT_PITCH / 2
-    return [template.snap(first + index * CONTACT_PITCH) for index in range(count)]
+    first = (bottom + top) / 2 - (count - 1) * rules.LICON_PITCH / 2
+    return [template.snap(first + index * rules.LICON_PITCH) for index in range(count)]
 
 
 def column_contacts(cell, x, bottom, top):
     centres = contact_rows(bottom, top)
     for y in centres:
-        draw.square(cell, layers.LICON, x, y, CONTACT)
-    return centres[0] - CONTACT / 2 - LI_END_ENCLOSURE, centres[-1] + CONTACT / 2 + LI_END_ENCLOSURE
+        draw.square(cell, layers.LICON, x, y, rules.LICON_SIZE)
+    half = rules.LICON_SIZE / 2
+    return centres[0] - half - rules.LICON_LI_ENCLOSURE_END, centres[-1] + half + rules.LICON_LI_ENCLOSURE_END
 
 
 def inverter(cell, nmos_width, pmos_width, fingers=1, left=template.DIFF_SIDE_MARGIN):
@@ -59,18 +49,21 @@ def inverter(cell, nmos_width, pmos_width, fingers=1, left=template.DIFF_SIDE_MA
     the odd ones are joined on li1, and the input contact sits in the gap on the left."""
     nmos = (template.snap(NMOS_TOP - nmos_width), NMOS_TOP)
     pmos = (PMOS_BOTTOM, template.snap(PMOS_BOTTOM + pmos_width))
-    if nmos[0] - POLY_ENDCAP < template.DIFF_SIDE_MARGIN or pmos[1] + POLY_ENDCAP > template.HEIGHT - template.DIFF_SIDE_MARGIN:
+    endcap = rules.POLY_ENDCAP
+    if nmos[0] - endcap < template.DIFF_SIDE_MARGIN or pmos[1] + endcap > template.HEIGHT - template.DIFF_SIDE_MARGIN:
         raise ValueError(f"devices of {nmos_width} and {pmos_width} um do not fit the row")
 
     # input contact, clear of the neighbour's npc
-    contact_left = max(left + NPC_ENCLOSURE, NPC_SIDE_MARGIN + NPC_ENCLOSURE)
-    input_x = template.snap(contact_left + CONTACT / 2)
+    half = rules.LICON_SIZE / 2
+    npc = rules.POLY_LICON_NPC_ENCLOSURE
+    contact_left = max(left + npc, NPC_SIDE_MARGIN + npc)
+    input_x = template.snap(contact_left + half)
 
     # diffusion columns
     diff_left = left
-    columns = [template.snap(diff_left + DIFF_END_ENCLOSURE + CONTACT / 2 + index * COLUMN_PITCH)
+    columns = [template.snap(diff_left + rules.LICON_DIFF_ENCLOSURE_END + half + index * COLUMN_PITCH)
                for index in range(fingers + 1)]
-    diff_right = template.snap(columns[-1] + CONTACT / 2 + DIFF_END_ENCLOSURE)
+    diff_right = template.snap(columns[-1] + half + rules.LICON_DIFF_ENCLOSURE_END)
     for bottom, top in (nmos, pmos):
         draw.box(cell, layers.DIFF, diff_left, bottom, diff_right, top)
 
@@ -79,30 +72,29 @@ def inverter(cell, nmos_width, pmos_width, fingers=1, left=template.DIFF_SIDE_MA
     source_top = max(n[1] for n, p in contacts[::2])
     source_bottom = min(p[0] for n, p in contacts[::2])
     input_y = template.snap((source_top + source_bottom) / 2)
-    pad_bottom = template.snap(input_y - CONTACT / 2 - LI_END_ENCLOSURE)
-    pad_top = template.snap(input_y + CONTACT / 2 + LI_END_ENCLOSURE)
-    if pad_bottom - source_top < LI_SPACE or source_bottom - pad_top < LI_SPACE:
+    pad_bottom = template.snap(input_y - half - rules.LICON_LI_ENCLOSURE_END)
+    pad_top = template.snap(input_y + half + rules.LICON_LI_ENCLOSURE_END)
+    if pad_bottom - source_top < rules.LI_SPACE or source_bottom - pad_top < rules.LI_SPACE:
         raise ValueError("the input contact does not fit between the sources")
 
     # gates and the poly bar to the input contact
     gates = []
     for index in range(fingers):
-        gate_left = template.snap(columns[index] + CONTACT / 2 + CONTACT_TO_GATE)
+        gate_left = template.snap(columns[index] + half + rules.LICON_GATE_SPACE)
         gates.append(gate_left)
-        draw.box(cell, layers.POLY, gate_left, nmos[0] - POLY_ENDCAP, gate_left + GATE_LENGTH, pmos[1] + POLY_ENDCAP)
-    draw.box(cell, layers.POLY, input_x - CONTACT / 2 - POLY_END_ENCLOSURE, input_y - CONTACT / 2 - POLY_ENCLOSURE,
-             gates[-1] + GATE_LENGTH, input_y + CONTACT / 2 + POLY_ENCLOSURE)
-    draw.square(cell, layers.LICON, input_x, input_y, CONTACT)
-    draw.box(cell, layers.NPC, input_x - CONTACT / 2 - NPC_ENCLOSURE, input_y - CONTACT / 2 - NPC_ENCLOSURE,
-             input_x + CONTACT / 2 + NPC_ENCLOSURE, input_y + CONTACT / 2 + NPC_ENCLOSURE)
+        draw.box(cell, layers.POLY, gate_left, nmos[0] - endcap, gate_left + GATE_LENGTH, pmos[1] + endcap)
+    draw.box(cell, layers.POLY, input_x - half - rules.LICON_POLY_ENCLOSURE_END, input_y - half - rules.LICON_POLY_ENCLOSURE,
+             gates[-1] + GATE_LENGTH, input_y + half + rules.LICON_POLY_ENCLOSURE)
+    draw.square(cell, layers.LICON, input_x, input_y, rules.LICON_SIZE)
+    draw.box(cell, layers.NPC, input_x - half - npc, input_y - half - npc, input_x + half + npc, input_y + half + npc)
     track = template.li_track(math.floor((input_x - template.LI_TRACK_OFFSET) / template.LI_TRACK_PITCH + 1e-9))
-    input_box = (template.snap(min(input_x, track) - CONTACT / 2), pad_bottom, template.snap(input_x + CONTACT / 2), pad_top)
+    input_box = (template.snap(min(input_x, track) - half), pad_bottom, template.snap(input_x + half), pad_top)
     draw.box(cell, layers.LI1, *input_box)
 
     # sources to the rails, drains joined across the gap
     output_boxes = []
     for index, (x, ((n_bottom, n_top), (p_bottom, p_top))) in enumerate(zip(columns, contacts)):
-        low, high = x - CONTACT / 2, x + CONTACT / 2
+        low, high = x - half, x + half
         if index % 2 == 0:
             draw.box(cell, layers.LI1, low, template.VGND_Y, high, n_top)
             draw.box(cell, layers.LI1, low, p_bottom, high, template.VPWR_Y)

@@ -2,23 +2,12 @@
 
 import klayout.db as db
 
-from exlatt import draw, layers, template
+from exlatt import draw, layers, rules, template
 
 LIBRARY_NAME = "EXLATT"
 
-MIN_WIDTH = 0.42
-MIN_LENGTH = 0.15
-
-# the ring keeps off the centre so that each gate is a plain rectangle (poly.11)
-STANDOFF = 0.075
-
-CONTACT = 0.17
-POLY_CONTACT_TO_DIFF = 0.19
-POLY_ENCLOSURE = 0.05
-POLY_ENCLOSURE_END = 0.08
-NPC_ENCLOSURE = 0.10
-LI_ENCLOSURE_END = 0.085
-IMPLANT_ENCLOSURE = 0.125
+# the ring keeps off the centre by the poly.4 spacing, so that each gate is a plain rectangle (poly.11)
+STANDOFF = rules.POLY_DIFF_SPACE
 
 DEFAULT_WIDTH = 0.42
 DEFAULT_LENGTH = 0.15
@@ -31,10 +20,10 @@ def _on_grid(value, step):
 
 
 def check_size(width, length):
-    if width < MIN_WIDTH - 1e-9:
-        raise ValueError(f"switch4: W = {width:g} um is below the {MIN_WIDTH:g} um minimum gate width")
-    if length < MIN_LENGTH - 1e-9:
-        raise ValueError(f"switch4: L = {length:g} um is below the {MIN_LENGTH:g} um minimum gate length")
+    if width < rules.GATE_MIN_WIDTH - 1e-9:
+        raise ValueError(f"switch4: W = {width:g} um is below the {rules.GATE_MIN_WIDTH:g} um minimum gate width")
+    if length < rules.GATE_MIN_LENGTH - 1e-9:
+        raise ValueError(f"switch4: L = {length:g} um is below the {rules.GATE_MIN_LENGTH:g} um minimum gate length")
     if not _on_grid(width, 2 * template.GRID):
         raise ValueError(f"switch4: W = {width:g} um must be a multiple of {2 * template.GRID:g} um to centre the arms")
     if not _on_grid(length, template.GRID):
@@ -51,8 +40,8 @@ def ring_outer(width, length):
 
 def pad_contact(width):
     """The licon on the gate pad, relative to the centre: clear of both arms by licon.14."""
-    low = width / 2 + POLY_CONTACT_TO_DIFF
-    return db.DBox(low, low, low + CONTACT, low + CONTACT)
+    low = width / 2 + rules.POLY_LICON_DIFF_SPACE
+    return db.DBox(low, low, low + rules.LICON_SIZE, low + rules.LICON_SIZE)
 
 
 def switch4_shapes(width, length, reach):
@@ -80,20 +69,20 @@ def switch4_shapes(width, length, reach):
     inner = ring_inner(width)
     contact = pad_contact(width)
     # the pad fills the ring's corner to its inner edge, so that no neck under poly.1a is left between them
-    pad = db.DBox(min(contact.left - POLY_ENCLOSURE, inner), min(contact.bottom - POLY_ENCLOSURE_END, inner),
-                  contact.right + POLY_ENCLOSURE, contact.top + POLY_ENCLOSURE_END)
+    side, end = rules.LICON_POLY_ENCLOSURE, rules.LICON_POLY_ENCLOSURE_END
+    pad = db.DBox(min(contact.left - side, inner), min(contact.bottom - end, inner), contact.right + side, contact.top + end)
     poly = db.Region(_box(-outer, -outer, outer, outer)) - db.Region(_box(-inner, -inner, inner, inner))
     poly.insert(pad.to_itype(draw.DBU))
     shapes[layers.POLY] = [item.to_dtype(draw.DBU) for item in poly.merged().each()]
 
     shapes[layers.LICON] = [contact]
-    shapes[layers.NPC] = [contact.enlarged(NPC_ENCLOSURE, NPC_ENCLOSURE)]
-    shapes[layers.LI1] = [db.DBox(contact.left, contact.bottom - LI_ENCLOSURE_END,
-                                  contact.right, contact.top + LI_ENCLOSURE_END)]
+    shapes[layers.NPC] = [contact.enlarged(rules.POLY_LICON_NPC_ENCLOSURE, rules.POLY_LICON_NPC_ENCLOSURE)]
+    shapes[layers.LI1] = [db.DBox(contact.left, contact.bottom - rules.LICON_LI_PAD_ENCLOSURE_END,
+                                  contact.right, contact.top + rules.LICON_LI_PAD_ENCLOSURE_END)]
     return shapes
 
 
-def draw_switch4(cell, x, y, width, length, reach, implant_margin=IMPLANT_ENCLOSURE):
+def draw_switch4(cell, x, y, width, length, reach, implant_margin=rules.DIFF_IMPLANT_ENCLOSURE):
     """Draws one switch centred at (x, y) into cell, with nsdm over its diffusion grown by implant_margin."""
     shapes = switch4_shapes(width, length, reach)
     layout = cell.layout()

@@ -110,8 +110,8 @@ def check_grid(name, text, spec, x, y):
                        f"(x = {x_offset:g} + {x_pitch:g}k, y = {y_offset:g} + {y_pitch:g}k)")
 
 
-def lef_text(name, outline, pins, obstructions, dbu, directions, row=True):
-    lines = [f"MACRO {name}", f"  CLASS {'CORE' if row else 'BLOCK'} ;", f"  FOREIGN {name} ;", "  ORIGIN 0 0 ;",
+def lef_text(name, outline, pins, obstructions, dbu, directions, row=True, lef_class="CORE"):
+    lines = [f"MACRO {name}", f"  CLASS {lef_class if row else 'BLOCK'} ;", f"  FOREIGN {name} ;", "  ORIGIN 0 0 ;",
              f"  SIZE {number(outline.width() * dbu)} BY {number(outline.height() * dbu)} ;", "  SYMMETRY X Y ;"]
     if row:
         lines.append(f"  SITE {template.SITE_NAME} ;")
@@ -135,9 +135,9 @@ def lef_text(name, outline, pins, obstructions, dbu, directions, row=True):
     return HEADER + "\n".join(lines) + "\n\nEND LIBRARY\n"
 
 
-def write_lef(gds, name, path, directions, row=True):
+def write_lef(gds, name, path, directions, row=True, lef_class="CORE"):
     outline, pins, obstructions, dbu = abstract(gds, name, directions, row)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(lef_text(name, outline, pins, obstructions, dbu, directions, row))
+    path.write_text(lef_text(name, outline, pins, obstructions, dbu, directions, row, lef_class))
     return path

@@ -1,0 +1,173 @@
+"""NLDM Liberty text from the characterisation results."""
+
+import re
+from pathlib import Path
+
+from exlatt.characterize import cell as characterised
+
+COMMAND = "python3 -m exlatt.characterize"
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER = ("rise_power", "fall_power")
+
+
+class WriterError(Exception):
+    pass
+
+
+def lef_area(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise WriterError(f"{name}: no LEF {path}")
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.MULTILINE)
+    if not match:
+        raise WriterError(f"{path}: no SIZE line")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def value(number):
+    return f"{number:.6g}"
+
+
+def row(values):
+    return ", ".join(value(item) for item in values)
+
+
+def table(name, template, slews, loads, values, indent):
+    pad = " " * indent
+    rows = f", \\\n{pad}    ".join(f'"{row(line)}"' for line in values)
+    return [f'{pad}{name} ("{template}") {{',
+            f'{pad}  index_1 ("{row(slews)}");',
+            f'{pad}  index_2 ("{row(loads)}");',
+            f"{pad}  values ({rows});",
+            f"{pad}}}"]
+
+
+def check_indices(name, index):
+    if len(index) < 2 or any(later <= earlier for earlier, later in zip(index, index[1:])):
+        raise WriterError(f"{name} index {list(index)} is not strictly increasing")
+
+
+def header(corner, slews, loads):
+    name = f"xl12_{corner.name}"
+    lines = [f"/* written by {COMMAND} */",
+             f'library ("{name}") {{',
+             '  technology ("cmos");',
+             '  delay_model : "table_lookup";',
+             '  time_unit : "1ns";',
+             '  voltage_unit : "1V";',
+             '  current_unit : "1mA";',
+             '  pulling_resistance_unit : "1kohm";',
+             '  leakage_power_unit : "1nW";',
+             '  capacitive_load_unit (1, "pf");',
+             "  nom_process : 1;",
+             f"  nom_temperature : {corner.temp:g};",
+             f"  nom_voltage : {corner.vdd:g};",
+             f'  operating_conditions ("{corner.name}") {{',
+             "    process : 1;",
+             f"    temperature : {corner.temp:g};",
+             f"    voltage : {corner.vdd:g};",
+             "  }",
+             f'  default_operating_conditions : "{corner.name}";',
+             f'  voltage_map ("VPWR", {corner.vdd:g});',
+             '  voltage_map ("VGND", 0);',
+             "  input_threshold_pct_rise : 50;",
+             "  input_threshold_pct_fall : 50;",
+             "  output_threshold_pct_rise : 50;",
+             "  output_threshold_pct_fall : 50;",
+             f"  slew_lower_threshold_pct_rise : {characterised.SLEW_LOW * 100:g};",
+             f"  slew_lower_threshold_pct_fall : {characterised.SLEW_LOW * 100:g};",
+             f"  slew_upper_threshold_pct_rise : {characterised.SLEW_HIGH * 100:g};",
+             f"  slew_upper_threshold_pct_fall : {characterised.SLEW_HIGH * 100:g};",
+             "  /* transitions are full-swing ramp times: the 20 % to 80 % time over 0.6 */",
+             f"  slew_derate_from_library : {characterised.SLEW_DERATE:g};",
+             f"  default_max_transition : {slews[-1]:g};",
+             "  default_fanout_load : 1;",
+             "  default_cell_leakage_power : 0;",
+             "  default_input_pin_cap : 0;",
+             "  default_output_pin_cap : 0;",
+             "  default_inout_pin_cap : 0;",
+             "  default_leakage_power_density : 0;"]
+    return lines
+
+
+def templates(shapes):
+    lines = []
+    for slews, loads in sorted(shapes):
+        suffix = template_suffix(slews, loads)
+        lines += [f'  lu_table_template ("delay_{suffix}") {{',
+                  "    variable_1 : input_net_transition;",
+                  "    variable_2 : total_output_net_capacitance;",
+                  f'    index_1 ("{row(slews)}");',
+                  f'    index_2 ("{row(loads)}");',
+                  "  }",
+                  f'  power_lut_template ("energy_{suffix}") {{',
+                  "    variable_1 : input_transition_time;",
+                  "    variable_2 : total_output_net_capacitance;",
+                  f'    index_1 ("{row(slews)}");',
+                  f'    index_2 ("{row(loads)}");',
+                  "  }"]
+    return lines
+
+
+def template_suffix(slews, loads):
+    return f"{len(slews)}x{len(loads)}_{value(loads[-1] * 1000).replace('.', 'p')}ff"
+
+
+def cell_group(spec, result, area):
+    lines = [f'  cell ("{result.cell}") {{', f"    area : {area:.4f};"]
+    if result.leakage:
+        average = sum(power for _, power in result.leakage) / len(result.leakage)
+        lines.append(f"    cell_leakage_power : {value(average)};")
+        for when, power in result.leakage:
+            lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {value(power)};", "    }"]
+    lines += ['    pg_pin ("VPWR") {', '      voltage_name : "VPWR";', '      pg_type : "primary_power";', "    }",
+              '    pg_pin ("VGND") {', '      voltage_name : "VGND";', '      pg_type : "primary_ground";', "    }"]
+
+    for pin in spec.inputs():
+        rise, fall = result.capacitance[pin]
+        lines += [f'    pin ("{pin}") {{', '      direction : "input";',
+                  '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";',
+                  f"      capacitance : {value((rise + fall) / 2)};",
+                  f"      rise_capacitance : {value(rise)};",
+                  f"      fall_capacitance : {value(fall)};",
+                  f"      max_transition : {value(result.slews[-1])};",
+                  "    }"]
+
+    suffix = template_suffix(result.slews, result.loads)
+    for pin in spec.outputs():
+        lines += [f'    pin ("{pin}") {{', '      direction : "output";',
+                  f'      function : "{spec.logic[pin]}";',
+                  '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";',
+                  f"      max_capacitance : {value(result.loads[-1])};"]
+        for arc in result.arcs:
+            if arc.output != pin:
+                continue
+            lines += ["      timing () {", f'        related_pin : "{arc.related}";',
+                      f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+            for name in TABLES:
+                lines += table(name, f"delay_{suffix}", result.slews, result.loads, arc.tables[name], 8)
+            lines += ["      }", "      internal_power () {", f'        related_pin : "{arc.related}";']
+            for name in POWER:
+                lines += table(name, f"energy_{suffix}", result.slews, result.loads, arc.tables[name], 8)
+            lines += ["      }"]
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def liberty(corner, results, specs, lef_folder):
+    if not results:
+        raise WriterError(f"no cell characterised at {corner.name}")
+    shapes = set()
+    for result in results:
+        check_indices(f"{result.cell} slew", result.slews)
+        check_indices(f"{result.cell} load", result.loads)
+        if result.arcs:
+            shapes.add((tuple(result.slews), tuple(result.loads)))
+    first = results[0]
+    lines = header(corner, first.slews, first.loads) + templates(shapes)
+    for result in sorted(results, key=lambda item: item.cell):
+        area = lef_area(Path(lef_folder) / f"{result.cell}.lef", result.cell)
+        lines += cell_group(specs[result.cell], result, area)
+    lines.append("}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,44 @@
+"""Design-rule numbers of sky130A that the generators draw to, in um. Rule names follow the PDK's DRC decks."""
+
+# devices
+GATE_MIN_LENGTH = 0.15  # poly.1a
+# smallest W bin of the nfet_01v8 model
+GATE_MIN_WIDTH = 0.42
+
+# poly
+POLY_DIFF_SPACE = 0.075  # poly.4
+POLY_ENDCAP = 0.13  # poly.8
+
+# licon
+LICON_SIZE = 0.17  # licon.1
+LICON_SPACE = 0.17  # licon.2
+LICON_PITCH = LICON_SIZE + LICON_SPACE
+LICON_DIFF_ENCLOSURE = 0.04  # licon.5a
+LICON_DIFF_ENCLOSURE_END = 0.06  # licon.5c
+LICON_TAP_ENCLOSURE_END = 0.12  # licon.7
+LICON_POLY_ENCLOSURE = 0.05  # licon.8
+LICON_POLY_ENCLOSURE_END = 0.08  # licon.8a
+LICON_GATE_SPACE = 0.055  # licon.11
+POLY_LICON_DIFF_SPACE = 0.19  # licon.14
+POLY_LICON_NPC_ENCLOSURE = 0.1  # licon.15
+
+# npc
+NPC_SPACE = 0.27  # npc.2
+
+# implants and well
+DIFF_IMPLANT_ENCLOSURE = 0.125  # nsd.5a, psd.5a, and .5b on tap
+PDIFF_NWELL_ENCLOSURE = 0.18  # difftap.8
+NTAP_NWELL_ENCLOSURE = 0.18  # difftap.10
+
+# li1
+LI_SPACE = 0.17  # li.3
+LICON_LI_ENCLOSURE_END = 0.08  # li.5
+# li.5 grown by 5 nm, so that the li1 pad of a lone contact (0.17 x 0.34) stays above the li.6 area
+# of 0.0561 um^2, which 0.08 would meet exactly
+LICON_LI_PAD_ENCLOSURE_END = 0.085
+
+# mcon and met1
+MCON_SIZE = 0.17  # ct.1
+MCON_SPACE = 0.19  # ct.2
+MCON_MET1_ENCLOSURE = 0.03  # m1.4
+MCON_MET1_ENCLOSURE_END = 0.06  # m1.5
