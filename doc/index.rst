@@ -6,6 +6,8 @@ Exlatt reference manual
 
    template
    cells
+   cells/index
    spec
+   characterisation
    design_review
    ci_budget

@@ -185,6 +185,8 @@ def test_worst_in_both_orders():
     ("A B + C", {"A": 1, "B": 1, "C": 0}, True),
     ("!(A*B)", {"A": 1, "B": 1}, False),
     ("A^B", {"A": 1, "B": 1}, False),
+    ("A&B^C", {"A": 0, "B": 1, "C": 1}, False),
+    ("A^B&C", {"A": 1, "B": 0, "C": 0}, False),
     ("(A|B)&C", {"A": 0, "B": 1, "C": 0}, False),
 ])
 def test_function_evaluation(text, values, expected):

@@ -1,123 +1,27 @@
-"""Liberty function strings: parsing, evaluation and the arcs that they give."""
+"""Arcs of a Liberty function: the states of the other inputs in which the output follows a pin."""
 
 import dataclasses
 import itertools
-import re
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]]*)|([01])|(.))")
+from exlatt import liberty
 
 
 class FunctionError(Exception):
     pass
 
 
-def tokens(text):
-    position, result = 0, []
-    text = text.strip()
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if match is None:
-            break
-        name, constant, symbol = match.groups()
-        if symbol is not None and symbol not in "!'&*|+^()":
-            raise FunctionError(f"function {text!r}: unexpected {symbol!r}")
-        result.append(name or constant or symbol)
-        position = match.end()
-    return result
-
-
-class Parser:
-    """Precedence from low to high: | and +, ^, & and * and juxtaposition, ! and postfix '."""
-
-    def __init__(self, text):
-        self.text = text
-        self.items = tokens(text)
-        self.position = 0
-
-    def peek(self):
-        return self.items[self.position] if self.position < len(self.items) else None
-
-    def take(self):
-        item = self.peek()
-        self.position += 1
-        return item
-
-    def parse(self):
-        if not self.items:
-            raise FunctionError("empty function")
-        tree = self.either()
-        if self.peek() is not None:
-            raise FunctionError(f"function {self.text!r}: unexpected {self.peek()!r}")
-        return tree
-
-    def either(self):
-        tree = self.exclusive()
-        while self.peek() in ("|", "+"):
-            self.take()
-            tree = ("or", tree, self.exclusive())
-        return tree
-
-    def exclusive(self):
-        tree = self.both()
-        while self.peek() == "^":
-            self.take()
-            tree = ("xor", tree, self.both())
-        return tree
-
-    def both(self):
-        tree = self.unary()
-        while self.peek() is not None and self.peek() not in ("|", "+", "^", ")", "'"):
-            if self.peek() in ("&", "*"):
-                self.take()
-            tree = ("and", tree, self.unary())
-        return tree
-
-    def unary(self):
-        item = self.take()
-        if item is None:
-            raise FunctionError(f"function {self.text!r} ends early")
-        if item == "!":
-            tree = ("not", self.unary())
-        elif item == "(":
-            tree = self.either()
-            if self.take() != ")":
-                raise FunctionError(f"function {self.text!r}: unbalanced parenthesis")
-        elif item in ("0", "1"):
-            tree = ("const", item == "1")
-        elif re.fullmatch(r"[A-Za-z_][A-Za-z0-9_\[\]]*", item):
-            tree = ("pin", item)
-        else:
-            raise FunctionError(f"function {self.text!r}: unexpected {item!r}")
-        while self.peek() == "'":
-            self.take()
-            tree = ("not", tree)
-        return tree
-
-
 def parse(text):
-    return Parser(text).parse()
-
-
-def pins_of(tree):
-    if tree[0] == "pin":
-        return {tree[1]}
-    if tree[0] == "const":
-        return set()
-    return set().union(*(pins_of(branch) for branch in tree[1:]))
+    try:
+        return liberty.parse_function(text)
+    except liberty.LibertyError as error:
+        raise FunctionError(str(error)) from None
 
 
 def evaluate(tree, values):
-    kind = tree[0]
-    if kind == "pin":
-        if tree[1] not in values:
-            raise FunctionError(f"no value for pin {tree[1]}")
-        return bool(values[tree[1]])
-    if kind == "const":
-        return tree[1]
-    if kind == "not":
-        return not evaluate(tree[1], values)
-    left, right = evaluate(tree[1], values), evaluate(tree[2], values)
-    return {"and": left and right, "or": left or right, "xor": left != right}[kind]
+    missing = liberty.support(tree) - set(values)
+    if missing:
+        raise FunctionError(f"no value for pin {', '.join(sorted(missing))}")
+    return bool(liberty.evaluate(tree, {name: int(bool(level)) for name, level in values.items()}))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -129,7 +33,7 @@ class Sensitization:
 def sensitizations(function, inputs, pin):
     """Every state of the other inputs in which the output depends on pin, with the sense there."""
     tree = parse(function)
-    unknown = pins_of(tree) - set(inputs)
+    unknown = liberty.support(tree) - set(inputs)
     if unknown:
         raise FunctionError(f"function {function!r} reads {', '.join(sorted(unknown))}, which are not inputs")
     others = [name for name in inputs if name != pin]

@@ -1,0 +1,14 @@
+.. written by python3 -m exlatt.views.datasheet
+
+Cell datasheets
+===============
+
+Each page is generated from the Liberty at tt and ss, the LEF and the layout.
+
+.. toctree::
+   :maxdepth: 1
+
+   xl_switch4
+   xl_inv_1
+   xl_tap
+   xl_fill

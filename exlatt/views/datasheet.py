@@ -1,0 +1,362 @@
+"""Datasheet pages of the cells, from the Liberty, the LEF and the layout."""
+
+import argparse
+import os
+import re
+import textwrap
+import tomllib
+from pathlib import Path
+
+from exlatt import cells, liberty
+
+COMMAND = "python3 -m exlatt.views.datasheet"
+OURS = {"tt": "build/lib/xl12_tt_025C_1v80.lib", "ss": "build/lib/xl12_ss_100C_1v60.lib"}
+KIT = {"tt": "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
+       "ss": "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib"}
+LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+CONFIG = "signoff/exlatt.toml"
+LEF = "lef"
+GDS = "build/gds"
+DOC = "doc/cells"
+PICTURES = "build/doc/cells"
+SUPPLIES = ("VPWR", "VGND")
+
+# the point of every figure: a ramp with this 20 % to 80 % time (ns) into this load (pF)
+EDGE = 0.06
+LOAD = 0.01
+
+# nearest sky130_fd_sc_hd cell, and its names of pins that differ from ours
+KIT_CELLS = {
+    "xl_inv_1": ("sky130_fd_sc_hd__inv_1", {}),
+    "xl_inv_4": ("sky130_fd_sc_hd__inv_4", {}),
+    "xl_buf_4": ("sky130_fd_sc_hd__buf_4", {}),
+    "xl_clkbuf_2": ("sky130_fd_sc_hd__clkbuf_2", {}),
+    "xl_tiehi": ("sky130_fd_sc_hd__conb_1", {}),
+    "xl_tielo": ("sky130_fd_sc_hd__conb_1", {}),
+    "xl_and2_1": ("sky130_fd_sc_hd__and2_1", {}),
+}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def kit_path(corner):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DatasheetError("PDK_ROOT is not set, so the sky130_fd_sc_hd Liberty cannot be found")
+    return Path(root) / KIT[corner]
+
+
+# figures
+
+def largest(values, what):
+    if not values:
+        raise DatasheetError(f"no {what}")
+    return max(values)
+
+
+def timing_arcs(library, cell):
+    """(input, output) pairs of the cell's timing groups, in the order of the file."""
+    arcs = []
+    for pin in cell.subgroups("pin"):
+        for group in pin.subgroups("timing"):
+            for related in group.related():
+                if (related, pin.name) not in arcs:
+                    arcs.append((related, pin.name))
+    return arcs
+
+
+def figures(library, name, arcs, inputs, pins=None, edge=EDGE, load=LOAD):
+    """Figures of one cell at one physical edge and load, by row.
+
+    arcs and inputs use our pin names; pins maps them to the library's where they differ.
+    Delays, transitions and energies are the largest over the groups of an arc.
+    """
+    pins = pins or {}
+    cell = library.cell(name)
+    time, capacitance = library.time_scale(), library.capacitance_scale()
+    slew = library.index_of_slew(edge / time)
+    at = {"slew": slew, "load": load / capacitance}
+    rows = {}
+
+    for related, output in arcs:
+        theirs_related, theirs_output = pins.get(related, related), pins.get(output, output)
+        groups = library.timing(cell, theirs_output, theirs_related)
+        if not groups:
+            raise DatasheetError(f"{cell.where()}: {name} has no timing arc from {theirs_related} to {theirs_output}")
+        for kind, label in (("cell_rise", "rise delay"), ("cell_fall", "fall delay")):
+            value = largest([library.table(group, kind).at(**at) for group in groups], kind)
+            rows[(f"{related} to {output}, {label}", "ps")] = value * time * 1000
+        for kind, label in (("rise_transition", "rise transition"), ("fall_transition", "fall transition")):
+            value = largest([library.table(group, kind).at(**at) for group in groups], kind)
+            rows[(f"{related} to {output}, {label}", "ps")] = library.slew_of_index(value) * time * 1000
+        powers = library.internal_power(cell, theirs_output, theirs_related)
+        if not powers:
+            raise DatasheetError(f"{cell.where()}: {name} has no internal_power of {theirs_output} "
+                                 f"related to {theirs_related}")
+        energy = largest([library.table(group, "rise_power").at(**at) + library.table(group, "fall_power").at(**at)
+                         for group in powers], "internal energy")
+        rows[(f"{related} to {output}, internal energy, rise plus fall", "fJ")] = \
+            energy * library.energy_scale() * 1000
+
+    for pin in inputs:
+        group = library.pin(cell, pins.get(pin, pin))
+        rows[(f"{pin} capacitance", "fF")] = group.number("capacitance") * capacitance * 1000
+
+    states = cell.subgroups("leakage_power")
+    if states:
+        leakage = sum(group.number("value") for group in states) / len(states)
+    elif cell.has("cell_leakage_power"):
+        leakage = cell.number("cell_leakage_power")
+    else:
+        raise DatasheetError(f"{cell.where()}: {name} has no leakage")
+    rows[("Leakage, mean over input states", "pW")] = leakage * library.leakage_scale() * 1000
+    return rows
+
+
+def number(value):
+    if value == 0:
+        return "0"
+    digits = max(0, 2 - int(f"{abs(value):e}".split("e")[1]))
+    return f"{value:.{digits}f}"
+
+
+# layout
+
+def read_lef(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no LEF")
+    macro = re.search(rf"^MACRO {re.escape(name)}\n(.*?)^END {re.escape(name)}\s*$", path.read_text(), re.M | re.S)
+    if not macro:
+        raise DatasheetError(f"{path}: no MACRO {name}")
+    body = macro.group(1)
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body, re.M)
+    if not size:
+        raise DatasheetError(f"{path}: MACRO {name} has no SIZE")
+    pins = {}
+    for pin in re.finditer(r"^\s*PIN (\S+)\n(.*?)^\s*END \1\s*$", body, re.M | re.S):
+        found = []
+        for layer in re.findall(r"^\s*LAYER (\S+) ;", pin.group(2), re.M):
+            if layer not in found:
+                found.append(layer)
+        if not found:
+            raise DatasheetError(f"{path}: pin {pin.group(1)} of {name} has no layer")
+        pins[pin.group(1)] = ", ".join(found)
+    return float(size.group(1)), float(size.group(2)), pins
+
+
+def draw(gds, name, png):
+    import klayout.lay as lay
+
+    gds = Path(gds)
+    if not gds.is_file():
+        raise DatasheetError(f"{gds}: no layout to draw")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DatasheetError("PDK_ROOT is not set, so the layer colours cannot be found")
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(Path(root) / LAYER_PROPERTIES))
+    cellview = view.active_cellview()
+    if not cellview.layout().has_cell(name):
+        raise DatasheetError(f"{gds}: no cell {name}")
+    cellview.cell = cellview.layout().cell(name)
+    box = cellview.cell.dbbox()
+    view.max_hier()
+    view.zoom_fit()
+    height = 800
+    png = Path(png)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(png), max(200, round(height * box.width() / box.height())), height)
+    return png
+
+
+# pages
+
+def paragraph(text):
+    # keep inline literals on one line
+    kept = re.sub(r"``[^`]+``", lambda match: match.group().replace(" ", "\0"), text)
+    return [line.replace("\0", " ") for line in textwrap.wrap(kept, 100, break_on_hyphens=False)] + [""]
+
+
+def table(header, rows):
+    widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda items: "  ".join(str(item).ljust(width) for item, width in zip(items, widths)).rstrip()
+    return [rule, line(header), rule, *(line(row) for row in rows), rule]
+
+
+def bench_rows(config, name):
+    path = Path(config)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no signoff configuration")
+    data = tomllib.loads(path.read_text())
+    benches = [entry["bench"] for entry in data.get("cell", []) if entry.get("name") == name and entry.get("bench")]
+    rows = []
+    for bench in benches:
+        for spec in data.get("spec", []):
+            if spec["figure"].startswith(f"{bench}."):
+                limit = " and ".join(f"{word} {spec[word]:g} {spec.get('unit', '')}".rstrip()
+                                     for word in ("min", "max") if word in spec)
+                rows.append((spec["name"], spec.get("about", ""), limit))
+    return benches, rows
+
+
+class Sources:
+    def __init__(self, ours, kit, config=CONFIG, lef=LEF):
+        self.ours = {corner: liberty.Library(path, whole=True) for corner, path in ours.items()}
+        self.kit_paths = {corner: Path(path) for corner, path in kit.items()}
+        for corner, path in self.kit_paths.items():
+            if not path.is_file():
+                raise DatasheetError(f"{path}: no such Liberty file")
+        self.kit = {}
+        self.config = config
+        self.lef = Path(lef)
+
+    def kit_library(self, corner):
+        if corner not in self.kit:
+            self.kit[corner] = liberty.Library(self.kit_paths[corner])
+        return self.kit[corner]
+
+
+def page(name, spec, sources):
+    width, height, lef_pins = read_lef(sources.lef / f"{name}.lef", name)
+    characterised = [corner for corner, library in sources.ours.items() if library.has_cell(name)]
+    if characterised and len(characterised) != len(sources.ours):
+        raise DatasheetError(f"{name} is in the Liberty of {', '.join(characterised)} only")
+    lines = [f".. written by {COMMAND}", "", name, "=" * len(name), ""]
+    summary = spec.summary[:1].upper() + spec.summary[1:] if spec.summary else name
+    lines += [f"{summary}.", ""]
+
+    if spec.logic:
+        lines += table(["Output", "Function"], [(output, f"``{spec.logic[output]}``") for output in spec.outputs()])
+        lines += [""]
+
+    lines += ["Pins", "----", ""]
+    # a lattice cell may carry VGND alone
+    supplies = [pin for pin in SUPPLIES if spec.row or pin in lef_pins]
+    pins = [*spec.pins, *supplies]
+    missing = [pin for pin in pins if pin not in lef_pins]
+    if missing:
+        raise DatasheetError(f"{sources.lef / f'{name}.lef'}: no pin {', '.join(missing)} in {name}")
+    corners = list(sources.ours) if characterised and spec.inputs() else []
+    header = ["Pin", "Direction", "Layer", *(f"C {corner} (fF)" for corner in corners)]
+    rows = []
+    for pin in pins:
+        direction = spec.pins.get(pin, "INOUT").lower()
+        capacitances = []
+        for corner in corners:
+            library = sources.ours[corner]
+            if direction == "input":
+                value = library.pin(name, pin).number("capacitance") * library.capacitance_scale() * 1000
+                capacitances.append(number(value))
+            else:
+                capacitances.append("")
+        rows.append((pin, direction, lef_pins[pin], *capacitances))
+    lines += table(header, rows) + [""]
+
+    lines += ["Size", "----", "",
+              *paragraph(f"The cell is {width:g} x {height:g} um, an area of {width * height:.3f} um^2, as its "
+                         "LEF gives."),
+              *paragraph(f"A picture of the layout is drawn into ``{PICTURES}/{name}.png`` by ``{COMMAND}``, "
+                         "and is not committed.")]
+
+    if characterised:
+        lines += figures_section(name, spec, sources)
+    elif spec.pins:
+        benches, rows = bench_rows(sources.config, name)
+        if not rows:
+            raise DatasheetError(f"{name} has signal pins, but neither a Liberty cell nor bench rows")
+        lines += ["Specification", "-------------", "",
+                  *paragraph(f"The cell has no Liberty model. It is judged by the bench {', '.join(benches)} "
+                             "against these rows."),
+                  *table(["Row", "Figure", "Limit"], rows), ""]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def figures_section(name, spec, sources):
+    corners = list(sources.ours)
+    first = sources.ours[corners[0]]
+    arcs = timing_arcs(first, first.cell(name))
+    inputs = spec.inputs()
+    if not arcs and not inputs and not first.cell(name).subgroups("leakage_power") \
+            and not first.cell(name).has("cell_leakage_power"):
+        return ["Figures", "-------", "", *paragraph("The Liberty cell holds only the area, as the cell has no "
+                                                     "signal pins.")]
+    for output, function in spec.logic.items():
+        for related in liberty.support(liberty.parse_function(function)):
+            if (related, output) not in arcs:
+                raise DatasheetError(f"{first.cell(name).where()}: {name} has no timing arc from {related} to {output}")
+
+    columns = {corner: figures(sources.ours[corner], name, arcs, inputs) for corner in corners}
+    header = ["Figure", "Unit", *(f"{corner}" for corner in corners)]
+    kit_name = None
+    if name in KIT_CELLS:
+        kit_name, pins = KIT_CELLS[name]
+        for corner in corners:
+            columns[f"kit {corner}"] = figures(sources.kit_library(corner), kit_name, arcs, inputs, pins)
+        header += [f"{kit_name.split('__')[-1]} {corner}" for corner in corners]
+    keys = list(columns[corners[0]])
+    rows = [(label, unit, *(number(column[(label, unit)]) for column in columns.values())) for label, unit in keys]
+
+    slew_ours = first.index_of_slew(EDGE / first.time_scale()) * first.time_scale()
+    text = [f"The figures are read from the {' and '.join(library.name for library in sources.ours.values())} "
+            f"libraries at an input ramp of {EDGE * 1000:g} ps from 20 % to 80 % of the swing and a load of "
+            f"{LOAD * 1000:g} fF, by bilinear interpolation between the table points. "
+            f"The transition values of these libraries are full-swing ramp times (slew_derate_from_library "
+            f"{first.slew_measure()[2]:g}), so the ramp is the index value {slew_ours:.4g} ns in their tables."]
+    if kit_name:
+        kit = sources.kit_library(corners[0])
+        slew_kit = kit.index_of_slew(EDGE / kit.time_scale()) * kit.time_scale()
+        text.append(f"The nearest cell of the PDK is {kit_name}. Its libraries hold 20 % to 80 % times "
+                    f"(slew_derate_from_library {kit.slew_measure()[2]:g}), so the same ramp is the index value "
+                    f"{slew_kit:.4g} ns there.")
+    text.append("Output transitions are given as 20 % to 80 % times in every column. The internal energy of "
+                "an arc is the sum of its rise and fall energy. Where an arc has several timing or power "
+                "groups, the largest value is given. Leakage is the mean over the input states.")
+    return ["Figures", "-------", "", *paragraph(" ".join(text)), *table(header, rows), ""]
+
+
+def index_page(names):
+    lines = [f".. written by {COMMAND}", "", "Cell datasheets", "===============", "",
+             "Each page is generated from the Liberty at tt and ss, the LEF and the layout.", "",
+             ".. toctree::", "   :maxdepth: 1", ""]
+    lines += [f"   {name}" for name in names]
+    return "\n".join(lines) + "\n"
+
+
+def write_all(ours=None, kit=None, config=CONFIG, lef=LEF, gds=GDS, doc=DOC, pictures=PICTURES, specs=None):
+    specs = cells.CELLS if specs is None else specs
+    sources = Sources(ours or OURS, kit or {corner: kit_path(corner) for corner in KIT}, config, lef)
+    doc = Path(doc)
+    doc.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, spec in specs.items():
+        path = doc / f"{name}.rst"
+        path.write_text(page(name, spec, sources))
+        written.append(path)
+        written.append(draw(Path(gds) / f"{name}.gds", name, Path(pictures) / f"{name}.png"))
+    index = doc / "index.rst"
+    index.write_text(index_page(list(specs)))
+    written.append(index)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND)
+    parser.add_argument("--tt", default=OURS["tt"])
+    parser.add_argument("--ss", default=OURS["ss"])
+    parser.add_argument("--doc", default=DOC)
+    parser.add_argument("--pictures", default=PICTURES)
+    args = parser.parse_args(argv)
+    try:
+        for path in write_all({"tt": args.tt, "ss": args.ss}, doc=args.doc, pictures=args.pictures):
+            print(path)
+    except (DatasheetError, liberty.LibertyError) as error:
+        raise SystemExit(f"{COMMAND}: {error}") from None
+
+
+if __name__ == "__main__":
+    main()

@@ -42,12 +42,14 @@ from PyPI, Magic 8.3, netgen, ngspice 45, Yosys, OpenROAD and OpenSTA as install
 
 | path | contents |
 |---|---|
-| `exlatt/template.py`, `exlatt/layers.py` | template numbers and the PDK's layer map |
+| `exlatt/template.py`, `exlatt/rules.py`, `exlatt/layers.py` | template numbers, the PDK's design-rule numbers and its layer map |
 | `exlatt/pcells/` | the `switch4` PCell, in the KLayout library `EXLATT` |
 | `exlatt/cells/` | cell generators |
-| `exlatt/views/` | LEF writer |
+| `exlatt/views/` | LEF, Verilog and datasheet writers |
+| `exlatt/characterize/` | the ngspice characteriser and its Liberty writer |
+| `exlatt/liberty.py` | Liberty reader and table interpolation |
 | `cells/` | schematics, written apart from the layouts |
-| `lef/`, `verilog/` | committed views; `make refresh` copies built LEF here |
+| `lef/`, `lib/`, `verilog/` | committed views; `make refresh` copies the built LEF, Liberty and Verilog here |
 | `benches/` | ngspice testbenches for the specification rows |
 | `signoff/` | sign-off configuration and the pending list |
 | `doc/` | reference manual |
