@@ -1,7 +1,11 @@
 PYTHON ?= python3
 CELLS := xl_switch4 xl_inv_1 xl_tap xl_fill
 
-.PHONY: all layout extract liberty views signoff test pytest refresh clean
+BLOCK := build/block
+BLOCK_FLOW := $(CURDIR)/$(BLOCK)/flow
+BLOCK_CONFIG := $(CURDIR)/flow/blocks/rowcells/config.mk
+
+.PHONY: all layout extract liberty views block signoff test pytest refresh clean
 
 all: signoff
 
@@ -19,6 +23,14 @@ views: liberty
 	$(PYTHON) -m exlatt.views.verilog
 	$(PYTHON) -m exlatt.views.datasheet --doc build/doc/cells
 
+# routed block: OpenROAD-flow-scripts with the platform in flow/platform, from scratch on every call
+block: layout
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "block: no OpenROAD-flow-scripts in FLOW_HOME ($(FLOW_HOME))"; exit 1; }
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK_FLOW)
+	$(MAKE) -C $(BLOCK_FLOW) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BLOCK_CONFIG) WORK_HOME=$(BLOCK_FLOW) NUM_CORES=$$(nproc)
+	cp $(BLOCK_FLOW)/results/xl12/rowcells/base/6_final.odb $(BLOCK_FLOW)/results/xl12/rowcells/base/6_final.gds $(BLOCK)/
+
 # committed views are copies of the built ones; signoff's rebuilt check compares them
 refresh: views
 	cp build/lef/*.lef lef/
@@ -26,7 +38,7 @@ refresh: views
 	cp build/verilog/*.v verilog/
 	cp build/doc/cells/*.rst doc/cells/
 
-signoff: views
+signoff: views block
 	signoff run signoff/exlatt.toml
 
 pytest:
@@ -36,16 +48,3 @@ test: signoff pytest
 
 clean:
 	rm -rf build
-
-# routed block: OpenROAD-flow-scripts with the platform in flow/platform, from scratch on every call
-BLOCK := build/block
-BLOCK_FLOW := $(CURDIR)/$(BLOCK)/flow
-BLOCK_CONFIG := $(CURDIR)/flow/blocks/rowcells/config.mk
-
-.PHONY: block
-block: layout
-	@test -f "$(FLOW_HOME)/Makefile" || { echo "block: no OpenROAD-flow-scripts in FLOW_HOME ($(FLOW_HOME))"; exit 1; }
-	rm -rf $(BLOCK)
-	mkdir -p $(BLOCK_FLOW)
-	$(MAKE) -C $(BLOCK_FLOW) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BLOCK_CONFIG) WORK_HOME=$(BLOCK_FLOW) NUM_CORES=$$(nproc)
-	cp $(BLOCK_FLOW)/results/xl12/rowcells/base/6_final.odb $(BLOCK_FLOW)/results/xl12/rowcells/base/6_final.gds $(BLOCK)/

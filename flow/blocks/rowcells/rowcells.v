@@ -1,0 +1,48 @@
+// Every row cell that has logic, each in chains of its own between the block's pins. A new cell gets
+// its own inputs and outputs and a chain of a few instances.
+module rowcells (
+    input  a0,
+    input  a1,
+    input  a2,
+    input  a3,
+    output y0,
+    output y1,
+    output y2,
+    output y3
+);
+
+  // xl_inv_1: four chains of six, the middle two crossing over at their third stage
+  wire n0_1, n0_2, n0_3, n0_4, n0_5;
+  wire n1_1, n1_2, n1_3, n1_4, n1_5;
+  wire n2_1, n2_2, n2_3, n2_4, n2_5;
+  wire n3_1, n3_2, n3_3, n3_4, n3_5;
+
+  xl_inv_1 inv0_1 (.A(a0),   .Y(n0_1));
+  xl_inv_1 inv0_2 (.A(n0_1), .Y(n0_2));
+  xl_inv_1 inv0_3 (.A(n0_2), .Y(n0_3));
+  xl_inv_1 inv0_4 (.A(n0_3), .Y(n0_4));
+  xl_inv_1 inv0_5 (.A(n0_4), .Y(n0_5));
+  xl_inv_1 inv0_6 (.A(n0_5), .Y(y0));
+
+  xl_inv_1 inv1_1 (.A(a1),   .Y(n1_1));
+  xl_inv_1 inv1_2 (.A(n1_1), .Y(n1_2));
+  xl_inv_1 inv1_3 (.A(n2_2), .Y(n1_3));
+  xl_inv_1 inv1_4 (.A(n1_3), .Y(n1_4));
+  xl_inv_1 inv1_5 (.A(n1_4), .Y(n1_5));
+  xl_inv_1 inv1_6 (.A(n1_5), .Y(y1));
+
+  xl_inv_1 inv2_1 (.A(a2),   .Y(n2_1));
+  xl_inv_1 inv2_2 (.A(n2_1), .Y(n2_2));
+  xl_inv_1 inv2_3 (.A(n1_2), .Y(n2_3));
+  xl_inv_1 inv2_4 (.A(n2_3), .Y(n2_4));
+  xl_inv_1 inv2_5 (.A(n2_4), .Y(n2_5));
+  xl_inv_1 inv2_6 (.A(n2_5), .Y(y2));
+
+  xl_inv_1 inv3_1 (.A(a3),   .Y(n3_1));
+  xl_inv_1 inv3_2 (.A(n3_1), .Y(n3_2));
+  xl_inv_1 inv3_3 (.A(n3_2), .Y(n3_3));
+  xl_inv_1 inv3_4 (.A(n3_3), .Y(n3_4));
+  xl_inv_1 inv3_5 (.A(n3_4), .Y(n3_5));
+  xl_inv_1 inv3_6 (.A(n3_5), .Y(y3));
+
+endmodule

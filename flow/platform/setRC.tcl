@@ -1,0 +1,1 @@
+source $::env(FLOW_HOME)/platforms/sky130hd/setRC.tcl
