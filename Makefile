@@ -1,4 +1,6 @@
 PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 CELLS := xl_switch4 xl_inv_1 xl_tap xl_fill
 
 BLOCK := build/block

@@ -56,8 +56,9 @@ of cases, found by reading the plan and the specification without simulation, wa
      - The flow's global placement removes buffers and its repair steps resize and swap cells,
        so xl_buf_4 and xl_clkbuf_2 would vanish from the routed block.
      - high
-     - Every instance of the block is marked dont_touch before floorplanning.
-     - not built yet (``exlatt:routed``)
+     - Every instance and signal net of the block is marked dont_touch before floorplanning.
+     - signoff ``routed`` (``flow/blocks/rowcells/dont_touch.tcl``); the flow's repair steps are
+       off until the library has a buffer (``plan:routed:repair_steps``)
    * - R7
      - The flat ROM array costs about 250 CPU-s for 64 ns at ss, so stepping every vector and
        characterising CLK to Q does not fit in CI.

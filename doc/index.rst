@@ -9,5 +9,6 @@ Exlatt reference manual
    cells/index
    spec
    characterisation
+   routed_block
    design_review
    ci_budget

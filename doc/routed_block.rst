@@ -1,0 +1,65 @@
+Routed block
+============
+
+A small block that uses every row cell is placed and routed by OpenROAD through
+OpenROAD-flow-scripts, and signoff's ``routed`` check judges its GDS with the PDK's DRC decks and
+LVS. ``make block`` runs the flow from scratch into ``build/block/`` and copies the final database
+and GDS to ``build/block/6_final.odb`` and ``build/block/6_final.gds``, which ``[routed]`` of
+``signoff/exlatt.toml`` names.
+
+Platform
+--------
+
+The platform is ``flow/platform/``. It reads the template numbers and the list of row cells from
+the ``exlatt`` package when the flow starts, so no number of the template is written again in it.
+
+====================  ================================================================
+Item                  Source
+====================  ================================================================
+technology LEF        the PDK's ``sky130_fd_sc_hd__nom.tlef``, where it lies
+site and cell LEF     ``lef/xl12_site.lef`` and ``lef/CELL.lef`` of every row cell
+Liberty               ``lib/xl12_tt_025C_1v80.lib``
+cell layouts          ``build/gds/CELL.gds``, merged by KLayout with sky130hd's layer map
+tracks                li1 and met1 in both directions and met2 on the template grid, met3
+                      to met5 as the technology LEF gives them
+power                 met1 rails 0.48 um wide on the cell rails, fed at both ends by a met4
+                      and met5 ring, with met4 straps where the core is wide enough
+taps                  ``xl_tap``, placed by ``flow/platform/tapcell.tcl``
+fill                  ``xl_fill``
+====================  ================================================================
+
+Taps are placed by the platform's own script rather than by ``tapcell``, whose checkerboard
+leaves the ends of every other row a whole tap spacing from a tap. Each row gets taps at most
+``TAP_SPACING`` apart, centred so that neither row end is more than ``TAP_REACH`` from a tap
+(28 and 14 um, from ``exlatt/template.py``).
+
+Block
+-----
+
+``flow/blocks/rowcells/rowcells.v`` is a structural netlist, so synthesis is skipped. It holds
+four chains of six xl_inv_1 between its pins, the middle two crossing over at their third stage.
+Every cell with logic that joins the library gets a chain of its own.
+
+Before floorplanning, every instance and every signal net is marked dont_touch, because the
+flow's timing-driven placement removes buffers and its repair steps resize, swap and buffer cells
+(design-review finding R6). The supply pins are joined first, since ``global_connect`` skips
+dont_touch instances.
+
+The library has no buffer cell yet, and OpenROAD's resizer refuses to start without one. The
+block therefore replaces the repair steps and clock-tree synthesis with notes
+(``flow/blocks/rowcells/no_resizer.tcl``) and turns timing-driven placement off. This stays on
+``signoff/pending`` until xl_buf_4 and xl_clkbuf_2 exist. Antenna repair is off too, because the
+library has no antenna diode, and signoff does not check antennas on a cell library.
+
+=========================  =======================================
+Figure                     Value
+=========================  =======================================
+instances                  108 (24 xl_inv_1, 4 xl_tap, 80 xl_fill)
+die                        34.38 x 34.38 um
+core                       17.94 x 16.32 um (4 rows of 39 sites)
+core utilisation           46 % with the inverters, 49 % with taps
+detailed-route violations  0
+=========================  =======================================
+
+The figures come from ``.ci/run`` on a clean clone of commit 03e9051 under ``taskset -c 0,1``,
+read from the flow's floorplan log and signoff's ``routed_instances``. The flow took 52 s there.

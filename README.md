@@ -14,7 +14,7 @@ is in `doc/` (reStructuredText).
 On a fresh machine, from the repository root:
 
 ```
-make          # build every cell and view, extract and sign off
+make          # build every cell, characterise it, write its views, route the block and sign off
 make test     # the same, then the pytest suite
 ```
 
@@ -28,15 +28,17 @@ make test     # the same, then the pytest suite
 | `signoff` | the sign-off command, installed on the machine; configured in `signoff/exlatt.toml` |
 | Magic 8.3 with sky130A, netgen | DRC, extraction and LVS, run by `signoff` |
 | KLayout and its Python module | layout generation, and the PDK's DRC deck run by `signoff` |
-| ngspice 45 | the benches of `benches/` |
-| z3-solver, Yosys, OpenROAD, OpenSTA, pytest | synthesis of lattices, the routed block, timing and tests |
+| ngspice 45 | the characteriser and the benches of `benches/` |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, OpenROAD, OpenSTA | the routed block, and the Liberty check run by `signoff` |
+| z3-solver, Yosys, pytest | synthesis of lattices, and tests |
 
 Only the last line of `signoff run` counts: SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything which fails is listed in `signoff/pending`, with its reason, and `.ci/run` prints that
 list. No release is cut while it holds a row.
 
 Every package that the requirements name is served here: Python 3.11 with klayout and z3-solver
-from PyPI, Magic 8.3, netgen, ngspice 45, Yosys, OpenROAD and OpenSTA as installed on the machine.
+from PyPI, Magic 8.3, netgen, ngspice 45, Yosys, OpenROAD, OpenROAD-flow-scripts and OpenSTA as
+installed on the machine.
 
 ## Layout of the repository
 
@@ -51,6 +53,7 @@ from PyPI, Magic 8.3, netgen, ngspice 45, Yosys, OpenROAD and OpenSTA as install
 | `cells/` | schematics, written apart from the layouts |
 | `lef/`, `lib/`, `verilog/` | committed views; `make refresh` copies the built LEF, Liberty and Verilog here |
 | `benches/` | ngspice testbenches for the specification rows |
+| `flow/` | the OpenROAD-flow-scripts platform of the library and the routed block (`make block`) |
 | `signoff/` | sign-off configuration and the pending list |
 | `doc/` | reference manual |
 | `tests/` | pytest; `tests/cases` holds the project's own inputs, `tests/fixtures` files from elsewhere |
