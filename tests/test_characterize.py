@@ -263,3 +263,11 @@ def test_corner_entries_of_one_name_merge(tmp_path):
     config.write_text(f'include = "{limits}"\n[[corner]]\nname = "tt"\nvdd = 1.6\n')
     with pytest.raises(corners.CornerError, match="gives vdd twice"):
         corners.corners(config)
+
+
+def test_missing_configuration_fails(tmp_path):
+    from exlatt import config
+    with pytest.raises(config.ConfigError, match="no such configuration"):
+        config.read(tmp_path / "none.toml")
+    with pytest.raises(corners.CornerError, match="no such configuration"):
+        corners.corners(tmp_path / "none.toml")

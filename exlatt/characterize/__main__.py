@@ -57,7 +57,11 @@ def main(argv=None):
         return 1
 
     for corner in chosen:
-        text = writer.liberty(corner, results[corner.name], cells.CELLS, args.lef)
+        try:
+            text = writer.liberty(corner, results[corner.name], cells.CELLS, args.lef)
+        except writer.WriterError as error:
+            print(f"characterisation failed at {corner.name}: {error}", file=sys.stderr)
+            return 1
         path = out / "lib" / f"xl12_{corner.name}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)

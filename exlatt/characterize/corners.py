@@ -2,8 +2,9 @@
 
 import dataclasses
 import os
-import tomllib
 from pathlib import Path
+
+from exlatt import config as configuration
 
 MODELS = "sky130A/libs.tech/combined"
 
@@ -44,31 +45,14 @@ class Corner:
         return [*switches, *(f".include {root / name}" for name in files), f".temp {self.temp:g}", f".param vdd={self.vdd:g}"]
 
 
-def read_config(path):
-    """The configuration with its includes merged, as signoff reads it: lists add up."""
-    path = Path(path)
-    if not path.is_file():
-        raise CornerError(f"{path}: no such configuration")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{path}: {error}") from None
-    include = data.pop("include", None)
-    if include:
-        root = Path.cwd()
-        for name in [include] if isinstance(include, str) else include:
-            for key, value in read_config(root / name).items():
-                if isinstance(value, list):
-                    data[key] = value + data.get(key, [])
-                else:
-                    data.setdefault(key, value)
-    return data
-
-
 def corners(config):
     """Corners by name; entries of one name in several files add their keys, and none may change a key."""
+    try:
+        entries = configuration.read(config).get("corner", [])
+    except configuration.ConfigError as error:
+        raise CornerError(str(error)) from None
     merged = {}
-    for entry in read_config(config).get("corner", []):
+    for entry in entries:
         name = entry.get("name")
         if name is None:
             raise CornerError(f"{config}: a [[corner]] has no name")

@@ -1,9 +1,9 @@
 """NLDM Liberty text from the characterisation results."""
 
-import re
 from pathlib import Path
 
 from exlatt.characterize import cell as characterised
+from exlatt.views import lef
 
 COMMAND = "python3 -m exlatt.characterize"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -15,13 +15,11 @@ class WriterError(Exception):
 
 
 def lef_area(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise WriterError(f"{name}: no LEF {path}")
-    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.MULTILINE)
-    if not match:
-        raise WriterError(f"{path}: no SIZE line")
-    return float(match.group(1)) * float(match.group(2))
+    try:
+        width, height, _ = lef.read_macro(path, name)
+    except lef.LefError as error:
+        raise WriterError(str(error)) from None
+    return width * height
 
 
 def value(number):

@@ -4,17 +4,17 @@ import argparse
 import os
 import re
 import textwrap
-import tomllib
 from pathlib import Path
 
-from exlatt import cells, liberty
+from exlatt import cells, config as configuration, liberty
+from exlatt.views.lef import LefError, read_macro
 
 COMMAND = "python3 -m exlatt.views.datasheet"
 OURS = {"tt": "build/lib/xl12_tt_025C_1v80.lib", "ss": "build/lib/xl12_ss_100C_1v60.lib"}
 KIT = {"tt": "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
        "ss": "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib"}
 LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-CONFIG = "signoff/exlatt.toml"
+CONFIG = configuration.LIBRARY
 LEF = "lef"
 GDS = "build/gds"
 DOC = "doc/cells"
@@ -118,29 +118,6 @@ def number(value):
 
 # layout
 
-def read_lef(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no LEF")
-    macro = re.search(rf"^MACRO {re.escape(name)}\n(.*?)^END {re.escape(name)}\s*$", path.read_text(), re.M | re.S)
-    if not macro:
-        raise DatasheetError(f"{path}: no MACRO {name}")
-    body = macro.group(1)
-    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body, re.M)
-    if not size:
-        raise DatasheetError(f"{path}: MACRO {name} has no SIZE")
-    pins = {}
-    for pin in re.finditer(r"^\s*PIN (\S+)\n(.*?)^\s*END \1\s*$", body, re.M | re.S):
-        found = []
-        for layer in re.findall(r"^\s*LAYER (\S+) ;", pin.group(2), re.M):
-            if layer not in found:
-                found.append(layer)
-        if not found:
-            raise DatasheetError(f"{path}: pin {pin.group(1)} of {name} has no layer")
-        pins[pin.group(1)] = ", ".join(found)
-    return float(size.group(1)), float(size.group(2)), pins
-
-
 def draw(gds, name, png):
     import klayout.lay as lay
 
@@ -183,10 +160,10 @@ def table(header, rows):
 
 
 def bench_rows(config, name):
-    path = Path(config)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no signoff configuration")
-    data = tomllib.loads(path.read_text())
+    try:
+        data = configuration.read(config)
+    except configuration.ConfigError as error:
+        raise DatasheetError(str(error)) from None
     benches = [entry["bench"] for entry in data.get("cell", []) if entry.get("name") == name and entry.get("bench")]
     rows = []
     for bench in benches:
@@ -216,7 +193,10 @@ class Sources:
 
 
 def page(name, spec, sources):
-    width, height, lef_pins = read_lef(sources.lef / f"{name}.lef", name)
+    try:
+        width, height, lef_pins = read_macro(sources.lef / f"{name}.lef", name)
+    except LefError as error:
+        raise DatasheetError(str(error)) from None
     characterised = [corner for corner, library in sources.ours.items() if library.has_cell(name)]
     if characterised and len(characterised) != len(sources.ours):
         raise DatasheetError(f"{name} is in the Liberty of {', '.join(characterised)} only")

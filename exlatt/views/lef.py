@@ -1,5 +1,6 @@
 """LEF abstracts generated from the layout."""
 
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -141,3 +142,27 @@ def write_lef(gds, name, path, directions, row=True, lef_class="CORE"):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(lef_text(name, outline, pins, obstructions, dbu, directions, row, lef_class))
     return path
+
+
+def read_macro(path, name):
+    """Width, height and the metal layers of each pin of one MACRO of a LEF file, in um."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"{path}: no LEF")
+    macro = re.search(rf"^MACRO {re.escape(name)}\n(.*?)^END {re.escape(name)}\s*$", path.read_text(), re.M | re.S)
+    if not macro:
+        raise LefError(f"{path}: no MACRO {name}")
+    body = macro.group(1)
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body, re.M)
+    if not size:
+        raise LefError(f"{path}: MACRO {name} has no SIZE")
+    pins = {}
+    for pin in re.finditer(r"^\s*PIN (\S+)\n(.*?)^\s*END \1\s*$", body, re.M | re.S):
+        found = []
+        for layer in re.findall(r"^\s*LAYER (\S+) ;", pin.group(2), re.M):
+            if layer not in found:
+                found.append(layer)
+        if not found:
+            raise LefError(f"{path}: pin {pin.group(1)} of {name} has no layer")
+        pins[pin.group(1)] = ", ".join(found)
+    return float(size.group(1)), float(size.group(2)), pins

@@ -1,14 +1,13 @@
 """Verilog models of the cells, with specify delays from the typical Liberty."""
 
 import argparse
-import tomllib
 from pathlib import Path
 
-from exlatt import cells, liberty
+from exlatt import cells, config as configuration, liberty
 
 COMMAND = "python3 -m exlatt.views.verilog"
 LIBERTY = "build/lib/xl12_tt_025C_1v80.lib"
-CONFIG = "signoff/exlatt.toml"
+CONFIG = configuration.LIBRARY
 OUT = "build/verilog"
 DIRECTIONS = {"INPUT": "input", "OUTPUT": "output", "INOUT": "inout"}
 OPERATORS = {"and": "&", "or": "|", "xor": "^"}
@@ -35,13 +34,10 @@ def expression(tree, top=True):
 
 
 def without_verilog(config):
-    path = Path(config)
-    if not path.is_file():
-        raise VerilogError(f"{path}: no signoff configuration")
     try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise VerilogError(f"{path}: {error}") from None
+        data = configuration.read(config)
+    except configuration.ConfigError as error:
+        raise VerilogError(str(error)) from None
     return {entry["name"] for entry in data.get("cell", []) if entry.get("verilog") == ""}
 
 
