@@ -271,3 +271,10 @@ def test_missing_configuration_fails(tmp_path):
         config.read(tmp_path / "none.toml")
     with pytest.raises(corners.CornerError, match="no such configuration"):
         corners.corners(tmp_path / "none.toml")
+
+
+def test_netlist_without_devices_fails(tmp_path):
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".subckt xl_inv_1 A Y VPWR VGND\n.ends\n")
+    with pytest.raises(cell.CharacterizeError, match="holds no device"):
+        cell.characterize(cells.CELLS["xl_inv_1"], "xl_inv_1", TT, empty, tmp_path / "run")

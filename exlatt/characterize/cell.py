@@ -53,10 +53,6 @@ class Result:
     devices: int
 
 
-def grid(cell):
-    return tuple(SLEWS_NS), tuple(LOADS_PF)
-
-
 def settle_time(slew, load):
     return SETTLE_BASE + 2 * slew + SETTLE_OHMS * load
 
@@ -67,7 +63,7 @@ def device_count(netlist):
 
 def plan(spec, cell, corner):
     """The runs of one cell at one corner, and what each measures."""
-    slews, loads = grid(cell)
+    slews, loads = SLEWS_NS, LOADS_PF
     inputs, outputs = spec.inputs(), spec.outputs()
     runs, measures = [], []
 
@@ -172,10 +168,12 @@ def characterize(spec, cell, corner, netlist, folder):
     """Runs one cell at one corner and returns its figures. Any failed run or missing figure raises."""
     ports = deck.subckt_ports(netlist, cell)
     inputs, outputs = spec.inputs(), spec.outputs()
-    slews, loads = grid(cell)
+    slews, loads = SLEWS_NS, LOADS_PF
     runs, measures = plan(spec, cell, corner)
     devices = device_count(netlist)
-    if not runs or devices == 0:
+    if devices == 0:
+        if inputs or outputs:
+            raise CharacterizeError(f"{cell} at {corner.name}: {netlist} holds no device, but the cell has signal pins")
         return Result(cell, corner.name, slews, loads, [], {}, [], devices)
 
     text = deck.deck_text(cell, corner, netlist, ports, inputs, outputs, runs, SPICE_OPTIONS)

@@ -117,7 +117,8 @@ def cell_group(spec, result, area):
         average = sum(power for _, power in result.leakage) / len(result.leakage)
         lines.append(f"    cell_leakage_power : {value(average)};")
         for when, power in result.leakage:
-            lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {value(power)};", "    }"]
+            if when:
+                lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {value(power)};", "    }"]
     lines += ['    pg_pin ("VPWR") {', '      voltage_name : "VPWR";', '      pg_type : "primary_power";', "    }",
               '    pg_pin ("VGND") {', '      voltage_name : "VGND";', '      pg_type : "primary_ground";', "    }"]
 
