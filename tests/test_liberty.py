@@ -6,8 +6,8 @@ import pytest
 
 from exlatt import liberty
 from exlatt.liberty import LibertyError
+from tests.samples import SAMPLE, variant
 
-SAMPLE = Path(__file__).parent / "cases" / "xl12_sample.lib"
 KIT_TT = Path(__file__).parent / "fixtures" / "sky130_fd_sc_hd__tt_025C_1v80.inv_1.lib"
 KIT_INV = "sky130_fd_sc_hd__inv_1"
 INV_RISE = '''          values ("0.030, 0.050, 0.120", \\'''
@@ -15,14 +15,6 @@ INV_RISE = '''          values ("0.030, 0.050, 0.120", \\'''
 
 def inverter_table(library, kind="cell_rise"):
     return library.table(library.timing("xl_inv_1", "Y", "A")[0], kind)
-
-
-def variant(tmp_path, old, new):
-    text = SAMPLE.read_text()
-    assert text.count(old) == 1
-    path = tmp_path / "variant.lib"
-    path.write_text(text.replace(old, new))
-    return path
 
 
 def line_of(path, needle):

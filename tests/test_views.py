@@ -6,25 +6,17 @@ import pytest
 from exlatt import liberty
 from exlatt.cells import CELLS, CellSpec
 from exlatt.liberty import LibertyError
+from tests.samples import SAMPLE, variant
 from exlatt.views import datasheet, verilog
 from exlatt.views.datasheet import DatasheetError
 from exlatt.views.verilog import VerilogError
 
 ROOT = Path(__file__).parent.parent
-SAMPLE = ROOT / "tests" / "cases" / "xl12_sample.lib"
 FIXTURES = ROOT / "tests" / "fixtures"
 KIT = {"tt": FIXTURES / "sky130_fd_sc_hd__tt_025C_1v80.inv_1.lib",
        "ss": FIXTURES / "sky130_fd_sc_hd__ss_100C_1v60.inv_1.lib"}
 KIT_INV = "sky130_fd_sc_hd__inv_1"
 XOR = CellSpec("", "", True, {"A": "INPUT", "B": "INPUT", "X": "OUTPUT"}, {"X": "A^B"}, summary="probe")
-
-
-def variant(tmp_path, old, new):
-    text = SAMPLE.read_text()
-    assert text.count(old) == 1
-    path = tmp_path / "variant.lib"
-    path.write_text(text.replace(old, new))
-    return path
 
 
 def sources(ours=None, kit=None):
