@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
-CELLS := xl_switch4 xl_inv_1 xl_tap xl_fill
+CELLS := xl_switch4 xl_inv_1 xl_latq_1 xl_tap xl_fill
 
 BLOCK := build/block
 BLOCK_FLOW := $(CURDIR)/$(BLOCK)/flow
@@ -23,7 +23,7 @@ liberty: extract
 
 views: liberty
 	$(PYTHON) -m exlatt.views.verilog
-	$(PYTHON) -m exlatt.views.datasheet --doc build/doc/cells
+	$(PYTHON) -m exlatt.views.datasheet --lef build/lef --doc build/doc/cells
 
 # routed block: OpenROAD-flow-scripts with the platform in flow/platform, from scratch on every call
 block: layout
@@ -50,3 +50,8 @@ test: signoff pytest
 
 clean:
 	rm -rf build
+
+# kit excerpts that the view tests read, cut from the PDK's Liberty
+.PHONY: fixtures
+fixtures:
+	$(PYTHON) -m tests.kit_fixtures --out tests/fixtures inv_1 dlxtp_1

@@ -55,6 +55,46 @@ pin capacitance        charge delivered by the input source over the window of e
 Each edge has a window of 0.3 ns, twice the input transition and 40 kohm times the load, before
 the next edge starts. The output must be within 2 % of its rail at the end of the window.
 
-Signoff's ``arcs`` check simulates each table again at one grid point and at the bends, and the
-pin capacitance, leakage and energy within a factor of 1.35, so these figures need no second
-simulation of the project's own.
+Latches
+-------
+
+A cell whose table entry names a latch (xl_latq_1, enable G and data D) is characterised with its
+own runs, still in one ngspice process for each corner.
+
+==========================  ============================================================================
+Figure                      Measurement
+==========================  ============================================================================
+D to Q                      G held at the supply and D pulsed, as for a combinational arc
+                            (``combinational``, ``positive_unate``)
+G to Q                      one run for each grid point: G closes, D rises, G opens (Q rises), G closes,
+                            D falls, G opens (Q falls), G closes and opens once more with nothing to
+                            pass; the two opening edges that move Q give the ``rising_edge`` tables
+hidden energy               the edges of that run which leave Q alone give the ``internal_power`` of the
+                            pins D and G, by their transition, at the smallest load
+setup and hold              3 x 3 tables of the G transition by the D transition at 0.015, 0.15 and
+                            1.5 ns, for a rising and a falling D, to the falling G (``setup_falling``,
+                            ``hold_falling``)
+leakage                     operating point of each of the six states of D, G and Q, with the storage
+                            node started at the level that holds Q and the solved Q checked
+pin capacitance             D from the D to Q runs, G from its edges that leave Q alone
+==========================  ============================================================================
+
+Setup and hold are searched by bisection inside the ngspice process. The separation is taken
+between the 50 % points of D and G. A setup run passes when Q is within 10 % of the supply from
+the new level 1 ns after the later edge, and a hold run passes when Q never leaves the old level by
+more than 10 % of the supply. Each search first runs both ends of its bracket and halves it 11
+times only if the low end fails and the high end passes; the table holds the passing end. The first
+grid point starts from a bracket of -0.6 to 1.2 ns. Every later point starts from the result of the
+point before it, widened on both sides by 0.1 ns and 0.4 times the slowest transition of the two
+points, and the points are visited in an order in which each one neighbours the one before. A
+bracket that holds no change from fail to pass stops the characterisation with the cell, the
+constraint, the grid point and the corner named.
+
+The constraint runs use a time step of at most 2.5 ps. At 10 ps the setup of the fastest grid
+point came out about 1 ps short of runs at 1 and 2 ps, and halving 2.5 ps changes no result (the
+test ``tests/test_latch_characterize.py`` compares the two steps, and checks the setup with a
+deck written apart from the search).
+
+Signoff's ``arcs`` check simulates each table again at one grid point and at the bends, the
+pin capacitance, leakage and energy within a factor of 1.35, and runs the latch at its setup and
+hold and 30 % short of them, so these figures need no second simulation of the project's own.

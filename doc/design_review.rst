@@ -4,7 +4,7 @@ Design review
 Before design work, concrete failing cases were worked through the plan of the library with only
 the requirements and the plan at hand, and the plan was fixed for each (R1 to R12). A second set
 of cases, found by reading the plan and the specification without simulation, was added later
-(S1 to S4). Where the part that a finding concerns is not built yet, the row of
+(S1 to S4), and two more came from a review of a later change to the plan (C1 and C2). Where the part that a finding concerns is not built yet, the row of
 ``signoff/pending`` that stands for it is named, and the finding's fix is part of that row.
 
 .. list-table::
@@ -81,7 +81,8 @@ of cases, found by reading the plan and the specification without simulation, wa
      - medium
      - latq_1 is enabled by G, which opens after the slowest evaluation and closes before the
        precharge pulls Y down.
-     - not built yet (``plan:margin:capture_window``)
+     - ``xl_latq_1`` has the G pin, with setup and hold to the falling G; the capture window
+       is not built yet (``plan:margin:capture_window``)
    * - R10
      - Two pads of one literal whose nearest strap lies between them get adjacent tracks, and
        their via1 landings leave 0.08 um of met1 against 0.14 um (m1.2).
@@ -131,3 +132,19 @@ of cases, found by reading the plan and the specification without simulation, wa
      - Both designs report the address-to-Q access time (the least working address setup plus
        CLK-to-Q), with address transitions that exercise the slowest paths.
      - not built yet (``plan:study:rom_comparison``)
+   * - C1
+     - The ROM has no Liberty, so signoff steps its vectors at 6 ns, and its logic check and
+       access bench at both corners would take most of the CI time.
+     - high
+     - The ROM logic check stays in CI with ``step_ns`` set from the settling time measured at ss;
+       the access bench and the reference flow run in ``make compare``.
+     - not built yet (``plan:cell:xl_rom16x8``); the budget row in :doc:`ci_budget`
+   * - C2
+     - The lattice cells, the foot and the gate would land while latq_1, a central and
+       sequential cell, had no layout or Liberty arcs.
+     - medium
+     - latq_1 and head_x1 come right after the characteriser, and the head is sized against a
+       chain of switch test tiles until real lattices exist.
+     - ``xl_latq_1`` passes drc, lvs, pex, lef, abutment, logic, liberty and arcs (setup and
+       hold simulated) and sits in the routed block; the head is not built yet
+       (``plan:cell:xl_head_x1``)

@@ -1,6 +1,7 @@
 """Liberty reader and NLDM table lookup."""
 
 import bisect
+import collections
 import math
 import re
 from pathlib import Path
@@ -18,10 +19,15 @@ HIDING = re.compile(r"/\*.*?\*/|" + STRING, re.DOTALL)
 BRACES = re.compile(r"/\*.*?\*/|" + STRING + r"|[{}]", re.DOTALL)
 CELL_START = re.compile(r'^[ \t]*cell[ \t]*\([ \t]*"?([^"\s)]+)"?[ \t]*\)[ \t]*\{', re.MULTILINE)
 
-TRANSITIONS = {"input_net_transition", "input_transition_time", "related_pin_transition",
-               "constrained_pin_transition"}
+RELATED = "related_pin_transition"
+CONSTRAINED = "constrained_pin_transition"
+TRANSITIONS = {"input_net_transition", "input_transition_time", RELATED, CONSTRAINED}
 LOADS = {"total_output_net_capacitance"}
 POWER_TABLES = {"rise_power", "fall_power", "power"}
+
+# timing types whose groups hold delay tables, and those that hold rise_constraint and fall_constraint
+DELAY_TIMING = {"combinational", "rising_edge", "falling_edge"}
+CONSTRAINT_TIMING = {"setup_rising", "setup_falling", "hold_rising", "hold_falling"}
 
 TIME_UNITS = {"1ps": 1e-3, "10ps": 1e-2, "100ps": 0.1, "1ns": 1.0}
 CAPACITANCE_UNITS = {"pf": 1.0, "ff": 1e-3}
@@ -79,6 +85,9 @@ class Group:
 
     def related(self):
         return self.text("related_pin").split()
+
+    def timing_type(self):
+        return self.attributes.get("timing_type", "combinational")
 
 
 def parse_number(text, path, line):
@@ -285,11 +294,21 @@ class Table:
         return ((1 - t) * (1 - u) * grid[i][j] + t * (1 - u) * grid[i + 1][j]
                 + (1 - t) * u * grid[i][j + 1] + t * u * grid[i + 1][j + 1])
 
-    def at(self, slew=None, load=None, extrapolate=False):
-        """Lookup by meaning: every transition index takes slew, the load index takes load."""
+    def middle(self):
+        """The value at the middle point of every index, the lower middle of an even index."""
+        point = [index[(len(index) - 1) // 2] for index in self.indices]
+        return self.lookup(*point), point
+
+    def at(self, slew=None, load=None, related=None, constrained=None, extrapolate=False):
+        """Lookup by meaning: the load index takes load, the transition of the related and of the constrained
+        pin take related and constrained, and every other transition index, or one of those not given, slew."""
         point = []
         for variable in self.variables:
-            if variable in TRANSITIONS:
+            if variable == RELATED and related is not None:
+                wanted, what = related, "a transition"
+            elif variable == CONSTRAINED and constrained is not None:
+                wanted, what = constrained, "a transition"
+            elif variable in TRANSITIONS:
                 wanted, what = slew, "a transition"
             elif variable in LOADS:
                 wanted, what = load, "a load"
@@ -315,6 +334,9 @@ class Table:
         if x == index[i]:
             return i, 0.0
         return i, (x - index[i]) / (index[i + 1] - index[i])
+
+
+Latch = collections.namedtuple("Latch", "state inverted enable data")
 
 
 class Library:
@@ -507,6 +529,31 @@ class Library:
         """Every timing group of the output pin whose related_pin names related."""
         pin = self.pin(cell, output)
         return [group for group in pin.subgroups("timing") if related in group.related()]
+
+    def constraints(self, cell, pin_name, related, timing_type):
+        """Every timing group of the constrained pin of this timing type whose related_pin names related."""
+        pin = self.pin(cell, pin_name)
+        return [group for group in pin.subgroups("timing")
+                if group.timing_type() == timing_type and related in group.related()]
+
+    def latch(self, cell):
+        """The cell's latch group as (state, inverted state, enable, data), or None for a cell without one."""
+        if isinstance(cell, str):
+            cell = self.cell(cell)
+        found = cell.subgroups("latch")
+        if not found:
+            return None
+        if len(found) > 1:
+            raise LibertyError(f"{found[1].where()}: {cell.label()} has more than one latch")
+        group = found[0]
+        if len(group.names) != 2:
+            raise LibertyError(f"{group.where()}: a latch group names its state and inverted state, "
+                               f"not {', '.join(group.names) or 'nothing'}")
+        others = sorted(set(group.attributes) - {"enable", "data_in"})
+        if others:
+            raise LibertyError(f"{group.where()}: the latch of {cell.name} has {', '.join(others)}, "
+                               "which this reader does not take")
+        return Latch(*group.names, group.text("enable"), group.text("data_in"))
 
     def internal_power(self, cell, pin_name, related):
         pin = self.pin(cell, pin_name)

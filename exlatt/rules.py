@@ -6,6 +6,7 @@ GATE_MIN_LENGTH = 0.15  # poly.1a
 GATE_MIN_WIDTH = 0.42
 
 # poly
+POLY_SPACE = 0.21  # poly.2
 POLY_DIFF_SPACE = 0.075  # poly.4
 POLY_ENDCAP = 0.13  # poly.8
 
@@ -24,6 +25,10 @@ POLY_LICON_NPC_ENCLOSURE = 0.1  # licon.15
 
 # npc
 NPC_SPACE = 0.27  # npc.2
+
+# diffusion
+DIFF_SPACE = 0.27  # difftap.3
+NDIFF_NWELL_SPACE = 0.34  # difftap.9
 
 # implants and well
 DIFF_IMPLANT_ENCLOSURE = 0.125  # nsd.5a, psd.5a, and .5b on tap

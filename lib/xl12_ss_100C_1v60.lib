@@ -48,6 +48,16 @@ library ("xl12_ss_100C_1v60") {
     index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
     index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
   }
+  lu_table_template ("constraint_3x3") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.015, 0.15, 1.5");
+    index_2 ("0.015, 0.15, 1.5");
+  }
+  power_lut_template ("hidden_5") {
+    variable_1 : input_transition_time;
+    index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+  }
   cell ("xl_fill") {
     area : 1.8768;
     pg_pin ("VPWR") {
@@ -153,6 +163,252 @@ library ("xl12_ss_100C_1v60") {
             "-0.00105396, -0.000929336, -0.000644417, -0.000403629, -0.00031162", \
             "-0.000904227, -0.000930007, -0.000844824, -0.000569869, -0.000371279", \
             "0.00056025, 0.000231744, -0.000263294, -0.000497353, -0.000398744");
+        }
+      }
+    }
+  }
+  cell ("xl_latq_1") {
+    area : 16.8912;
+    cell_leakage_power : 3.3924;
+    leakage_power () {
+      when : "!D&G&!Q";
+      value : 5.66622;
+    }
+    leakage_power () {
+      when : "D&G&Q";
+      value : 2.58987;
+    }
+    leakage_power () {
+      when : "!D&!G&!Q";
+      value : 4.25578;
+    }
+    leakage_power () {
+      when : "!D&!G&Q";
+      value : 2.40733;
+    }
+    leakage_power () {
+      when : "D&!G&!Q";
+      value : 4.25579;
+    }
+    leakage_power () {
+      when : "D&!G&Q";
+      value : 1.17942;
+    }
+    pg_pin ("VPWR") {
+      voltage_name : "VPWR";
+      pg_type : "primary_power";
+    }
+    pg_pin ("VGND") {
+      voltage_name : "VGND";
+      pg_type : "primary_ground";
+    }
+    latch ("IQ", "IQN") {
+      enable : "G";
+      data_in : "D";
+    }
+    pin ("D") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00183257;
+      rise_capacitance : 0.00184446;
+      fall_capacitance : 0.00182068;
+      max_transition : 1.5;
+      internal_power () {
+        rise_power ("hidden_5") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          values ("-0.00230726, -0.00233658, -0.00236431, -0.00238189, -0.00239186");
+        }
+        fall_power ("hidden_5") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          values ("0.00248034, 0.00247769, 0.00248096, 0.00248531, 0.00248771");
+        }
+      }
+      timing () {
+        related_pin : "G";
+        timing_type : setup_falling;
+        rise_constraint ("constraint_3x3") {
+          index_1 ("0.015, 0.15, 1.5");
+          index_2 ("0.015, 0.15, 1.5");
+          values ("0.176075, 0.206232, 0.45301", \
+            "0.197698, 0.228791, 0.470784", \
+            "0.479339, 0.507368, 0.704929");
+        }
+        fall_constraint ("constraint_3x3") {
+          index_1 ("0.015, 0.15, 1.5");
+          index_2 ("0.015, 0.15, 1.5");
+          values ("0.226173, 0.253829, 0.46506", \
+            "0.193637, 0.222387, 0.433615", \
+            "0.145102, 0.174497, 0.361803");
+        }
+      }
+      timing () {
+        related_pin : "G";
+        timing_type : hold_falling;
+        rise_constraint ("constraint_3x3") {
+          index_1 ("0.015, 0.15, 1.5");
+          index_2 ("0.015, 0.15, 1.5");
+          values ("-0.133301, -0.163926, -0.394298", \
+            "-0.160957, -0.191269, -0.416174", \
+            "-0.434394, -0.461736, -0.647676");
+        }
+        fall_constraint ("constraint_3x3") {
+          index_1 ("0.015, 0.15, 1.5");
+          index_2 ("0.015, 0.15, 1.5");
+          values ("-0.164942, -0.193849, -0.390724", \
+            "-0.137328, -0.165141, -0.360646", \
+            "-0.099047, -0.129125, -0.295922");
+        }
+      }
+    }
+    pin ("G") {
+      direction : "input";
+      clock : true;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00355279;
+      rise_capacitance : 0.00354979;
+      fall_capacitance : 0.00355578;
+      max_transition : 1.5;
+      internal_power () {
+        rise_power ("hidden_5") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          values ("-0.00017306, -0.000416073, -0.000668384, -0.000750879, -0.000262689");
+        }
+        fall_power ("hidden_5") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          values ("0.0127185, 0.0100555, 0.00896108, 0.0089216, 0.0095458");
+        }
+      }
+    }
+    pin ("Q") {
+      direction : "output";
+      function : "IQ";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      max_capacitance : 0.128;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.184144, 0.204633, 0.264244, 0.445836, 1.12335", \
+            "0.192568, 0.21306, 0.272675, 0.454273, 1.13178", \
+            "0.214566, 0.235081, 0.294701, 0.476279, 1.15377", \
+            "0.28862, 0.309124, 0.368634, 0.550154, 1.22777", \
+            "0.456853, 0.480816, 0.546195, 0.731331, 1.40918");
+        }
+        rise_transition ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0786645, 0.106602, 0.207001, 0.598676, 2.25213", \
+            "0.078784, 0.1067, 0.207034, 0.598679, 2.25213", \
+            "0.0793559, 0.107116, 0.20727, 0.598723, 2.25213", \
+            "0.080077, 0.107744, 0.207633, 0.598804, 2.25213", \
+            "0.0986027, 0.127193, 0.224238, 0.604396, 2.25228");
+        }
+        cell_fall ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.247097, 0.272788, 0.336141, 0.491316, 0.970458", \
+            "0.26026, 0.282708, 0.344371, 0.499457, 0.97866", \
+            "0.281299, 0.303045, 0.364204, 0.519197, 0.998613", \
+            "0.345302, 0.366931, 0.427754, 0.582435, 1.06199", \
+            "0.487478, 0.511945, 0.579013, 0.740914, 1.22225");
+        }
+        fall_transition ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0795683, 0.105528, 0.186443, 0.424569, 1.42154", \
+            "0.0796367, 0.1056, 0.186493, 0.424559, 1.42153", \
+            "0.0800925, 0.105929, 0.186725, 0.424666, 1.42153", \
+            "0.0801271, 0.106112, 0.186999, 0.424768, 1.42151", \
+            "0.0967414, 0.12438, 0.20681, 0.437623, 1.42317");
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power ("energy_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0129993, 0.0131992, 0.0134459, 0.0137341, 0.0137981", \
+            "0.0131392, 0.0132072, 0.0133903, 0.0136843, 0.0137536", \
+            "0.0131554, 0.0131873, 0.0133419, 0.0136417, 0.0137456", \
+            "0.0131249, 0.0131418, 0.0132504, 0.0135134, 0.0137183", \
+            "0.0134058, 0.0133754, 0.0133755, 0.0135261, 0.0137622");
+        }
+        fall_power ("energy_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0168166, 0.0179169, 0.0192128, 0.0197328, 0.0199995", \
+            "0.0180964, 0.0185446, 0.0192396, 0.0196815, 0.0199526", \
+            "0.0189482, 0.0190132, 0.0192588, 0.0196218, 0.0198926", \
+            "0.019023, 0.0190343, 0.0191907, 0.0195098, 0.0197623", \
+            "0.0192852, 0.0192246, 0.0192556, 0.0194962, 0.0197446");
+        }
+      }
+      timing () {
+        related_pin : "G";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.160237, 0.180609, 0.239802, 0.420399, 1.09651", \
+            "0.167046, 0.187529, 0.247029, 0.42807, 1.10444", \
+            "0.188641, 0.209187, 0.268814, 0.450217, 1.12702", \
+            "0.270938, 0.291554, 0.351038, 0.532483, 1.20984", \
+            "0.435839, 0.46357, 0.533522, 0.72059, 1.39821");
+        }
+        rise_transition ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0785463, 0.10646, 0.206708, 0.598742, 2.25212", \
+            "0.0786466, 0.106541, 0.206728, 0.598739, 2.25212", \
+            "0.079296, 0.107007, 0.206965, 0.598785, 2.25212", \
+            "0.0821713, 0.109027, 0.207945, 0.59895, 2.25211", \
+            "0.119619, 0.148248, 0.237191, 0.608506, 2.25217");
+        }
+        cell_fall ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.284348, 0.306043, 0.366912, 0.520976, 0.999576", \
+            "0.29201, 0.313699, 0.374568, 0.528694, 1.00751", \
+            "0.315934, 0.337632, 0.39848, 0.552597, 1.03141", \
+            "0.382142, 0.403817, 0.46468, 0.618797, 1.09759", \
+            "0.49592, 0.517585, 0.578365, 0.732591, 1.21212");
+        }
+        fall_transition ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.079824, 0.105869, 0.186488, 0.424546, 1.42149", \
+            "0.0798765, 0.105939, 0.186532, 0.424571, 1.4215", \
+            "0.0802712, 0.106216, 0.186751, 0.424699, 1.42151", \
+            "0.080338, 0.106263, 0.186667, 0.424673, 1.42151", \
+            "0.0798044, 0.105842, 0.186647, 0.425322, 1.42259");
+        }
+      }
+      internal_power () {
+        related_pin : "G";
+        rise_power ("energy_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0136058, 0.0137439, 0.0139679, 0.0142174, 0.0142012", \
+            "0.013493, 0.0135532, 0.0137489, 0.0140247, 0.0140251", \
+            "0.0131413, 0.0131815, 0.0133588, 0.0136573, 0.0137188", \
+            "0.0129313, 0.0129368, 0.013025, 0.0132778, 0.0134797", \
+            "0.0140298, 0.0139656, 0.0138996, 0.0139855, 0.0142044");
+        }
+        fall_power ("energy_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0129076, 0.0152562, 0.0169405, 0.0174385, 0.0176396", \
+            "0.0153857, 0.015992, 0.0168409, 0.0172478, 0.0174592", \
+            "0.0162998, 0.0163802, 0.0166347, 0.0169665, 0.0171718", \
+            "0.0162273, 0.0162468, 0.0164294, 0.0167363, 0.0169232", \
+            "0.0165844, 0.0166065, 0.0167811, 0.0170719, 0.0172442");
         }
       }
     }

@@ -48,6 +48,16 @@ library ("xl12_tt_025C_1v80") {
     index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
     index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
   }
+  lu_table_template ("constraint_3x3") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.015, 0.15, 1.5");
+    index_2 ("0.015, 0.15, 1.5");
+  }
+  power_lut_template ("hidden_5") {
+    variable_1 : input_transition_time;
+    index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+  }
   cell ("xl_fill") {
     area : 1.8768;
     pg_pin ("VPWR") {
@@ -153,6 +163,252 @@ library ("xl12_tt_025C_1v80") {
             "-0.00150362, -0.001385, -0.00107396, -0.000744972, -0.000605324", \
             "-0.000764978, -0.00100888, -0.00115173, -0.000931005, -0.00068334", \
             "0.00325437, 0.00235358, 0.000685188, -0.000424021, -0.000602061");
+        }
+      }
+    }
+  }
+  cell ("xl_latq_1") {
+    area : 16.8912;
+    cell_leakage_power : 0.522185;
+    leakage_power () {
+      when : "!D&G&!Q";
+      value : 0.914713;
+    }
+    leakage_power () {
+      when : "D&G&Q";
+      value : 0.326675;
+    }
+    leakage_power () {
+      when : "!D&!G&!Q";
+      value : 0.72022;
+    }
+    leakage_power () {
+      when : "!D&!G&Q";
+      value : 0.319084;
+    }
+    leakage_power () {
+      when : "D&!G&!Q";
+      value : 0.720236;
+    }
+    leakage_power () {
+      when : "D&!G&Q";
+      value : 0.132182;
+    }
+    pg_pin ("VPWR") {
+      voltage_name : "VPWR";
+      pg_type : "primary_power";
+    }
+    pg_pin ("VGND") {
+      voltage_name : "VGND";
+      pg_type : "primary_ground";
+    }
+    latch ("IQ", "IQN") {
+      enable : "G";
+      data_in : "D";
+    }
+    pin ("D") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00186684;
+      rise_capacitance : 0.00187575;
+      fall_capacitance : 0.00185793;
+      max_transition : 1.5;
+      internal_power () {
+        rise_power ("hidden_5") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          values ("-0.00296361, -0.0030017, -0.00302686, -0.00303948, -0.00304691");
+        }
+        fall_power ("hidden_5") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          values ("0.00313491, 0.00313609, 0.00314047, 0.00314719, 0.00315243");
+        }
+      }
+      timing () {
+        related_pin : "G";
+        timing_type : setup_falling;
+        rise_constraint ("constraint_3x3") {
+          index_1 ("0.015, 0.15, 1.5");
+          index_2 ("0.015, 0.15, 1.5");
+          values ("0.100488, 0.124082, 0.267637", \
+            "0.12295, 0.147325, 0.279258", \
+            "0.301369, 0.319144, 0.418263");
+        }
+        fall_constraint ("constraint_3x3") {
+          index_1 ("0.015, 0.15, 1.5");
+          index_2 ("0.015, 0.15, 1.5");
+          values ("0.154102, 0.179884, 0.373342", \
+            "0.126289, 0.152539, 0.345313", \
+            "0.0688671, 0.0941601, 0.263009");
+        }
+      }
+      timing () {
+        related_pin : "G";
+        timing_type : hold_falling;
+        rise_constraint ("constraint_3x3") {
+          index_1 ("0.015, 0.15, 1.5");
+          index_2 ("0.015, 0.15, 1.5");
+          values ("-0.0761719, -0.101016, -0.224746", \
+            "-0.104611, -0.128361, -0.241837", \
+            "-0.269358, -0.287131, -0.377366");
+        }
+        fall_constraint ("constraint_3x3") {
+          index_1 ("0.015, 0.15, 1.5");
+          index_2 ("0.015, 0.15, 1.5");
+          values ("-0.113087, -0.13918, -0.318282", \
+            "-0.0908397, -0.116621, -0.293671", \
+            "-0.0382032, -0.0641795, -0.213204");
+        }
+      }
+    }
+    pin ("G") {
+      direction : "input";
+      clock : true;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00358556;
+      rise_capacitance : 0.00358525;
+      fall_capacitance : 0.00358587;
+      max_transition : 1.5;
+      internal_power () {
+        rise_power ("hidden_5") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          values ("-0.000497908, -0.000760715, -0.000989246, -0.000824324, 0.00098561");
+        }
+        fall_power ("hidden_5") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          values ("0.012045, 0.0113187, 0.0109969, 0.0114747, 0.0135283");
+        }
+      }
+    }
+    pin ("Q") {
+      direction : "output";
+      function : "IQ";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      max_capacitance : 0.128;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.107778, 0.121478, 0.163289, 0.300942, 0.830125", \
+            "0.114429, 0.128133, 0.169939, 0.30759, 0.836769", \
+            "0.132049, 0.14578, 0.187541, 0.325136, 0.854335", \
+            "0.185305, 0.199827, 0.24259, 0.380386, 0.909705", \
+            "0.270072, 0.288283, 0.336906, 0.477603, 1.00715");
+        }
+        rise_transition ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0494297, 0.0701462, 0.147988, 0.461734, 1.76436", \
+            "0.0496371, 0.0702678, 0.148024, 0.461738, 1.76436", \
+            "0.0504592, 0.0708984, 0.148282, 0.461777, 1.76437", \
+            "0.0553554, 0.0755729, 0.151513, 0.462284, 1.76437", \
+            "0.0742837, 0.0963212, 0.168318, 0.467518, 1.76507");
+        }
+        cell_fall ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.173781, 0.189187, 0.232116, 0.336827, 0.653929", \
+            "0.181305, 0.196665, 0.239554, 0.344265, 0.661396", \
+            "0.199827, 0.215158, 0.257954, 0.36261, 0.679738", \
+            "0.261893, 0.277341, 0.320127, 0.424797, 0.741903", \
+            "0.387564, 0.405795, 0.455452, 0.569115, 0.890107");
+        }
+        fall_transition ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0558866, 0.0740267, 0.128568, 0.281826, 0.924051", \
+            "0.0559916, 0.0741136, 0.12862, 0.281858, 0.924056", \
+            "0.0565167, 0.0745702, 0.128932, 0.282078, 0.924077", \
+            "0.0581449, 0.0760222, 0.129904, 0.282374, 0.92411", \
+            "0.0752891, 0.0952816, 0.152458, 0.299854, 0.928651");
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power ("energy_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0162449, 0.0162938, 0.016517, 0.0169322, 0.0172173", \
+            "0.01617, 0.0162145, 0.0164317, 0.0168443, 0.0171282", \
+            "0.0161022, 0.0161426, 0.016339, 0.0167335, 0.017029", \
+            "0.0161694, 0.0161669, 0.0162436, 0.0165513, 0.0168881", \
+            "0.0172511, 0.0171569, 0.0170441, 0.0171227, 0.0174183");
+        }
+        fall_power ("energy_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.023563, 0.0239143, 0.0244326, 0.0248689, 0.0251389", \
+            "0.0239849, 0.0240693, 0.0243746, 0.0247923, 0.0250572", \
+            "0.0241634, 0.0241148, 0.0243005, 0.0246921, 0.024951", \
+            "0.0241902, 0.0240994, 0.0241994, 0.0245513, 0.0248276", \
+            "0.0254691, 0.0251909, 0.0250192, 0.0252251, 0.0255087");
+        }
+      }
+      timing () {
+        related_pin : "G";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0945764, 0.108245, 0.149927, 0.28723, 0.815794", \
+            "0.100886, 0.114612, 0.15644, 0.29401, 0.822782", \
+            "0.120953, 0.134695, 0.176425, 0.314046, 0.843118", \
+            "0.179783, 0.195015, 0.238418, 0.376373, 0.905622", \
+            "0.256453, 0.277429, 0.330788, 0.473485, 1.00327");
+        }
+        rise_transition ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0493556, 0.0700666, 0.147822, 0.461773, 1.76436", \
+            "0.0495121, 0.0701471, 0.147853, 0.461776, 1.76436", \
+            "0.0505448, 0.0708786, 0.148175, 0.461805, 1.76436", \
+            "0.0610664, 0.0805658, 0.154009, 0.462696, 1.76439", \
+            "0.0890923, 0.113371, 0.182221, 0.471578, 1.7657");
+        }
+        cell_fall ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.189635, 0.204974, 0.247598, 0.351812, 0.668425", \
+            "0.196339, 0.211673, 0.254296, 0.358531, 0.675221", \
+            "0.21365, 0.228978, 0.271604, 0.375854, 0.692527", \
+            "0.246024, 0.261249, 0.303896, 0.408193, 0.72488", \
+            "0.286993, 0.302184, 0.344546, 0.448707, 0.765493");
+        }
+        fall_transition ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0560851, 0.0742203, 0.128481, 0.281825, 0.924048", \
+            "0.0561455, 0.0742825, 0.128525, 0.28186, 0.924053", \
+            "0.0567569, 0.0747696, 0.128759, 0.282054, 0.924072", \
+            "0.0555753, 0.0739464, 0.1287, 0.282102, 0.924102", \
+            "0.0554221, 0.0735958, 0.128266, 0.281872, 0.924875");
+        }
+      }
+      internal_power () {
+        related_pin : "G";
+        rise_power ("energy_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0167999, 0.0168513, 0.0170911, 0.0174729, 0.017671", \
+            "0.0164297, 0.0164832, 0.0167328, 0.0171413, 0.0173603", \
+            "0.0159881, 0.0160339, 0.0162415, 0.0166447, 0.0169231", \
+            "0.0163078, 0.0162702, 0.0162813, 0.016547, 0.0168937", \
+            "0.0200619, 0.0199112, 0.0196894, 0.0196369, 0.0198692");
+        }
+        fall_power ("energy_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0204078, 0.0208468, 0.0214185, 0.0218208, 0.0220519", \
+            "0.0207205, 0.020832, 0.0211441, 0.0215309, 0.0217677", \
+            "0.0206149, 0.0205654, 0.0207485, 0.0211178, 0.0213459", \
+            "0.020527, 0.0204799, 0.0206615, 0.021016, 0.0212251", \
+            "0.0221129, 0.0220663, 0.0222339, 0.0225745, 0.0227774");
         }
       }
     }

@@ -10,11 +10,27 @@ from tests.samples import SAMPLE, variant
 
 KIT_TT = Path(__file__).parent / "fixtures" / "sky130_fd_sc_hd__tt_025C_1v80.inv_1.lib"
 KIT_INV = "sky130_fd_sc_hd__inv_1"
+LATCH = Path(__file__).parent / "cases" / "xl12_latch_sample.lib"
+KIT_LATCH_TT = Path(__file__).parent / "fixtures" / "sky130_fd_sc_hd__tt_025C_1v80.dlxtp_1.lib"
+LATCH_GROUP = '    latch ("IQ", "IQN") {\n      enable : "G";\n      data_in : "D";\n    }\n'
 INV_RISE = '''          values ("0.030, 0.050, 0.120", \\'''
 
 
 def inverter_table(library, kind="cell_rise"):
     return library.table(library.timing("xl_inv_1", "Y", "A")[0], kind)
+
+
+def setup_table(library, kind="rise_constraint"):
+    group, = library.constraints("xl_latq_1", "D", "G", "setup_falling")
+    return library.table(group, kind)
+
+
+def latch_variant(tmp_path, new):
+    text = LATCH.read_text()
+    assert text.count(LATCH_GROUP) == 1
+    path = tmp_path / "variant.lib"
+    path.write_text(text.replace(LATCH_GROUP, new))
+    return path
 
 
 def line_of(path, needle):
@@ -102,6 +118,65 @@ def test_value_that_is_no_number_fails(tmp_path):
     path = variant(tmp_path, INV_RISE, INV_RISE.replace("0.050", "0.05O"))
     with pytest.raises(LibertyError, match=f":{line_of(path, '0.05O')}: '0.05O' is not a number"):
         inverter_table(liberty.Library(path))
+
+
+# constraint tables
+
+def test_constraint_axes():
+    table = setup_table(liberty.Library(LATCH))
+    assert table.variables == ["related_pin_transition", "constrained_pin_transition"]
+    # rows by the transition of G, columns by that of D
+    assert table.at(related=0.15, constrained=0.015) == 0.050
+    assert table.at(related=0.015, constrained=0.15) == 0.085
+    assert table.at(0.15) == 0.075
+    # halfway along D at the first G point: (0.060 + 0.085) / 2
+    assert table.at(related=0.015, constrained=0.0825) == pytest.approx(0.0725, abs=1e-12)
+
+
+def test_middle_of_a_constraint_table():
+    library = liberty.Library(LATCH)
+    assert setup_table(library).middle() == (0.075, [0.15, 0.15])
+    group, = library.constraints("xl_latq_1", "D", "G", "hold_falling")
+    assert library.table(group, "fall_constraint").middle() == (-0.060, [0.15, 0.15])
+
+
+def test_constraint_table_has_no_single_slew():
+    with pytest.raises(LibertyError, match="no single transition index"):
+        setup_table(liberty.Library(LATCH)).slews()
+
+
+def test_constraint_outside_the_grid_is_refused():
+    with pytest.raises(LibertyError, match="related_pin_transition 2 lies outside the range 0.015 to 1.5"):
+        setup_table(liberty.Library(LATCH)).at(related=2.0, constrained=0.15)
+
+
+def test_kit_constraint_table():
+    kit = liberty.Library(KIT_LATCH_TT)
+    group, = kit.constraints("sky130_fd_sc_hd__dlxtp_1", "D", "GATE", "hold_falling")
+    table = kit.table(group, "fall_constraint")
+    assert table.variables == ["related_pin_transition", "constrained_pin_transition"]
+    assert table.at(related=0.5, constrained=0.01) == 0.1478659
+    assert table.middle() == (-0.0126484, [0.5, 0.5])
+
+
+# latch groups
+
+def test_latch_groups():
+    assert liberty.Library(LATCH).latch("xl_latq_1") == ("IQ", "IQN", "G", "D")
+    assert liberty.Library(LATCH).latch("xl_inv_1") is None
+    assert liberty.Library(KIT_LATCH_TT).latch("sky130_fd_sc_hd__dlxtp_1") == ("IQ", "IQ_N", "GATE", "D")
+
+
+def test_latch_with_a_clear_fails(tmp_path):
+    path = latch_variant(tmp_path, LATCH_GROUP.replace("    }\n", '      clear : "!R";\n    }\n'))
+    with pytest.raises(LibertyError, match="the latch of xl_latq_1 has clear, which this reader does not take"):
+        liberty.Library(path).latch("xl_latq_1")
+
+
+def test_latch_without_enable_fails(tmp_path):
+    path = latch_variant(tmp_path, LATCH_GROUP.replace('      enable : "G";\n', ""))
+    with pytest.raises(LibertyError, match="latch .* has no attribute enable"):
+        liberty.Library(path).latch("xl_latq_1")
 
 
 # garbled and truncated files

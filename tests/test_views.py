@@ -212,3 +212,19 @@ def test_index_page():
     text = datasheet.index_page(["xl_inv_1", "xl_tap"])
     assert text.startswith(".. written by python3 -m exlatt.views.datasheet\n")
     assert "   xl_inv_1\n   xl_tap\n" in text
+
+
+def test_timing_type_the_writer_does_not_model_fails(tmp_path):
+    path = variant(tmp_path, "timing_type : combinational;", "timing_type : rising_edge;")
+    library = liberty.Library(path, whole=True)
+    with pytest.raises(VerilogError, match="arc A to Y is rising_edge, which the writer does not model"):
+        verilog.verilog_text(library, "xl_inv_1", CELLS["xl_inv_1"])
+
+
+def test_timing_group_of_an_input_fails(tmp_path):
+    path = variant(tmp_path, "      fall_capacitance : 0.0024;\n",
+                   '      fall_capacitance : 0.0024;\n      timing () {\n        related_pin : "A";\n'
+                   "        timing_type : min_pulse_width;\n      }\n")
+    library = liberty.Library(path, whole=True)
+    with pytest.raises(VerilogError, match="min_pulse_width timing group of A related to A"):
+        verilog.verilog_text(library, "xl_inv_1", CELLS["xl_inv_1"])

@@ -14,6 +14,8 @@ class CellSpec:
     logic: dict = dataclasses.field(default_factory=dict)
     summary: str = ""
     lef_class: str = "CORE"
+    latch: tuple = ()   # (enable, data) of a level-sensitive latch whose state the logic names IQ
+    storage: str = ""   # the latch's internal node that holds the complement of its state
 
     def generator(self):
         return getattr(importlib.import_module(self.module), self.function)
@@ -31,6 +33,8 @@ CELLS = {
                            summary="one four-terminal switch with contacted arms"),
     "xl_inv_1": CellSpec("exlatt.cells.inv", "inv_1", True, {"A": "INPUT", "Y": "OUTPUT"}, {"Y": "!A"},
                          summary="inverter"),
+    "xl_latq_1": CellSpec("exlatt.cells.latch", "latq_1", True, {"D": "INPUT", "G": "INPUT", "Q": "OUTPUT"},
+                          {"Q": "IQ"}, summary="positive-level latch, Q = D while G = 1", latch=("G", "D"), storage="M"),
     "xl_tap": CellSpec("exlatt.cells.tap", "build", True, {},
                        summary="ties the nwell to VPWR and the substrate to VGND", lef_class="CORE WELLTAP"),
     "xl_fill": CellSpec("exlatt.cells.fill", "build", True, {}, summary="fills one site of a row",

@@ -11,6 +11,12 @@ from exlatt import cells
 from exlatt.characterize import cell, corners, writer
 
 
+def timed(*args):
+    started = time.monotonic()
+    result = cell.characterize(*args)
+    return result, time.monotonic() - started
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=writer.COMMAND)
     parser.add_argument("cells", nargs="*")
@@ -43,14 +49,18 @@ def main(argv=None):
             for name in names:
                 folder = out / "characterize" / corner.name / name
                 netlist = Path(args.netlists) / f"{name}.spice"
-                tasks[pool.submit(cell.characterize, cells.CELLS[name], name, corner, netlist, folder)] = (corner, name)
+                tasks[pool.submit(timed, cells.CELLS[name], name, corner, netlist, folder)] = (corner, name)
         results, failures = {}, []
         for future in concurrent.futures.as_completed(tasks):
             corner, name = tasks[future]
             try:
-                results.setdefault(corner.name, []).append(future.result())
+                result, seconds = future.result()
             except Exception as error:
                 failures.append(f"{name} at {corner.name}: {error}" if name not in str(error) else str(error))
+                continue
+            results.setdefault(corner.name, []).append(result)
+            if result.devices:
+                print(f"{name} at {corner.name}: {seconds:.1f} s")
     if failures:
         for failure in sorted(failures):
             print(f"characterisation failed: {failure}", file=sys.stderr)

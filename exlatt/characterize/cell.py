@@ -39,6 +39,7 @@ class Arc:
     related: str
     sense: str
     tables: dict        # cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power: ns, pJ
+    timing_type: str = "combinational"
 
 
 @dataclasses.dataclass
@@ -51,6 +52,8 @@ class Result:
     capacitance: dict   # pin -> (rise pF, fall pF)
     arcs: list
     devices: int
+    constraints: list = dataclasses.field(default_factory=list)
+    pin_power: dict = dataclasses.field(default_factory=dict)     # pin -> (rise, fall) energy by transition, pJ
 
 
 def settle_time(slew, load):
@@ -69,8 +72,9 @@ def plan(spec, cell, corner):
 
     states = list(itertools.product((0, 1), repeat=len(inputs)))
     for index, state in enumerate(states):
-        params = {f"v0_{pin.lower()}": level * corner.vdd for pin, level in zip(inputs, state)}
-        params.update({f"v1_{pin.lower()}": level * corner.vdd for pin, level in zip(inputs, state)})
+        params = {}
+        for pin, level in zip(inputs, state):
+            params.update(deck.waveform(pin, level * corner.vdd, [], slews[0] * 1e-9))
         runs.append(deck.OperatingPoint(f"leak{index}", params))
         measures.append(("leakage", tuple(zip(inputs, state)), f"leak{index}"))
 
@@ -89,13 +93,12 @@ def plan(spec, cell, corner):
                     t1 = SETTLE_BASE
                     t2 = t1 + slew + hold
                     stop = t2 + slew + hold
-                    params = {"tslew": slew, "t1": t1, "t2": t2}
+                    params = {}
                     for other in outputs:
                         params[f"cload_{other.lower()}"] = load if other == output else loads[0] * 1e-12
                     for other, level in item.side:
-                        params[f"v0_{other.lower()}"] = params[f"v1_{other.lower()}"] = level * corner.vdd
-                    params[f"v0_{pin.lower()}"] = 0
-                    params[f"v1_{pin.lower()}"] = corner.vdd
+                        params.update(deck.waveform(other, level * corner.vdd, [], slew))
+                    params.update(deck.waveform(pin, 0, [(t1, corner.vdd), (t2, 0)], slew))
                     label = f"{output}_{pin}_{side_index}_{slew_index}_{load_index}".lower()
                     probes = [f"v({deck.node(pin)})", f"v({deck.node(output)})", f"i(vin_{pin.lower()})", "i(vvpwr)"]
                     runs.append(deck.Transient(label, params, stop, max(min(slew / 25, 5e-12), 0.5e-12), probes))
@@ -166,6 +169,9 @@ def run_ngspice(folder, deck_text):
 
 def characterize(spec, cell, corner, netlist, folder):
     """Runs one cell at one corner and returns its figures. Any failed run or missing figure raises."""
+    if spec.latch:
+        from exlatt.characterize import latch
+        return latch.characterize(spec, cell, corner, netlist, folder, SLEWS_NS, LOADS_PF)
     ports = deck.subckt_ports(netlist, cell)
     inputs, outputs = spec.inputs(), spec.outputs()
     slews, loads = SLEWS_NS, LOADS_PF

@@ -14,14 +14,45 @@ class DeckError(Exception):
     pass
 
 
+# every input source has this many edges; the ones a run leaves unused lie past its end
+EDGES = 8
+FAR = 1.0
+
+
 @dataclasses.dataclass
 class Transient:
-    """One transient: the input pin makes a full pulse from its start level and back, the other inputs stay."""
+    """One transient whose probes wrdata writes."""
     label: str
     params: dict
     stop: float
     max_step: float
     probes: list
+
+
+@dataclasses.dataclass
+class Bisection:
+    """The least separation at which a cell passes, searched inside ngspice.
+
+    The separation x moves one edge parameter to base + direction * x and the stop time to stop + |x|. A run
+    passes when the probe, its final level or its extreme from window on, lies beyond the threshold. The search
+    starts from first, or from the pass end of the previous bisection widened by half_width on both sides, runs
+    both ends, and halves the bracket a fixed number of times only if the low end fails and the high end passes.
+    """
+    label: str
+    params: dict
+    moving: str
+    base: float
+    direction: int
+    stop: float
+    max_step: float
+    probe: str
+    test: str           # final, min or max
+    window: float
+    threshold: float
+    above: bool
+    first: tuple = ()
+    half_width: float = 0.0
+    iterations: int = 12
 
 
 @dataclasses.dataclass
@@ -49,25 +80,99 @@ def number(value):
     return f"{value:.6g}"
 
 
-def deck_text(cell, corner, netlist, ports, inputs, outputs, runs, spice_options):
+def waveform(pin, start, edges, slew):
+    """Parameters of one input: its start level and up to EDGES ramps, each given as (start time, level)."""
+    name = pin.lower()
+    if len(edges) > EDGES:
+        raise DeckError(f"input {pin}: {len(edges)} edges, where the deck has {EDGES}")
+    params = {f"s_{name}": slew, f"l0_{name}": start}
+    level, previous = start, 0.0
+    for index in range(1, EDGES + 1):
+        if index <= len(edges):
+            time, level = edges[index - 1]
+            if time <= previous:
+                raise DeckError(f"input {pin}: edge {index} at {time:.4g} s starts before the previous one ends")
+            previous = time + slew
+        else:
+            time = FAR + index * 1e-9
+        params[f"e{index}_{name}"] = time
+        params[f"l{index}_{name}"] = level
+    return params
+
+
+def source(pin):
+    name = pin.lower()
+    points = [f"0 {{l0_{name}}}"]
+    for index in range(1, EDGES + 1):
+        points.append(f"{{e{index}_{name}}} {{l{index - 1}_{name}}} {{e{index}_{name}+s_{name}}} {{l{index}_{name}}}")
+    return f"vin_{name} {node(pin)} 0 pwl({' '.join(points)})"
+
+
+def evaluation(search, variable):
+    """Control lines that run the cell at the separation held in variable and set xl_pass to 1 or 0."""
+    lines = [f"let xl_work = {number(search.base)} + ({search.direction}) * ($" + variable + ")",
+             'set xl_edge = "$&xl_work"',
+             f"let xl_work = {number(search.stop)} + abs($" + variable + ")",
+             'set xl_stop = "$&xl_work"',
+             f"let xl_work = {number(search.stop + 4 * search.max_step)} + abs($" + variable + ")",
+             'set xl_end = "$&xl_work"',
+             f"alterparam {search.moving} = $xl_edge",
+             "reset",
+             f"tran {number(search.max_step / 4)} $xl_end 0 {number(search.max_step)}"]
+    if search.test == "final":
+        lines.append(f"meas tran xl_probe find {search.probe} at=$xl_stop")
+    elif search.test in ("min", "max"):
+        lines.append(f"meas tran xl_probe {search.test} {search.probe} from={number(search.window)} to=$xl_stop")
+    else:
+        raise DeckError(f"{search.label}: unknown test {search.test}")
+    sense = ">" if search.above else "<"
+    lines += [f"if xl_probe {sense} {number(search.threshold)}", "set xl_pass = 1", "else", "set xl_pass = 0", "end",
+              "destroy all"]
+    return lines
+
+
+def bisection_lines(search):
+    if search.first:
+        low, high = search.first
+        lines = [f"set xl_lo = {number(low)}", f"set xl_hi = {number(high)}", f"set xl_prev = {number(high)}"]
+    else:
+        width = number(search.half_width)
+        lines = [f"let xl_work = $xl_prev - {width}", 'set xl_lo = "$&xl_work"',
+                 f"let xl_work = $xl_prev + {width}", 'set xl_hi = "$&xl_work"']
+    lines += evaluation(search, "xl_lo") + ["set xl_lopass = $xl_pass"]
+    lines += evaluation(search, "xl_hi") + ["set xl_hipass = $xl_pass"]
+    lines += ["if $xl_lopass eq 0", "if $xl_hipass eq 1", f"repeat {search.iterations}",
+              "let xl_work = ($xl_lo + $xl_hi) / 2", 'set xl_mid = "$&xl_work"']
+    lines += evaluation(search, "xl_mid")
+    lines += ["if $xl_pass eq 1", 'set xl_hi = "$xl_mid"', "else", 'set xl_lo = "$xl_mid"', "end", "end",
+              'set xl_prev = "$xl_hi"', "end", "end"]
+    for name in ("lopass", "hipass", "lo", "hi"):
+        lines.append(f'echo "{MARK} {search.label}_{name} $xl_{name}"')
+    return lines
+
+
+def deck_text(cell, corner, netlist, ports, inputs, outputs, runs, spice_options, storage=""):
+    """With storage, the operating points start that inner node from the parameter nodeset, so that a run
+    picks which of a latch's two states it solves."""
     lines = [f"* characterisation of {cell} at {corner.name}", *corner.model_lines(), f".include {Path(netlist).resolve()}"]
 
-    params = {"tslew": 1e-10, "t1": 1e-10, "t2": 1e-9, "cside": 1e-15}
+    params = {"cside": 1e-15}
+    if storage:
+        params["nodeset"] = 0
     for pin in inputs:
-        params[f"v0_{pin.lower()}"] = 0
-        params[f"v1_{pin.lower()}"] = 0
+        params.update(waveform(pin, 0, [], 1e-10))
     lines.append(".param " + " ".join(f"{name}={number(value)}" for name, value in params.items()))
 
     unknown = [port for port in ports if port not in SUPPLIES and port not in inputs and port not in outputs]
     if unknown:
         raise DeckError(f"{cell}: ports {', '.join(unknown)} are neither supplies nor signal pins")
     lines.append(f"xdut {' '.join(node(port) for port in ports)} {cell}")
+    if storage:
+        lines.append(f".nodeset v(xdut.{storage.lower()})={{nodeset}}")
     for supply, level in SUPPLIES.items():
         lines.append(f"v{supply.lower()} {node(supply)} 0 {level}")
     for pin in inputs:
-        low, high = f"{{v0_{pin.lower()}}}", f"{{v1_{pin.lower()}}}"
-        lines.append(f"vin_{pin.lower()} {node(pin)} 0 pwl(0 {low} {{t1}} {low} {{t1+tslew}} {high} "
-                     f"{{t2}} {high} {{t2+tslew}} {low})")
+        lines.append(source(pin))
     for pin in outputs:
         lines.append(f"cload_{pin.lower()} {node(pin)} 0 {{cload_{pin.lower()}}}")
         lines.append(f".param cload_{pin.lower()}={{cside}}")
@@ -81,6 +186,9 @@ def deck_text(cell, corner, netlist, ports, inputs, outputs, runs, spice_options
         for name, value in changed.items():
             lines.append(f"alterparam {name}={number(value)}")
         current.update(run.params)
+        if isinstance(run, Bisection):
+            lines += bisection_lines(run)
+            continue
         lines.append("reset")
         if isinstance(run, Transient):
             # run a little past the last window, which ngspice may otherwise end a rounding short of
@@ -90,6 +198,9 @@ def deck_text(cell, corner, netlist, ports, inputs, outputs, runs, spice_options
             lines.append("op")
             lines.append("let supply_current = i(vvpwr)")
             lines.append(f'echo "{MARK} {run.label} $&supply_current"')
+            for pin in outputs:
+                lines.append(f"let output_level = v({node(pin)})")
+                lines.append(f'echo "{MARK} {run.label}_{pin.lower()} $&output_level"')
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -88,6 +88,45 @@ def header(corner, slews, loads):
     return lines
 
 
+def one_row(name, template, index, values, indent):
+    pad = " " * indent
+    return [f'{pad}{name} ("{template}") {{', f'{pad}  index_1 ("{row(index)}");', f'{pad}  values ("{row(values)}");',
+            f"{pad}}}"]
+
+
+def constraint_templates(results):
+    lines, seen = [], set()
+    for result in results:
+        for constraint in result.constraints:
+            key = (tuple(constraint.related_slews), tuple(constraint.constrained_slews))
+            if key in seen:
+                continue
+            seen.add(key)
+            lines += [f'  lu_table_template ("{constraint_template(*key)}") {{',
+                      "    variable_1 : related_pin_transition;",
+                      "    variable_2 : constrained_pin_transition;",
+                      f'    index_1 ("{row(key[0])}");',
+                      f'    index_2 ("{row(key[1])}");',
+                      "  }"]
+        if result.pin_power:
+            key = ("hidden", tuple(result.slews))
+            if key not in seen:
+                seen.add(key)
+                lines += [f'  power_lut_template ("{hidden_template(result.slews)}") {{',
+                          "    variable_1 : input_transition_time;",
+                          f'    index_1 ("{row(result.slews)}");',
+                          "  }"]
+    return lines
+
+
+def constraint_template(related, constrained):
+    return f"constraint_{len(related)}x{len(constrained)}"
+
+
+def hidden_template(slews):
+    return f"hidden_{len(slews)}"
+
+
 def templates(shapes):
     lines = []
     for slews, loads in sorted(shapes):
@@ -121,16 +160,37 @@ def cell_group(spec, result, area):
                 lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {value(power)};", "    }"]
     lines += ['    pg_pin ("VPWR") {', '      voltage_name : "VPWR";', '      pg_type : "primary_power";', "    }",
               '    pg_pin ("VGND") {', '      voltage_name : "VGND";', '      pg_type : "primary_ground";', "    }"]
+    if spec.latch:
+        enable, data = spec.latch
+        lines += ['    latch ("IQ", "IQN") {', f'      enable : "{enable}";', f'      data_in : "{data}";', "    }"]
 
     for pin in spec.inputs():
         rise, fall = result.capacitance[pin]
-        lines += [f'    pin ("{pin}") {{', '      direction : "input";',
-                  '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";',
+        lines += [f'    pin ("{pin}") {{', '      direction : "input";']
+        if spec.latch and pin == spec.latch[0]:
+            lines.append("      clock : true;")
+        lines += ['      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";',
                   f"      capacitance : {value((rise + fall) / 2)};",
                   f"      rise_capacitance : {value(rise)};",
                   f"      fall_capacitance : {value(fall)};",
-                  f"      max_transition : {value(result.slews[-1])};",
-                  "    }"]
+                  f"      max_transition : {value(result.slews[-1])};"]
+        if pin in result.pin_power:
+            rise_energy, fall_energy = result.pin_power[pin]
+            lines += ["      internal_power () {"]
+            lines += one_row("rise_power", hidden_template(result.slews), result.slews, rise_energy, 8)
+            lines += one_row("fall_power", hidden_template(result.slews), result.slews, fall_energy, 8)
+            lines += ["      }"]
+        for constraint in result.constraints:
+            if constraint.pin != pin:
+                continue
+            template = constraint_template(constraint.related_slews, constraint.constrained_slews)
+            lines += ["      timing () {", f'        related_pin : "{constraint.related}";',
+                      f"        timing_type : {constraint.timing_type};"]
+            for name in ("rise_constraint", "fall_constraint"):
+                lines += table(name, template, constraint.related_slews, constraint.constrained_slews,
+                               constraint.tables[name], 8)
+            lines += ["      }"]
+        lines.append("    }")
 
     suffix = template_suffix(result.slews, result.loads)
     for pin in spec.outputs():
@@ -142,7 +202,7 @@ def cell_group(spec, result, area):
             if arc.output != pin:
                 continue
             lines += ["      timing () {", f'        related_pin : "{arc.related}";',
-                      f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+                      f"        timing_sense : {arc.sense};", f"        timing_type : {arc.timing_type};"]
             for name in TABLES:
                 lines += table(name, f"delay_{suffix}", result.slews, result.loads, arc.tables[name], 8)
             lines += ["      }", "      internal_power () {", f'        related_pin : "{arc.related}";']
@@ -164,7 +224,7 @@ def liberty(corner, results, specs, lef_folder):
         if result.arcs:
             shapes.add((tuple(result.slews), tuple(result.loads)))
     first = results[0]
-    lines = header(corner, first.slews, first.loads) + templates(shapes)
+    lines = header(corner, first.slews, first.loads) + templates(shapes) + constraint_templates(results)
     for result in sorted(results, key=lambda item: item.cell):
         area = lef_area(Path(lef_folder) / f"{result.cell}.lef", result.cell)
         lines += cell_group(specs[result.cell], result, area)

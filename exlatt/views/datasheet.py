@@ -8,6 +8,7 @@ from pathlib import Path
 
 from exlatt import cells, config as configuration, liberty
 from exlatt.views.lef import LefError, read_macro
+from exlatt.views.verilog import STATE, delay_paths
 
 COMMAND = "python3 -m exlatt.views.datasheet"
 OURS = {"tt": "build/lib/xl12_tt_025C_1v80.lib", "ss": "build/lib/xl12_ss_100C_1v60.lib"}
@@ -28,6 +29,7 @@ LOAD = 0.01
 # nearest sky130_fd_sc_hd cell, and its names of pins that differ from ours
 KIT_CELLS = {
     "xl_inv_1": ("sky130_fd_sc_hd__inv_1", {}),
+    "xl_latq_1": ("sky130_fd_sc_hd__dlxtp_1", {"G": "GATE"}),
 }
 
 
@@ -51,21 +53,44 @@ def largest(values, what):
 
 
 def timing_arcs(library, cell):
-    """(input, output) pairs of the cell's timing groups, in the order of the file."""
+    """(input, output) pairs of the cell's delay groups, in the order of the file."""
     arcs = []
     for pin in cell.subgroups("pin"):
         for group in pin.subgroups("timing"):
+            if group.timing_type() not in liberty.DELAY_TIMING | liberty.CONSTRAINT_TIMING:
+                raise DatasheetError(f"{group.where()}: {cell.name} has a {group.timing_type()} timing group, "
+                                     "which the page does not show")
+            if group.timing_type() not in liberty.DELAY_TIMING:
+                continue
             for related in group.related():
                 if (related, pin.name) not in arcs:
                     arcs.append((related, pin.name))
     return arcs
 
 
-def figures(library, name, arcs, inputs, pins=None, edge=EDGE, load=LOAD):
+def constraint_arcs(cell):
+    """(constrained pin, related pin, timing type) of the cell's setup and hold groups, in the order of the file."""
+    found = []
+    for pin in cell.subgroups("pin"):
+        for group in pin.subgroups("timing"):
+            if group.timing_type() in liberty.CONSTRAINT_TIMING:
+                for related in group.related():
+                    if (pin.name, related, group.timing_type()) not in found:
+                        found.append((pin.name, related, group.timing_type()))
+    return found
+
+
+def input_energy(library, cell, pin):
+    """internal_power groups of an input pin that name no related pin: its energy while no output switches."""
+    return [group for group in library.pin(cell, pin).subgroups("internal_power") if not group.has("related_pin")]
+
+
+def figures(library, name, arcs, inputs, pins=None, edge=EDGE, load=LOAD, constraints=(), hidden=()):
     """Figures of one cell at one physical edge and load, by row.
 
-    arcs and inputs use our pin names; pins maps them to the library's where they differ.
-    Delays, transitions and energies are the largest over the groups of an arc.
+    arcs, inputs, constraints and hidden use our pin names; pins maps them to the library's where they differ.
+    Delays, transitions, energies, setup and hold are the largest over the groups of an arc. Setup and
+    hold take the same edge on both pins. hidden are the inputs whose energy without an output change is given.
     """
     pins = pins or {}
     cell = library.cell(name)
@@ -93,6 +118,26 @@ def figures(library, name, arcs, inputs, pins=None, edge=EDGE, load=LOAD):
                          for group in powers], "internal energy")
         rows[(f"{related} to {output}, internal energy, rise plus fall", "fJ")] = \
             energy * library.energy_scale() * 1000
+
+    for pin in hidden:
+        groups = input_energy(library, cell, pins.get(pin, pin))
+        if not groups:
+            raise DatasheetError(f"{cell.where()}: {name} has no internal_power of {pins.get(pin, pin)} alone")
+        energy = largest([library.table(group, "rise_power").at(slew) + library.table(group, "fall_power").at(slew)
+                          for group in groups], "internal energy")
+        rows[(f"{pin} alone, internal energy, rise plus fall", "fJ")] = energy * library.energy_scale() * 1000
+
+    for constrained, related, timing_type in constraints:
+        theirs_constrained, theirs_related = pins.get(constrained, constrained), pins.get(related, related)
+        groups = library.constraints(cell, theirs_constrained, theirs_related, timing_type)
+        if not groups:
+            raise DatasheetError(f"{cell.where()}: {name} has no {timing_type} of {theirs_constrained} "
+                                 f"to {theirs_related}")
+        check, edge_name = timing_type.split("_")
+        for kind, label in (("rise_constraint", "rising"), ("fall_constraint", "falling")):
+            value = largest([library.table(group, kind).at(related=slew, constrained=slew) for group in groups], kind)
+            rows[(f"{constrained} {check} to {related} {edge_name}, {constrained} {label}", "ps")] = \
+                value * time * 1000
 
     for pin in inputs:
         group = library.pin(cell, pins.get(pin, pin))
@@ -207,6 +252,9 @@ def page(name, spec, sources):
     if spec.logic:
         lines += table(["Output", "Function"], [(output, f"``{spec.logic[output]}``") for output in spec.outputs()])
         lines += [""]
+    if spec.latch:
+        enable, data = spec.latch
+        lines += table(["State", "Written", "From"], [(STATE, f"while {enable} = 1", data)]) + [""]
 
     lines += ["Pins", "----", ""]
     # a lattice cell may carry VGND alone
@@ -259,18 +307,27 @@ def figures_section(name, spec, sources):
             and not first.cell(name).has("cell_leakage_power"):
         return ["Figures", "-------", "", *paragraph("The Liberty cell holds only the area, as the cell has no "
                                                      "signal pins.")]
-    for output, function in spec.logic.items():
-        for related in liberty.support(liberty.parse_function(function)):
+    for output in spec.logic:
+        for related, _ in delay_paths(spec, output):
             if (related, output) not in arcs:
                 raise DatasheetError(f"{first.cell(name).where()}: {name} has no timing arc from {related} to {output}")
+    constraints = constraint_arcs(first.cell(name))
+    if spec.latch:
+        enable, data = spec.latch
+        for timing_type in ("setup_falling", "hold_falling"):
+            if (data, enable, timing_type) not in constraints:
+                raise DatasheetError(f"{first.cell(name).where()}: {name} has no {timing_type} of {data} to {enable}")
 
-    columns = {corner: figures(sources.ours[corner], name, arcs, inputs) for corner in corners}
+    hidden = [pin for pin in inputs if input_energy(first, first.cell(name), pin)]
+    columns = {corner: figures(sources.ours[corner], name, arcs, inputs, constraints=constraints, hidden=hidden)
+               for corner in corners}
     header = ["Figure", "Unit", *(f"{corner}" for corner in corners)]
     kit_name = None
     if name in KIT_CELLS:
         kit_name, pins = KIT_CELLS[name]
         for corner in corners:
-            columns[f"kit {corner}"] = figures(sources.kit_library(corner), kit_name, arcs, inputs, pins)
+            columns[f"kit {corner}"] = figures(sources.kit_library(corner), kit_name, arcs, inputs, pins,
+                                               constraints=constraints, hidden=hidden)
         header += [f"{kit_name.split('__')[-1]} {corner}" for corner in corners]
     keys = list(columns[corners[0]])
     rows = [(label, unit, *(number(column[(label, unit)]) for column in columns.values())) for label, unit in keys]
@@ -287,9 +344,20 @@ def figures_section(name, spec, sources):
         text.append(f"The nearest cell of the PDK is {kit_name}. Its libraries hold 20 % to 80 % times "
                     f"(slew_derate_from_library {kit.slew_measure()[2]:g}), so the same ramp is the index value "
                     f"{slew_kit:.4g} ns there.")
+        if pins:
+            text.append("Our " + ", and our ".join(f"{ours} is its {theirs}" for ours, theirs in pins.items()) + ".")
     text.append("Output transitions are given as 20 % to 80 % times in every column. The internal energy of "
                 "an arc is the sum of its rise and fall energy. Where an arc has several timing or power "
-                "groups, the largest value is given. Leakage is the mean over the input states.")
+                "groups, the largest value is given.")
+    if hidden:
+        text.append("The energy of an input alone is that of its edges while no output switches.")
+    if constraints:
+        text.append("Setup and hold are read with the same ramp on both pins, for a rising and a falling data "
+                    "edge. A negative hold lets the data change that long before the enable edge.")
+    if spec.latch:
+        text.append(f"Leakage is the mean over the states of the inputs and of {STATE}.")
+    else:
+        text.append("Leakage is the mean over the input states.")
     return ["Figures", "-------", "", *paragraph(" ".join(text)), *table(header, rows), ""]
 
 
@@ -324,9 +392,10 @@ def main(argv=None):
     parser.add_argument("--ss", default=OURS["ss"])
     parser.add_argument("--doc", default=DOC)
     parser.add_argument("--pictures", default=PICTURES)
+    parser.add_argument("--lef", default=LEF)
     args = parser.parse_args(argv)
     try:
-        for path in write_all({"tt": args.tt, "ss": args.ss}, doc=args.doc, pictures=args.pictures):
+        for path in write_all({"tt": args.tt, "ss": args.ss}, lef=args.lef, doc=args.doc, pictures=args.pictures):
             print(path)
     except (DatasheetError, liberty.LibertyError) as error:
         raise SystemExit(f"{COMMAND}: {error}") from None

@@ -16,6 +16,9 @@ OPERATORS = {"and": "&", "or": "|", "xor": "^"}
 FANOUT = 4
 FANOUT_CELL, FANOUT_PIN = "xl_inv_1", "A"
 
+# the state of a latch cell, as the cell table's functions name it
+STATE = "IQ"
+
 
 class VerilogError(Exception):
     pass
@@ -50,7 +53,7 @@ def delay_point(table, target):
     return slews[(len(slews) - 1) // 2], min(loads, key=lambda load: abs(load - target))
 
 
-def arc_delays(library, cell, output, related, target):
+def arc_delays(library, cell, output, related, target, wanted="combinational"):
     """Rise and fall delay of one arc, the slowest over its timing groups, and the point read."""
     pin = library.pin(cell, output)
     groups = library.timing(cell, output, related)
@@ -58,8 +61,8 @@ def arc_delays(library, cell, output, related, target):
         raise VerilogError(f"{pin.where()}: cell {cell} has no timing arc from {related} to {output}")
     picked, points = {}, set()
     for group in groups:
-        timing_type = group.attributes.get("timing_type", "combinational")
-        if timing_type != "combinational":
+        timing_type = group.timing_type()
+        if timing_type != wanted:
             raise VerilogError(f"{group.where()}: cell {cell} arc {related} to {output} is {timing_type}, "
                                "which the writer does not model")
         for kind in ("cell_rise", "cell_fall"):
@@ -84,6 +87,68 @@ def arc_delays(library, cell, output, related, target):
     return delays, points.pop()
 
 
+def setup_hold(library, cell, data, enable):
+    """Setup and hold of data to the falling enable, each the larger of its rise and fall constraint at the
+    middle of its table, and the transitions read."""
+    pin = library.pin(cell, data)
+    picked, points = [], set()
+    for timing_type in ("setup_falling", "hold_falling"):
+        groups = library.constraints(cell, data, enable, timing_type)
+        if not groups:
+            raise VerilogError(f"{pin.where()}: cell {cell} has no {timing_type} of {data} to {enable}")
+        values = []
+        for group in groups:
+            for kind in ("rise_constraint", "fall_constraint"):
+                value, point = library.table(group, kind).middle()
+                values.append(value)
+                points.add(tuple(point))
+        picked.append(f"{max(values) * library.time_scale():.3f}")
+    if len(points) > 1:
+        raise VerilogError(f"{pin.where()}: the setup and hold tables of {data} in {cell} have different indices")
+    return picked, points.pop()
+
+
+def delay_paths(spec, output):
+    """(input, timing type) of every delay path into an output: the pins its function reads, and for a latch
+    state the data, transparent, and the enable's rising edge."""
+    used = liberty.support(liberty.parse_function(spec.logic[output]))
+    paths = [(pin, "combinational") for pin in spec.pins if pin in used]
+    if spec.latch and STATE in used:
+        enable, data = spec.latch
+        paths += [(data, "combinational"), (enable, "rising_edge")]
+    return paths
+
+
+def check_timing(library, name, spec):
+    """Every timing group of the cell must be one that the model writes."""
+    known = {(output, related, timing_type) for output in spec.logic
+             for related, timing_type in delay_paths(spec, output)}
+    if spec.latch:
+        enable, data = spec.latch
+        known |= {(data, enable, "setup_falling"), (data, enable, "hold_falling")}
+    for pin in library.cell(name).subgroups("pin"):
+        for group in pin.subgroups("timing"):
+            for related in group.related():
+                if (pin.name, related, group.timing_type()) not in known:
+                    raise VerilogError(f"{group.where()}: cell {name} has a {group.timing_type()} timing group "
+                                       f"of {pin.name} related to {related}, which the writer does not model")
+
+
+def check_latch(library, name, spec):
+    cell = library.cell(name)
+    found = library.latch(cell)
+    if not spec.latch:
+        if found or cell.subgroups("ff"):
+            raise VerilogError(f"{cell.where()}: {name} holds state in the Liberty, and the cell table gives no latch")
+        return
+    if found is None:
+        raise VerilogError(f"{cell.where()}: {name} has no latch group in the Liberty")
+    if (found.state, found.enable, found.data) != (STATE, *spec.latch):
+        raise VerilogError(f"{cell.where()}: the latch of {name} is {found.state} enabled by {found.enable} with data "
+                           f"{found.data} in the Liberty, and {STATE} enabled by {spec.latch[0]} with data "
+                           f"{spec.latch[1]} in the cell table")
+
+
 def check_pins(library, name, spec):
     cell = library.cell(name)
     drawn = {pin.name: pin.text("direction") for pin in cell.subgroups("pin")}
@@ -102,11 +167,14 @@ def check_pins(library, name, spec):
 def specify(library, name, spec):
     target = fanout_load(library)
     paths = []
-    for output, function in spec.logic.items():
-        used = liberty.support(liberty.parse_function(function))
-        for related in [pin for pin in spec.pins if pin in used]:
-            delays, point = arc_delays(library, name, output, related, target)
-            paths.append((point, f"    ({related} => {output}) = ({delays[0]}, {delays[1]});"))
+    for output in spec.logic:
+        for related, timing_type in delay_paths(spec, output):
+            delays, point = arc_delays(library, name, output, related, target, timing_type)
+            if timing_type == "rising_edge":
+                text = f"    (posedge {related} => ({output} +: {spec.latch[1]})) = ({delays[0]}, {delays[1]});"
+            else:
+                text = f"    ({related} => {output}) = ({delays[0]}, {delays[1]});"
+            paths.append((point, text))
     if not paths:
         return []
     time, capacitance = library.time_scale(), library.capacitance_scale()
@@ -117,6 +185,12 @@ def specify(library, name, spec):
                   f"    // and at the load nearest {FANOUT} {FANOUT_CELL} inputs ({load * capacitance:g} pF for "
                   f"{target * capacitance:.3g} pF)"]
         lines += [text for at, text in paths if at == point]
+    if spec.latch:
+        enable, data = spec.latch
+        (setup, hold), (related, constrained) = setup_hold(library, name, data, enable)
+        lines += [f"    // the larger of rise_constraint and fall_constraint at the middle transitions of {enable} "
+                  f"({related * time:g} ns) and {data} ({constrained * time:g} ns)",
+                  f"    $setuphold(negedge {enable}, {data}, {setup}, {hold});"]
     return lines
 
 
@@ -129,6 +203,9 @@ def module(name, spec, timing):
     else:
         lines += ["`ifdef USE_POWER_PINS", "  inout VPWR,", "  inout VGND", "`endif"]
     lines.append(");")
+    if spec.latch:
+        enable, data = spec.latch
+        lines += [f"  reg {STATE};", "", f"  always @({enable} or {data})", f"    if ({enable}) {STATE} = {data};", ""]
     for output in spec.outputs():
         if output not in spec.logic:
             raise VerilogError(f"{name}: the cell table gives no function for {output}")
@@ -145,7 +222,9 @@ def verilog_text(library, name, spec):
         if not library.has_cell(name):
             raise VerilogError(f"{library.path}: no cell {name}")
         check_pins(library, name, spec)
+        check_latch(library, name, spec)
         timing = specify(library, name, spec)
+        check_timing(library, name, spec)
     return "\n".join([f"// written by {COMMAND}", "`timescale 1ns / 1ps", "", *module(name, spec, timing)]) + "\n"
 
 

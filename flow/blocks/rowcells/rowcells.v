@@ -5,10 +5,15 @@ module rowcells (
     input  a1,
     input  a2,
     input  a3,
+    input  d0,
+    input  d1,
+    input  g,
     output y0,
     output y1,
     output y2,
-    output y3
+    output y3,
+    output q0,
+    output q1
 );
 
   // xl_inv_1: four chains of six, the middle two crossing over at their third stage
@@ -44,5 +49,16 @@ module rowcells (
   xl_inv_1 inv3_4 (.A(n3_3), .Y(n3_4));
   xl_inv_1 inv3_5 (.A(n3_4), .Y(n3_5));
   xl_inv_1 inv3_6 (.A(n3_5), .Y(y3));
+
+  // xl_latq_1: two chains of two latches on one enable, with an inverter between them
+  wire l0_1, l0_2, l1_1, l1_2;
+
+  xl_latq_1 lat0_1 (.D(d0),   .G(g), .Q(l0_1));
+  xl_inv_1  lnv0   (.A(l0_1), .Y(l0_2));
+  xl_latq_1 lat0_2 (.D(l0_2), .G(g), .Q(q0));
+
+  xl_latq_1 lat1_1 (.D(d1),   .G(g), .Q(l1_1));
+  xl_inv_1  lnv1   (.A(l1_1), .Y(l1_2));
+  xl_latq_1 lat1_2 (.D(l1_2), .G(g), .Q(q1));
 
 endmodule

@@ -56,4 +56,4 @@ installed on the machine.
 | `flow/` | the OpenROAD-flow-scripts platform of the library and the routed block (`make block`) |
 | `signoff/` | sign-off configuration and the pending list |
 | `doc/` | reference manual |
-| `tests/` | pytest; `tests/cases` holds the project's own inputs, `tests/fixtures` files from elsewhere |
+| `tests/` | pytest; `tests/cases` holds the project's own inputs, `tests/fixtures` files from elsewhere (the PDK's Liberty excerpts are cut by `make fixtures`) |
