@@ -80,15 +80,17 @@ pin capacitance             D from the D to Q runs, G from its edges that leave 
 ==========================  ============================================================================
 
 Setup and hold are searched by bisection inside the ngspice process. The separation is taken
-between the 50 % points of D and G. A setup run passes when Q is within 10 % of the supply from
-the new level 1 ns after the later edge, and a hold run passes when Q never leaves the old level by
-more than 10 % of the supply. Each search first runs both ends of its bracket and halves it 11
-times only if the low end fails and the high end passes; the table holds the passing end. The first
-grid point starts from a bracket of -0.6 to 1.2 ns. Every later point starts from the result of the
-point before it, widened on both sides by 0.1 ns and 0.4 times the slowest transition of the two
-points, and the points are visited in an order in which each one neighbours the one before. A
-bracket that holds no change from fail to pass stops the characterisation with the cell, the
-constraint, the grid point and the corner named.
+between the 50 % points of D and G. The G edge starts 0.1 ns plus one D transition into the run,
+later by the separation where D comes first, so that no run spends time before its first edge. A
+setup run passes when Q is within 10 % of the supply from the new level 1 ns after the later edge,
+and a hold run passes when Q never leaves the old level by more than 10 % of the supply. Each
+search first runs both ends of its bracket and halves it 11 times only if the low end fails and the
+high end passes. The table holds the passing end. The first grid point starts from a bracket of
+-0.6 to 1.2 ns. Every later point starts from the result of the point before it, widened on both
+sides by 0.1 ns and 0.4 times the slowest transition of the two points, and the points are visited
+in an order in which each one neighbours the one before. A bracket that holds no change from fail
+to pass stops the characterisation with the cell, the constraint, the grid point and the corner
+named.
 
 The constraint runs use a time step of at most 2.5 ps. At 10 ps the setup of the fastest grid
 point came out about 1 ps short of runs at 1 and 2 ps, and halving 2.5 ps changes no result (the

@@ -33,21 +33,18 @@ class Transient:
 class Bisection:
     """The least separation at which a cell passes, searched inside ngspice.
 
-    The separation x moves one edge parameter to base + direction * x and the stop time to stop + |x|. A run
-    passes when the probe, its final level or its extreme from window on, lies beyond the threshold. The search
-    starts from first, or from the pass end of the previous bisection widened by half_width on both sides, runs
-    both ends, and halves the bracket a fixed number of times only if the low end fails and the high end passes.
+    At a separation x, each entry of moving, a parameter or one of the times stop and window, is set to
+    base + linear * x + absolute * |x|. A run passes when the probe, its level at stop or its extreme from window
+    to stop, lies beyond the threshold. The search starts from first, or from the pass end of the previous
+    bisection widened by half_width on both sides, runs both ends, and halves the bracket a fixed number of times
+    only if the low end fails and the high end passes.
     """
     label: str
     params: dict
-    moving: str
-    base: float
-    direction: int
-    stop: float
+    moving: dict        # name -> (base, linear, absolute)
     max_step: float
     probe: str
     test: str           # final, min or max
-    window: float
     threshold: float
     above: bool
     first: tuple = ()
@@ -110,19 +107,21 @@ def source(pin):
 
 def evaluation(search, variable):
     """Control lines that run the cell at the separation held in variable and set xl_pass to 1 or 0."""
-    lines = [f"let xl_work = {number(search.base)} + ({search.direction}) * ($" + variable + ")",
-             'set xl_edge = "$&xl_work"',
-             f"let xl_work = {number(search.stop)} + abs($" + variable + ")",
-             'set xl_stop = "$&xl_work"',
-             f"let xl_work = {number(search.stop + 4 * search.max_step)} + abs($" + variable + ")",
-             'set xl_end = "$&xl_work"',
-             f"alterparam {search.moving} = $xl_edge",
-             "reset",
-             f"tran {number(search.max_step / 4)} $xl_end 0 {number(search.max_step)}"]
+    if "stop" not in search.moving or (search.test != "final" and "window" not in search.moving):
+        raise DeckError(f"{search.label}: the search gives no stop or window time")
+    moving = dict(search.moving)
+    base, linear, absolute = moving["stop"]
+    moving["end"] = (base + 4 * search.max_step, linear, absolute)
+    lines = []
+    for name, (base, linear, absolute) in moving.items():
+        lines += [f"let xl_work = {number(base)} + ({number(linear)}) * ($" + variable + f") + ({number(absolute)})"
+                  " * abs($" + variable + ")", f'set xl_{name} = "$&xl_work"']
+    lines += [f"alterparam {name} = $xl_{name}" for name in moving if name not in ("stop", "end", "window")]
+    lines += ["reset", f"tran {number(search.max_step / 4)} $xl_end 0 {number(search.max_step)}"]
     if search.test == "final":
         lines.append(f"meas tran xl_probe find {search.probe} at=$xl_stop")
     elif search.test in ("min", "max"):
-        lines.append(f"meas tran xl_probe {search.test} {search.probe} from={number(search.window)} to=$xl_stop")
+        lines.append(f"meas tran xl_probe {search.test} {search.probe} from=$xl_window to=$xl_stop")
     else:
         raise DeckError(f"{search.label}: unknown test {search.test}")
     sense = ">" if search.above else "<"

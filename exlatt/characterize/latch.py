@@ -20,9 +20,9 @@ NEIGHBOUR_BASE = 0.1e-9
 NEIGHBOUR_SHARE = 0.4
 ITERATIONS = 11
 
-# the closing edge of G starts this long plus one data edge into a constraint run, so that the data edge
-# may start up to about 1.3 ns before it; at a step of 10 ps the setup came out 1 ps short of a 1 ps step's
-CLOSING_LEAD = 1.3e-9
+# neither edge of a constraint run starts before this; at a step of 10 ps the setup came out 1 ps short of a
+# 1 ps step's
+CLOSING_LEAD = 0.1e-9
 CONSTRAINT_SETTLE = 1.0e-9
 CONSTRAINT_STEP = 2.5e-12
 CONSTRAINT_LOAD = 0.002e-12
@@ -95,24 +95,30 @@ def constraint_search(spec, corner, kind, rising, related_slew, constrained_slew
                       step=None):
     """One setup or hold search. The data makes one edge (rising or not) near the enable's fall: before it by
     the setup, after which Q must have taken the new level, or after it by the hold, through which Q must keep
-    the old one."""
+    the old one.
+
+    The enable starts to close at CLOSING_LEAD plus the data edge plus the part of the separation by which
+    the data edge comes first, so that the data edge never starts before CLOSING_LEAD and no run spends time
+    on a quiet start."""
     enable, data = spec.latch
     output = spec.outputs()[0]
     old, new = (0, corner.vdd) if rising else (corner.vdd, 0)
-    closing = CLOSING_LEAD + constrained_slew
-    base = closing + related_slew / 2 - constrained_slew / 2
     direction, target = (-1, new) if kind == "setup" else (1, old)
-    params = deck.waveform(enable, corner.vdd, [(closing, 0)], related_slew)
-    params.update(deck.waveform(data, old, [(base, new)], constrained_slew))
+    lead = CLOSING_LEAD + constrained_slew
+    closing = (lead, -direction / 2, 0.5)
+    data_start = (lead + (related_slew - constrained_slew) / 2, direction / 2, 0.5)
+    stop = (lead + related_slew + constrained_slew + CONSTRAINT_SETTLE, -direction / 2, 1.5)
+    moving = {f"e1_{enable.lower()}": closing, f"e1_{data.lower()}": data_start, "stop": stop, "window": closing}
+
+    params = deck.waveform(enable, corner.vdd, [(lead, 0)], related_slew)
+    params.update(deck.waveform(data, old, [(data_start[0], new)], constrained_slew))
     params[f"cload_{output.lower()}"] = CONSTRAINT_LOAD
     high = target > corner.vdd / 2
     margin = PASS_SHARE * corner.vdd
-    stop = max(closing + related_slew, base + constrained_slew) + CONSTRAINT_SETTLE
     half_width = NEIGHBOUR_BASE + NEIGHBOUR_SHARE * max(related_slew, constrained_slew, *neighbour)
     return deck.Bisection(
-        label, params, f"e1_{data.lower()}", base, direction, stop, step or CONSTRAINT_STEP,
-        f"v({deck.node(output)})", "final" if kind == "setup" else ("min" if high else "max"), closing,
-        corner.vdd - margin if high else margin, high,
+        label, params, moving, step or CONSTRAINT_STEP, f"v({deck.node(output)})",
+        "final" if kind == "setup" else ("min" if high else "max"), corner.vdd - margin if high else margin, high,
         first=() if neighbour else FIRST_BRACKET, half_width=half_width if neighbour else 0.0, iterations=ITERATIONS)
 
 
