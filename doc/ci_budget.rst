@@ -5,27 +5,31 @@ CI runs ``bash .ci/run`` on a clean clone with an empty HOME and must end within
 2-core machine. Each step of the plan has a budget, which is replaced by a timed run as its part
 lands.
 
-The times below come from ``.ci/run`` on a clean clone of commit 03e9051 (the characterisation
-issue), run under ``taskset -c 0,1`` to hold it to two cores, with the make targets of
-``make test`` then timed one by one in the same clone. The whole run took 96 s.
+The times below come from ``.ci/run`` on a clean clone of commit aa1d899 (the latch issue), run
+under ``taskset -c 0,1`` to hold it to two cores, with the steps of ``make test`` then timed one by
+one in the same clone. The whole run took 277 s. The characterisation time is the one that
+``.ci/run`` printed.
 
 ========================================  ==============  ===================================
 Step                                      Budget          Timed (2 cores)
 ========================================  ==============  ===================================
 installs (Debian make, PyPI packages)     3 min           9 s (everything already present)
-layout and LEF                            1 min           0.5 s (four cells)
-extraction of every cell                  2 min           3.2 s (``signoff extract``)
-characterisation, tt and ss               10 min          3.7 s (two cells with arcs or area)
-Verilog and datasheets                    1 min           2.5 s
-routed block                              6 min           52 s (108 instances)
-signoff run, library without the ROM      12 min          20 s (four cells and the block)
+layout and LEF                            1 min           0.6 s (five cells)
+extraction of every cell                  2 min           3.6 s (``signoff extract``)
+characterisation, tt and ss               10 min          163 s (xl_inv_1 6 to 7 s, xl_latq_1 158 s
+                                                          at tt and 163 s at ss, side by side)
+Verilog and datasheets                    1 min           3.0 s
+routed block                              6 min           59 s (161 instances)
+signoff run, library without the ROM      12 min          24 s (five cells and the block)
 ROM logic check, tt and ss                12 min          not built yet
-pytest                                    3 min           7 s
+pytest                                    3 min           29 s
 ========================================  ==============  ===================================
 
 The signoff run extracts every cell, runs both DRC decks, LVS, the abutment rows, the Liberty and
 arcs checks, the switch4 bench at both corners and the routed block's DRC and LVS. Most of the
-routed block's time goes to the flow's own make steps, and its OpenROAD stages add up to about
-7 s. The pip step installs nothing new on a machine that already has klayout, z3-solver and
-pytest, and a machine without them will take longer than the 9 s shown. The sky130_fd_sc_hd
+routed block's time goes to the flow's own make steps. Of the latch's characterisation at tt, the
+36 setup and hold searches (13 transients each, at a step of at most 2.5 ps) took 114 s and the 50
+delay runs 46 s, each part run alone on one core of this machine from the netlist of that build.
+The pip step installs nothing new on a machine that already has klayout, z3-solver and pytest, and
+a machine without them will take longer than the 9 s shown. The sky130_fd_sc_hd
 reference flow and the ROM access bench run in ``make compare``, outside CI.

@@ -138,7 +138,7 @@ of cases, found by reading the plan and the specification without simulation, wa
      - high
      - The ROM logic check stays in CI with ``step_ns`` set from the settling time measured at ss;
        the access bench and the reference flow run in ``make compare``.
-     - not built yet (``plan:cell:xl_rom16x8``); the budget row in :doc:`ci_budget`
+     - not built yet (``plan:cell:xl_rom16x8``); the ROM row of the CI budget page
    * - C2
      - The lattice cells, the foot and the gate would land while latq_1, a central and
        sequential cell, had no layout or Liberty arcs.

@@ -37,8 +37,10 @@ Block
 -----
 
 ``flow/blocks/rowcells/rowcells.v`` is a structural netlist, so synthesis is skipped. It holds
-four chains of six xl_inv_1 between its pins, the middle two crossing over at their third stage.
-Every cell with logic that joins the library gets a chain of its own.
+four chains of six xl_inv_1 between its pins, the middle two crossing over at their third stage,
+and two chains of two xl_latq_1 on one enable pin ``g``, with an xl_inv_1 between the latches of
+each chain. Every cell with logic that joins the library gets a chain of its own. The block has
+no clock tree, so ``g`` is timed like the other inputs, against the virtual clock.
 
 Before floorplanning, every instance and every signal net is marked dont_touch, because the
 flow's timing-driven placement removes buffers and its repair steps resize, swap and buffer cells
@@ -51,15 +53,15 @@ block therefore replaces the repair steps and clock-tree synthesis with notes
 ``signoff/pending`` until xl_buf_4 and xl_clkbuf_2 exist. Antenna repair is off too, because the
 library has no antenna diode, and signoff does not check antennas on a cell library.
 
-=========================  =======================================
+=========================  ======================================================
 Figure                     Value
-=========================  =======================================
-instances                  108 (24 xl_inv_1, 4 xl_tap, 80 xl_fill)
-die                        34.38 x 34.38 um
-core                       17.94 x 16.32 um (4 rows of 39 sites)
-core utilisation           46 % with the inverters, 49 % with taps
+=========================  ======================================================
+instances                  161 (26 xl_inv_1, 4 xl_latq_1, 5 xl_tap, 126 xl_fill)
+die                        39.125 x 39.125 um
+core                       22.54 x 20.40 um (5 rows of 49 sites)
+core utilisation           46.5 % with the inverters and latches, 48.6 % with taps
 detailed-route violations  0
-=========================  =======================================
+=========================  ======================================================
 
-The figures come from ``.ci/run`` on a clean clone of commit 03e9051 under ``taskset -c 0,1``,
-read from the flow's floorplan log and signoff's ``routed_instances``. The flow took 52 s there.
+The figures come from ``.ci/run`` on a clean clone of commit aa1d899 under ``taskset -c 0,1``,
+read from the flow's floorplan and routing logs and its final database. The flow took 59 s there.

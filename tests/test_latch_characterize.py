@@ -52,7 +52,7 @@ def test_half_step_agrees(point):
 
 
 def plain_setup_run(folder, setup, rising):
-    """Q just after the enable closes, with the data edge set by hand: a deck written apart from the searches."""
+    """Q just after the enable closes, from a deck written apart from the searches with its own data edge."""
     vdd = TT.vdd
     old, new = (0, vdd) if rising else (vdd, 0)
     closing = 1e-9
