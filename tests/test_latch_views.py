@@ -74,6 +74,19 @@ def test_worst_setup_in_both_orders(tmp_path, swap):
         assert verilog.setup_hold(library, "xl_latq_1", "D", "G")[0] == ["0.095", "-0.045"]
 
 
+# rise is the larger at the middle point, fall at the corner point
+CROSSED_RISE = '"0.010, 0.085, 0.250", \\\n            "0.050, 0.120, 0.240", \\\n            "0.020, 0.045, 0.210"'
+CROSSED_FALL = '"0.300, 0.105, 0.300", \\\n            "0.070, 0.095, 0.290", \\\n            "0.040, 0.065, 0.260"'
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worst_setup_when_the_larger_table_changes_between_points(tmp_path, swap):
+    rise, fall = (CROSSED_FALL, CROSSED_RISE) if swap else (CROSSED_RISE, CROSSED_FALL)
+    path = variant(tmp_path, (SETUP_RISE, rise), (SETUP_FALL, fall))
+    library = liberty.Library(path, whole=True)
+    assert verilog.setup_hold(library, "xl_latq_1", "D", "G")[0] == ["0.120", "-0.045"]
+
+
 def test_missing_hold_fails(tmp_path):
     path = variant(tmp_path, ("timing_type : hold_falling;", "timing_type : hold_rising;"))
     with pytest.raises(VerilogError, match="cell xl_latq_1 has no hold_falling of D to G"):
