@@ -68,7 +68,10 @@ D to Q                      G held at the supply and D pulsed, as for a combinat
                             (``combinational``, ``positive_unate``)
 G to Q                      one run for each grid point: G closes, D rises, G opens (Q rises), G closes,
                             D falls, G opens (Q falls), G closes and opens once more with nothing to
-                            pass; the two opening edges that move Q give the ``rising_edge`` tables
+                            pass; the two opening edges that move Q give the ``rising_edge`` tables.
+                            Each edge waits 1 ns longer than in a delay run, because the inner nodes
+                            behind G settle after Q (with the shorter windows, the energy of G alone
+                            came out 1.4 times that of a separate run at ss)
 hidden energy               the edges of that run which leave Q alone give the ``internal_power`` of the
                             pins D and G, by their transition, at the smallest load
 setup and hold              3 x 3 tables of the G transition by the D transition at 0.015, 0.15 and

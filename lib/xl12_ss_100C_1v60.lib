@@ -217,11 +217,11 @@ library ("xl12_ss_100C_1v60") {
       internal_power () {
         rise_power ("hidden_5") {
           index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
-          values ("-0.00230726, -0.00233658, -0.00236431, -0.00238189, -0.00239186");
+          values ("-0.00235759, -0.00236509, -0.00237657, -0.00238608, -0.00239328");
         }
         fall_power ("hidden_5") {
           index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
-          values ("0.00248034, 0.00247769, 0.00248096, 0.00248531, 0.00248771");
+          values ("0.00247633, 0.00247612, 0.00247969, 0.0024833, 0.00248602");
         }
       }
       timing () {
@@ -266,18 +266,18 @@ library ("xl12_ss_100C_1v60") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00355279;
-      rise_capacitance : 0.00354979;
-      fall_capacitance : 0.00355578;
+      capacitance : 0.00355015;
+      rise_capacitance : 0.00354917;
+      fall_capacitance : 0.00355112;
       max_transition : 1.5;
       internal_power () {
         rise_power ("hidden_5") {
           index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
-          values ("-0.00017306, -0.000416073, -0.000668384, -0.000750879, -0.000262689");
+          values ("-0.000284383, -0.000462118, -0.000688461, -0.000756097, -0.000263876");
         }
         fall_power ("hidden_5") {
           index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
-          values ("0.0127185, 0.0100555, 0.00896108, 0.0089216, 0.0095458");
+          values ("0.0091945, 0.00902813, 0.00887332, 0.00893236, 0.00955017");
         }
       }
     }
@@ -356,38 +356,38 @@ library ("xl12_ss_100C_1v60") {
         cell_rise ("delay_5x5_128ff") {
           index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
-          values ("0.160237, 0.180609, 0.239802, 0.420399, 1.09651", \
-            "0.167046, 0.187529, 0.247029, 0.42807, 1.10444", \
-            "0.188641, 0.209187, 0.268814, 0.450217, 1.12702", \
-            "0.270938, 0.291554, 0.351038, 0.532483, 1.20984", \
-            "0.435839, 0.46357, 0.533522, 0.72059, 1.39821");
+          values ("0.15873, 0.179216, 0.238742, 0.419866, 1.09635", \
+            "0.166304, 0.186809, 0.246404, 0.427677, 1.10429", \
+            "0.188391, 0.208937, 0.26857, 0.450018, 1.12692", \
+            "0.270841, 0.291459, 0.350946, 0.532399, 1.20978", \
+            "0.435762, 0.463498, 0.533455, 0.720529, 1.39816");
         }
         rise_transition ("delay_5x5_128ff") {
           index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
-          values ("0.0785463, 0.10646, 0.206708, 0.598742, 2.25212", \
-            "0.0786466, 0.106541, 0.206728, 0.598739, 2.25212", \
-            "0.079296, 0.107007, 0.206965, 0.598785, 2.25212", \
-            "0.0821713, 0.109027, 0.207945, 0.59895, 2.25211", \
-            "0.119619, 0.148248, 0.237191, 0.608506, 2.25217");
+          values ("0.078525, 0.106437, 0.206684, 0.598743, 2.25212", \
+            "0.0786458, 0.106519, 0.206699, 0.598742, 2.25212", \
+            "0.0793057, 0.107024, 0.206953, 0.598785, 2.25212", \
+            "0.0821785, 0.109025, 0.207951, 0.598952, 2.25211", \
+            "0.119629, 0.148262, 0.237204, 0.608511, 2.25217");
         }
         cell_fall ("delay_5x5_128ff") {
           index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
-          values ("0.284348, 0.306043, 0.366912, 0.520976, 0.999576", \
-            "0.29201, 0.313699, 0.374568, 0.528694, 1.00751", \
-            "0.315934, 0.337632, 0.39848, 0.552597, 1.03141", \
-            "0.382142, 0.403817, 0.46468, 0.618797, 1.09759", \
-            "0.49592, 0.517585, 0.578365, 0.732591, 1.21212");
+          values ("0.284377, 0.306053, 0.366878, 0.520912, 0.99953", \
+            "0.292076, 0.313756, 0.374599, 0.528696, 1.0075", \
+            "0.31595, 0.337646, 0.398487, 0.552595, 1.0314", \
+            "0.382143, 0.403817, 0.464679, 0.618793, 1.09759", \
+            "0.49592, 0.517585, 0.578364, 0.732589, 1.21212");
         }
         fall_transition ("delay_5x5_128ff") {
           index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
-          values ("0.079824, 0.105869, 0.186488, 0.424546, 1.42149", \
-            "0.0798765, 0.105939, 0.186532, 0.424571, 1.4215", \
-            "0.0802712, 0.106216, 0.186751, 0.424699, 1.42151", \
-            "0.080338, 0.106263, 0.186667, 0.424673, 1.42151", \
-            "0.0798044, 0.105842, 0.186647, 0.425322, 1.42259");
+          values ("0.0798228, 0.105865, 0.186469, 0.424543, 1.42149", \
+            "0.0798713, 0.105935, 0.186514, 0.424568, 1.4215", \
+            "0.0802723, 0.106214, 0.186737, 0.424696, 1.42151", \
+            "0.0803375, 0.106261, 0.186659, 0.424672, 1.42151", \
+            "0.0798042, 0.105841, 0.186643, 0.425321, 1.42259");
         }
       }
       internal_power () {
@@ -395,20 +395,20 @@ library ("xl12_ss_100C_1v60") {
         rise_power ("energy_5x5_128ff") {
           index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
-          values ("0.0136058, 0.0137439, 0.0139679, 0.0142174, 0.0142012", \
-            "0.013493, 0.0135532, 0.0137489, 0.0140247, 0.0140251", \
-            "0.0131413, 0.0131815, 0.0133588, 0.0136573, 0.0137188", \
-            "0.0129313, 0.0129368, 0.013025, 0.0132778, 0.0134797", \
-            "0.0140298, 0.0139656, 0.0138996, 0.0139855, 0.0142044");
+          values ("0.0138119, 0.0138462, 0.0140125, 0.0142779, 0.0143872", \
+            "0.0135942, 0.0136293, 0.0137991, 0.014073, 0.0141896", \
+            "0.0132104, 0.0132466, 0.0134112, 0.0136915, 0.0138357", \
+            "0.0129732, 0.0129775, 0.013061, 0.0133019, 0.0135182", \
+            "0.0140483, 0.0139838, 0.0139167, 0.0139992, 0.0142122");
         }
         fall_power ("energy_5x5_128ff") {
           index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
-          values ("0.0129076, 0.0152562, 0.0169405, 0.0174385, 0.0176396", \
-            "0.0153857, 0.015992, 0.0168409, 0.0172478, 0.0174592", \
-            "0.0162998, 0.0163802, 0.0166347, 0.0169665, 0.0171718", \
-            "0.0162273, 0.0162468, 0.0164294, 0.0167363, 0.0169232", \
-            "0.0165844, 0.0166065, 0.0167811, 0.0170719, 0.0172442");
+          values ("0.01696, 0.0169794, 0.0171586, 0.0174618, 0.0176445", \
+            "0.0167702, 0.0167896, 0.0169688, 0.0172736, 0.0174662", \
+            "0.01649, 0.0165086, 0.0166868, 0.0169888, 0.0171787", \
+            "0.016256, 0.0162743, 0.0164531, 0.0167514, 0.0169292", \
+            "0.0165951, 0.016617, 0.016791, 0.0170798, 0.0172486");
         }
       }
     }

@@ -217,11 +217,11 @@ library ("xl12_tt_025C_1v80") {
       internal_power () {
         rise_power ("hidden_5") {
           index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
-          values ("-0.00296361, -0.0030017, -0.00302686, -0.00303948, -0.00304691");
+          values ("-0.0030027, -0.00301712, -0.00303298, -0.00304184, -0.00304773");
         }
         fall_power ("hidden_5") {
           index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
-          values ("0.00313491, 0.00313609, 0.00314047, 0.00314719, 0.00315243");
+          values ("0.00313798, 0.00313845, 0.00314125, 0.00314651, 0.00315163");
         }
       }
       timing () {
@@ -266,18 +266,18 @@ library ("xl12_tt_025C_1v80") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00358556;
-      rise_capacitance : 0.00358525;
-      fall_capacitance : 0.00358587;
+      capacitance : 0.00358438;
+      rise_capacitance : 0.00358465;
+      fall_capacitance : 0.00358411;
       max_transition : 1.5;
       internal_power () {
         rise_power ("hidden_5") {
           index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
-          values ("-0.000497908, -0.000760715, -0.000989246, -0.000824324, 0.00098561");
+          values ("-0.000540313, -0.000788485, -0.00100224, -0.000827543, 0.000984838");
         }
         fall_power ("hidden_5") {
           index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
-          values ("0.012045, 0.0113187, 0.0109969, 0.0114747, 0.0135283");
+          values ("0.0113756, 0.0111017, 0.011004, 0.011484, 0.013532");
         }
       }
     }
@@ -356,38 +356,38 @@ library ("xl12_tt_025C_1v80") {
         cell_rise ("delay_5x5_128ff") {
           index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
-          values ("0.0945764, 0.108245, 0.149927, 0.28723, 0.815794", \
-            "0.100886, 0.114612, 0.15644, 0.29401, 0.822782", \
-            "0.120953, 0.134695, 0.176425, 0.314046, 0.843118", \
-            "0.179783, 0.195015, 0.238418, 0.376373, 0.905622", \
-            "0.256453, 0.277429, 0.330788, 0.473485, 1.00327");
+          values ("0.0940071, 0.107716, 0.149516, 0.287014, 0.815724", \
+            "0.100735, 0.114461, 0.156294, 0.293899, 0.82273", \
+            "0.120932, 0.134672, 0.176398, 0.314017, 0.843095", \
+            "0.179777, 0.195008, 0.23841, 0.376364, 0.905612", \
+            "0.256447, 0.277423, 0.330782, 0.47348, 1.00326");
         }
         rise_transition ("delay_5x5_128ff") {
           index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
-          values ("0.0493556, 0.0700666, 0.147822, 0.461773, 1.76436", \
-            "0.0495121, 0.0701471, 0.147853, 0.461776, 1.76436", \
-            "0.0505448, 0.0708786, 0.148175, 0.461805, 1.76436", \
-            "0.0610664, 0.0805658, 0.154009, 0.462696, 1.76439", \
-            "0.0890923, 0.113371, 0.182221, 0.471578, 1.7657");
+          values ("0.0493462, 0.0700575, 0.147811, 0.461773, 1.76436", \
+            "0.0495249, 0.0701409, 0.147844, 0.461777, 1.76436", \
+            "0.050547, 0.0708791, 0.148172, 0.461806, 1.76436", \
+            "0.061069, 0.0805664, 0.154008, 0.462697, 1.76439", \
+            "0.0890934, 0.113372, 0.182221, 0.471579, 1.7657");
         }
         cell_fall ("delay_5x5_128ff") {
           index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
-          values ("0.189635, 0.204974, 0.247598, 0.351812, 0.668425", \
-            "0.196339, 0.211673, 0.254296, 0.358531, 0.675221", \
-            "0.21365, 0.228978, 0.271604, 0.375854, 0.692527", \
-            "0.246024, 0.261249, 0.303896, 0.408193, 0.72488", \
-            "0.286993, 0.302184, 0.344546, 0.448707, 0.765493");
+          values ("0.189655, 0.204986, 0.247592, 0.351791, 0.668407", \
+            "0.196362, 0.211692, 0.254306, 0.358532, 0.67522", \
+            "0.213653, 0.228981, 0.271603, 0.375852, 0.692526", \
+            "0.246024, 0.261249, 0.303894, 0.408191, 0.724879", \
+            "0.286993, 0.302184, 0.344545, 0.448706, 0.765492");
         }
         fall_transition ("delay_5x5_128ff") {
           index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
-          values ("0.0560851, 0.0742203, 0.128481, 0.281825, 0.924048", \
-            "0.0561455, 0.0742825, 0.128525, 0.28186, 0.924053", \
-            "0.0567569, 0.0747696, 0.128759, 0.282054, 0.924072", \
-            "0.0555753, 0.0739464, 0.1287, 0.282102, 0.924102", \
-            "0.0554221, 0.0735958, 0.128266, 0.281872, 0.924875");
+          values ("0.0560832, 0.0742155, 0.12847, 0.281824, 0.924048", \
+            "0.0561445, 0.0742785, 0.128516, 0.281859, 0.924053", \
+            "0.0567558, 0.0747665, 0.128751, 0.282053, 0.924072", \
+            "0.0555747, 0.0739447, 0.128696, 0.282102, 0.924102", \
+            "0.0554219, 0.073595, 0.128264, 0.281872, 0.924875");
         }
       }
       internal_power () {
@@ -395,20 +395,20 @@ library ("xl12_tt_025C_1v80") {
         rise_power ("energy_5x5_128ff") {
           index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
-          values ("0.0167999, 0.0168513, 0.0170911, 0.0174729, 0.017671", \
-            "0.0164297, 0.0164832, 0.0167328, 0.0171413, 0.0173603", \
-            "0.0159881, 0.0160339, 0.0162415, 0.0166447, 0.0169231", \
-            "0.0163078, 0.0162702, 0.0162813, 0.016547, 0.0168937", \
-            "0.0200619, 0.0199112, 0.0196894, 0.0196369, 0.0198692");
+          values ("0.0168423, 0.0168895, 0.0171213, 0.0174913, 0.0176938", \
+            "0.0165008, 0.0165494, 0.016784, 0.0171682, 0.0173823", \
+            "0.0160552, 0.0160982, 0.0162952, 0.0166768, 0.0169426", \
+            "0.0163508, 0.0163124, 0.0163194, 0.0165739, 0.0169069", \
+            "0.0200744, 0.0199235, 0.0197011, 0.0196468, 0.0198755");
         }
         fall_power ("energy_5x5_128ff") {
           index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
-          values ("0.0204078, 0.0208468, 0.0214185, 0.0218208, 0.0220519", \
-            "0.0207205, 0.020832, 0.0211441, 0.0215309, 0.0217677", \
-            "0.0206149, 0.0205654, 0.0207485, 0.0211178, 0.0213459", \
-            "0.020527, 0.0204799, 0.0206615, 0.021016, 0.0212251", \
-            "0.0221129, 0.0220663, 0.0222339, 0.0225745, 0.0227774");
+          values ("0.021384, 0.0213254, 0.0214921, 0.0218433, 0.0220574", \
+            "0.0210946, 0.0210358, 0.0212027, 0.0215545, 0.0217748", \
+            "0.0206832, 0.0206229, 0.0207886, 0.0211381, 0.0213527", \
+            "0.0205523, 0.0205043, 0.0206828, 0.02103, 0.021231", \
+            "0.0221232, 0.0220765, 0.0222435, 0.0225822, 0.0227818");
         }
       }
     }

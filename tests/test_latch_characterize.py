@@ -178,3 +178,40 @@ def test_latch_liberty_groups(tmp_path):
     assert "timing_type : rising_edge;" in text and "clock : true;" in text
     assert 'lu_table_template ("constraint_3x3")' in text and "variable_1 : related_pin_transition;" in text
     assert 'when : "!D&G&!Q";' in text and 'function : "IQ";' in text
+
+
+# energy of G alone against a run of its own
+
+SS = corners.Corner("ss_100C_1v60", "ss", 1.6, 100, "high", "high")
+
+# the tail that the enable run's windows must hold shows on the extracted netlist (1.4 times the separate run
+# with the delay windows) and hardly on the schematic, so this test reads the netlist of make extract
+EXTRACTED = ROOT / "build" / "extracted" / "xl_latq_1.spice"
+
+
+def separate_enable_fall(folder, corner, netlist):
+    """Supply energy of one G fall with D and Q low, in a deck of its own with a 3 ns window (J)."""
+    vdd = corner.vdd
+    lines = ["* G alone", *corner.model_lines(), f".include {netlist}", "xdut d g q vpwr 0 xl_latq_1",
+             f"vpwr vpwr 0 {vdd}", "vd d 0 0", f"vg g 0 pwl(0 {vdd} 1n {vdd} {1e-9 + FAST} 0)",
+             f"cq q 0 {cell.LOADS_PF[0]}p", f".option {cell.SPICE_OPTIONS}", ".control", "tran 0.5p 4n 0 2p",
+             "meas tran charge integ i(vpwr) from=1n to=4n", "meas tran current find i(vpwr) at=3.99n",
+             f'echo "{deck.MARK} charge $&charge"', f'echo "{deck.MARK} current $&current"', "quit", ".endc", ".end"]
+    figures = deck.echoed(cell.run_ngspice(Path(folder), "\n".join(lines) + "\n"))
+    return -vdd * (figures["charge"] - figures["current"] * 3e-9)
+
+
+def test_enable_alone_against_a_separate_run(tmp_path):
+    assert EXTRACTED.is_file(), f"no {EXTRACTED.relative_to(ROOT)}: run make extract first"
+    runs, arcs, _ = latch.plan(SPEC, "xl_latq_1", SS, cell.SLEWS_NS, cell.LOADS_PF)
+    label, (times, stop, _, load) = next((item[3], item[4]) for item in arcs if item[0] == "enable" and item[1:3] == (0, 0))
+    chosen = [run for run in runs if isinstance(run, deck.OperatingPoint) or run.label == label]
+    ports = deck.subckt_ports(EXTRACTED, "xl_latq_1")
+    text = deck.deck_text("xl_latq_1", SS, EXTRACTED, ports, SPEC.inputs(), SPEC.outputs(), chosen,
+                          cell.SPICE_OPTIONS, SPEC.storage)
+    echoed = deck.echoed(cell.run_ngspice(tmp_path / "enable", text))
+    leak = {state: -echoed[f"leak{index}"] * SS.vdd for index, state in enumerate(latch.STATES)}
+    data = measure.read_wrdata(tmp_path / "enable" / f"{deck.MARK}_{label}.txt")
+    figures = latch.enable_figures(data, SPEC, SS.vdd, times, stop, load, leak)
+    separate = separate_enable_fall(tmp_path / "separate", SS, EXTRACTED)
+    assert figures["hidden_enable_fall"] == pytest.approx(separate * 1e12, rel=0.1)

@@ -24,7 +24,7 @@ Pins
 Pin   Direction  Layer  C tt (fF)  C ss (fF)
 ====  =========  =====  =========  =========
 D     input      li1    1.87       1.83
-G     input      li1    3.59       3.55
+G     input      li1    3.58       3.55
 Q     output     li1
 VPWR  inout      met1
 VGND  inout      met1
@@ -65,15 +65,15 @@ D to Q, internal energy, rise plus fall   fJ    40.8   32.7   41.0        33.3
 G to Q, rise delay                        ps    178    273    356         710
 G to Q, fall delay                        ps    272    399    301         580
 G to Q, rise transition                   ps    104    144    106         172
-G to Q, fall transition                   ps    84.9   124    57.3        107
-G to Q, internal energy, rise plus fall   fJ    37.5   30.3   39.4        32.1
-D alone, internal energy, rise plus fall  fJ    0.124  0.129  9.86        8.12
-G alone, internal energy, rise plus fall  fJ    10.3   8.97   26.6        21.3
+G to Q, fall transition                   ps    84.8   124    57.3        107
+G to Q, internal energy, rise plus fall   fJ    37.6   30.5   39.4        32.1
+D alone, internal energy, rise plus fall  fJ    0.115  0.107  9.86        8.12
+G alone, internal energy, rise plus fall  fJ    10.2   8.38   26.6        21.3
 D setup to G falling, D rising            ps    130    209    194         432
 D setup to G falling, D falling           ps    153    224    35.9        79.8
 D hold to G falling, D rising             ps    -109   -170   -182        -401
 D hold to G falling, D falling            ps    -115   -165   -24.7       -55.7
 D capacitance                             fF    1.87   1.83   1.77        1.66
-G capacitance                             fF    3.59   3.55   1.75        1.64
+G capacitance                             fF    3.58   3.55   1.75        1.64
 Leakage, mean over input states           pW    522    3392   7.93        12663
 ========================================  ====  =====  =====  ==========  ==========

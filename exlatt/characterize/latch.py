@@ -35,6 +35,11 @@ PASS_SHARE = 0.1
 ENABLE_SEQUENCE = (("enable", 0), ("data", 1), ("enable", 1), ("enable", 0), ("data", 0), ("enable", 1),
                    ("enable", 0), ("enable", 1))
 Q_RISE_EDGE, Q_FALL_EDGE = 2, 5
+
+# each edge of the enable run waits this much longer than a delay run's, because the inner nodes behind G
+# settle after Q does: with the delay run's window, the tail of the edge that opens the latch fell into the
+# window of the next edge, and the energy of G alone came out 1.4 times a separate run's at ss
+ENABLE_SETTLE = 1.0e-9
 HIDDEN_EDGES = {("enable", "fall"): 6, ("enable", "rise"): 7, ("data", "rise"): 1, ("data", "fall"): 4}
 ENABLE_CAPACITANCE_EDGES = {"rise": 7, "fall": 6}
 
@@ -76,7 +81,7 @@ def enable_times(slew, load):
     times, start = [], characterised.SETTLE_BASE
     for _ in ENABLE_SEQUENCE:
         times.append(start)
-        start += slew + characterised.settle_time(slew, load)
+        start += slew + characterised.settle_time(slew, load) + ENABLE_SETTLE
     return times, start
 
 
