@@ -10,9 +10,9 @@ from exlatt.views import datasheet, verilog
 from exlatt.views.datasheet import DatasheetError
 from exlatt.views.verilog import VerilogError
 from tests import kit_fixtures
+from tests.samples import LATCH_SAMPLE as LATCH, edited
 
 ROOT = Path(__file__).parent.parent
-LATCH = Path(__file__).parent / "cases" / "xl12_latch_sample.lib"
 FIXTURES = ROOT / "tests" / "fixtures"
 KIT = {"tt": FIXTURES / "sky130_fd_sc_hd__tt_025C_1v80.dlxtp_1.lib",
        "ss": FIXTURES / "sky130_fd_sc_hd__ss_100C_1v60.dlxtp_1.lib"}
@@ -25,14 +25,7 @@ SETUP_FALL = '"0.080, 0.105, 0.300", \\\n            "0.070, 0.095, 0.290", \\\n
 
 
 def variant(tmp_path, *pairs):
-    """A copy of the latch sample with unique pieces of text replaced."""
-    text = LATCH.read_text()
-    for old, new in pairs:
-        assert text.count(old) == 1
-        text = text.replace(old, new)
-    path = tmp_path / "variant.lib"
-    path.write_text(text)
-    return path
+    return edited(LATCH, tmp_path, *pairs)
 
 
 def model(path=LATCH, spec=SPEC):

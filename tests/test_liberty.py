@@ -6,11 +6,10 @@ import pytest
 
 from exlatt import liberty
 from exlatt.liberty import LibertyError
-from tests.samples import SAMPLE, variant
+from tests.samples import LATCH_SAMPLE as LATCH, SAMPLE, edited, variant
 
 KIT_TT = Path(__file__).parent / "fixtures" / "sky130_fd_sc_hd__tt_025C_1v80.inv_1.lib"
 KIT_INV = "sky130_fd_sc_hd__inv_1"
-LATCH = Path(__file__).parent / "cases" / "xl12_latch_sample.lib"
 KIT_LATCH_TT = Path(__file__).parent / "fixtures" / "sky130_fd_sc_hd__tt_025C_1v80.dlxtp_1.lib"
 LATCH_GROUP = '    latch ("IQ", "IQN") {\n      enable : "G";\n      data_in : "D";\n    }\n'
 INV_RISE = '''          values ("0.030, 0.050, 0.120", \\'''
@@ -26,11 +25,7 @@ def setup_table(library, kind="rise_constraint"):
 
 
 def latch_variant(tmp_path, new):
-    text = LATCH.read_text()
-    assert text.count(LATCH_GROUP) == 1
-    path = tmp_path / "variant.lib"
-    path.write_text(text.replace(LATCH_GROUP, new))
-    return path
+    return edited(LATCH, tmp_path, (LATCH_GROUP, new))
 
 
 def line_of(path, needle):
