@@ -43,8 +43,11 @@ of cases, found by reading the plan and the specification without simulation, wa
      - A keeper sized only from below wins against a three-switch path. At L = 0.15 um X stays
        at 1.28 V (tt), above the inverter's trip point.
      - high
-     - A contention row bounds the keeper from above and sets its length first.
-     - not built yet (``plan:margin:contention``)
+     - A contention row bounds the keeper from above and sets its length first. The keeper of
+       ``xl_head_x1`` is 0.42 um by 1.0 um.
+     - the ``contention_margin`` row at tt and ss against a chain of three ``xl_switch4`` test
+       tiles and a foot nfet written in the testbench; on each real lattice it is not built yet
+       (``plan:margin:contention``)
    * - R5
      - With ``precharge = "!CLK"`` signoff moves the address during evaluation. A rising A is a
        falling a', so the slice keeps a wrong Q.
@@ -146,5 +149,6 @@ of cases, found by reading the plan and the specification without simulation, wa
      - latq_1 and head_x1 come right after the characteriser, and the head is sized against a
        chain of switch test tiles until real lattices exist.
      - ``xl_latq_1`` passes drc, lvs, pex, lef, abutment, logic, liberty and arcs (setup and
-       hold simulated) and sits in the routed block; the head is not built yet
-       (``plan:cell:xl_head_x1``)
+       hold simulated) and sits in the routed block; ``xl_head_x1`` passes the same checks, sits
+       in the routed block, and meets the contention, precharge and hold rows on the chain of
+       test tiles

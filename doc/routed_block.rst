@@ -38,9 +38,11 @@ Block
 
 ``flow/blocks/rowcells/rowcells.v`` is a structural netlist, so synthesis is skipped. It holds
 four chains of six xl_inv_1 between its pins, the middle two crossing over at their third stage,
-and two chains of two xl_latq_1 on one enable pin ``g``, with an xl_inv_1 between the latches of
-each chain. Every cell with logic that joins the library gets a chain of its own. The block has
-no clock tree, so ``g`` is timed like the other inputs, against the virtual clock.
+two chains of two xl_latq_1 on one enable pin ``g``, with an xl_inv_1 between the latches of
+each chain, and two xl_head_x1 on one clock pin ``clk``, each with an xl_inv_1 on X whose output
+drives the head's KB and a block pin, as the output inverter of a gate does. Every cell with logic
+that joins the library gets a chain of its own. The block has no clock tree, so ``g`` and ``clk``
+are timed like the other inputs, against the virtual clock.
 
 Before floorplanning, every instance and every signal net is marked dont_touch, because the
 flow's timing-driven placement removes buffers and its repair steps resize, swap and buffer cells

@@ -41,3 +41,103 @@ calculation from the nfet_01v8 model bin for W = 0.42 um and L = 0.15 um (``toxe
 The hand figure takes the bin's ``vth0`` as the threshold, which is below the effective threshold
 of a device this narrow and short, so it reads low. The test requires the bench to lie between
 1.0 and 1.8 times the hand figure, which catches a factor of two either way.
+
+Precharge head
+--------------
+
+``xl_head_x1`` holds the precharge and keeper devices of a footed dynamic gate. X is the dynamic
+node. While CLK is low the precharge pfet (W = 1.0 um, L = 0.15 um) pulls X to VPWR. While CLK
+is high a lattice of nfet switches pulls X down to a foot nfet, and the keeper (pfet_01v8_hvt,
+W = 0.42 um, L = 1.0 um) holds X high against leakage when the lattice does not conduct. KB is
+driven by the output inverter (KB = !X), so the keeper turns off once X has fallen.
+
+=====  =========  ============================================================
+Pin    Direction  Function
+=====  =========  ============================================================
+CLK    input      precharge while low, evaluation while high
+KB     input      keeper on while low
+X      output     1 while CLK = 0, weak 1 while KB = 0, else high impedance
+VPWR   supply     precharge and keeper source, n-well
+VGND   supply     ground
+=====  =========  ============================================================
+
+The head is rated as follows. The paper's function has a 3 x 3 lattice whose weakest conducting
+path can be three switches, and that is the weakest path which ``xl_head_x1`` serves.
+
+==============  =========================================
+Rating          Value
+==============  =========================================
+Rated path      3 switches in series, N to S
+Rated load      10 fF on X
+==============  =========================================
+
+====================  ======================================================  ========  =======
+Row                   Figure                                                  Limit     Unit
+====================  ======================================================  ========  =======
+contention_margin     switching point of xl_inv_1 less X, keeper on against   >= 0.4    V
+                      the rated path
+precharge_time        CLK falling through VDD/2 to X at 90 % of VDD           <= 0.3    ns
+hold_drop             VPWR less X, keeper on, path off                        <= 100    mV
+hold_budget           keeper current into X held 100 mV below VPWR            >= 1      nA
+====================  ======================================================  ========  =======
+
+Contention is measured in ``benches/contention.sp`` with CLK high and KB low, so the keeper
+fights the path. The path is a chain of three ``xl_switch4`` test tiles, N to S, with their gates
+at the supply, over a foot nfet_01v8 of W = 1.0 um and L = 0.15 um whose gate is at the supply.
+The foot is a kit device written in the testbench until ``xl_foot_x1`` exists. Because the
+extraction leaves out the contacts and arms of the test tile, each tile is followed by a resistor
+of the same value as ``tile_extra_kohm`` of the switch testbench. An ``xl_inv_1`` loads X. The
+settled X is taken from the operating point, and the switching point is the input at which a
+separate ``xl_inv_1`` has its output equal to its input in a DC sweep. The row is their
+difference. The testbench also prints the keeper's on resistance as ``keeper_kohm``, VDD / I
+with X held at 0 V and KB low.
+
+A lattice path of three switches has neither the contacts nor the lengthened arms of the test
+tiles. The chain is therefore weaker than a lattice path of the same length, and the contention
+row is conservative for a lattice.
+
+The keeper length of 1.0 um is set by the contention row first (design review, R4). A keeper
+sized only to hold X would be short, and at L = 0.15 um it wins against a three-switch path. With
+the keeper's length changed in the schematic, ``signoff sim`` on the schematic gave X = 1.34 V
+(tt) and 1.30 V (ss) at L = 0.15 um, and X = 1.24 V (ss) at L = 0.4 um, all above the switching
+point.
+
+Precharge is measured in ``benches/precharge.sp``. X starts at 0 V from an initial condition
+(no ``uic``), KB is high so the keeper is off, the rated load is placed on X, and CLK falls from
+VDD to 0 V in 0.1 ns. The row is the time from CLK crossing VDD/2 to X reaching 90 % of VDD.
+
+Hold is measured in ``benches/hold.sp`` with CLK high, KB low and the same chain of tiles with
+their gates at 0 V, its far end held at ground by the foot. ``hold_drop`` is VPWR less X, and the
+stated hold margin is its limit of 100 mV. ``hold_budget`` is the keeper's current into X with X
+held 100 mV below VPWR by a source. It is the total off current that a lattice may draw from X
+before X leaves the hold margin. At the switch leakage limit of 1 pA, the 1 nA limit allows about
+a thousand switches on X. The testbench lowers ``gmin`` to 1e-15 S, as the switch testbench does,
+because the default would conduct more than the off path leaks.
+
+The contention level at tt is compared in ``tests/test_contention.py`` with a resistive divider.
+The path is three times ``switch4_r_ns`` plus ``switch4_tile_extra``, plus the foot's resistance
+from the nfet_01v8 model bin for W = 1.0 um and L = 0.15 um, computed as for the switch. The
+keeper is ``keeper_kohm`` from the same run. The divider reads low, because the keeper is in
+saturation, so its resistance at the settled X is below VDD / I at 0 V, and because the upper
+switches lose gate drive to their raised sources. The test requires the testbench to lie between
+0.8 and 1.5 times the divider, which catches a factor of two either way.
+
+The figures below come from ``signoff sim --schematic`` on the schematic and from
+``signoff run --only spec`` on the extracted netlists. X and ``keeper_kohm`` are printed by the
+contention testbench and have no row.
+
+====================  ==========  ==========  ==========  ==========  =====
+Figure                Schematic   Schematic   Layout      Layout      Unit
+                      tt          ss          tt          ss
+====================  ==========  ==========  ==========  ==========  =====
+contention_margin     0.702       0.663       0.702       0.663       V
+X in contention       0.160       0.149       0.160       0.149       V
+keeper_kohm           190         312         190         312         kohm
+precharge_time        0.165       0.205       0.171       0.215       ns
+hold_drop             1.2e-6      2.8e-6      2.3e-7      6.7e-5      mV
+hold_budget           2285        1430        2285        1430        nA
+====================  ==========  ==========  ==========  ==========  =====
+
+The hold drop lies far below the simulator's voltage tolerance, so it shows only that X stays at
+VPWR. The margin against leakage is carried by ``hold_budget``. At tt the divider gives X =
+0.142 V against 0.160 V from the testbench, a ratio of 1.13.

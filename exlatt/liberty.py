@@ -27,6 +27,8 @@ POWER_TABLES = {"rise_power", "fall_power", "power"}
 
 # timing types whose groups hold delay tables, and those that hold rise_constraint and fall_constraint
 DELAY_TIMING = {"combinational", "rising_edge", "falling_edge"}
+ENABLE_TIMING = {"three_state_enable"}
+DISABLE_TIMING = {"three_state_disable"}
 CONSTRAINT_TIMING = {"setup_rising", "setup_falling", "hold_rising", "hold_falling"}
 
 TIME_UNITS = {"1ps": 1e-3, "10ps": 1e-2, "100ps": 0.1, "1ns": 1.0}

@@ -48,15 +48,15 @@ library ("xl12_ss_100C_1v60") {
     index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
     index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
   }
+  power_lut_template ("hidden_5") {
+    variable_1 : input_transition_time;
+    index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+  }
   lu_table_template ("constraint_3x3") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.015, 0.15, 1.5");
     index_2 ("0.015, 0.15, 1.5");
-  }
-  power_lut_template ("hidden_5") {
-    variable_1 : input_transition_time;
-    index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
   }
   cell ("xl_fill") {
     area : 1.8768;
@@ -67,6 +67,199 @@ library ("xl12_ss_100C_1v60") {
     pg_pin ("VGND") {
       voltage_name : "VGND";
       pg_type : "primary_ground";
+    }
+  }
+  cell ("xl_head_x1") {
+    area : 11.2608;
+    cell_leakage_power : 5.82868e-08;
+    leakage_power () {
+      when : "!CLK&!KB";
+      value : 6.66134e-08;
+    }
+    leakage_power () {
+      when : "!CLK&KB";
+      value : 4.4409e-08;
+    }
+    leakage_power () {
+      when : "CLK&!KB";
+      value : 7.77157e-08;
+    }
+    leakage_power () {
+      when : "CLK&KB";
+      value : 4.4409e-08;
+    }
+    pg_pin ("VPWR") {
+      voltage_name : "VPWR";
+      pg_type : "primary_power";
+    }
+    pg_pin ("VGND") {
+      voltage_name : "VGND";
+      pg_type : "primary_ground";
+    }
+    pin ("CLK") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00149712;
+      rise_capacitance : 0.00144524;
+      fall_capacitance : 0.00154901;
+      max_transition : 1.5;
+      internal_power () {
+        rise_power ("hidden_5") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          values ("-0.0025489, -0.00265889, -0.00277501, -0.00285605, -0.00290357");
+        }
+        fall_power ("hidden_5") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          values ("0.00254392, 0.00265286, 0.00276975, 0.00285452, 0.00290298");
+        }
+      }
+    }
+    pin ("KB") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00260246;
+      rise_capacitance : 0.00255344;
+      fall_capacitance : 0.00265148;
+      max_transition : 1.5;
+      internal_power () {
+        rise_power ("hidden_5") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          values ("-0.00488466, -0.00491221, -0.00495442, -0.00503381, -0.00513438");
+        }
+        fall_power ("hidden_5") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          values ("0.00481571, 0.00484292, 0.0049155, 0.00502684, 0.00513231");
+        }
+      }
+    }
+    pin ("X") {
+      direction : "output";
+      function : "!(CLK&KB)";
+      three_state : "CLK&KB";
+      capacitance : 0.000898814;
+      rise_capacitance : 0.000898367;
+      fall_capacitance : 0.000899262;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      max_capacitance : 0.128;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        timing_type : three_state_enable;
+        cell_rise ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0169975, 0.027644, 0.0699174, 0.2388, 0.914257", \
+            "0.0258629, 0.0363867, 0.078579, 0.247434, 0.922883", \
+            "0.0406281, 0.0587966, 0.103522, 0.272202, 0.947605", \
+            "0.0513339, 0.0921242, 0.178632, 0.359505, 1.03454", \
+            "-0.00133058, 0.0881072, 0.269776, 0.589081, 1.28339");
+        }
+        rise_transition ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0258825, 0.0518904, 0.155932, 0.572024, 2.23635", \
+            "0.0293497, 0.0523226, 0.155951, 0.572028, 2.23635", \
+            "0.0555237, 0.074649, 0.158771, 0.572061, 2.23636", \
+            "0.126696, 0.160152, 0.241737, 0.578854, 2.23636", \
+            "0.303585, 0.360279, 0.494324, 0.79234, 2.23816");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power ("energy_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.00355294, 0.00355305, 0.00355317, 0.00355321, 0.00355321", \
+            "0.00354963, 0.00354808, 0.00354704, 0.00354667, 0.00354657", \
+            "0.00355602, 0.00354606, 0.00353845, 0.00353697, 0.00353653", \
+            "0.00355528, 0.00355521, 0.00355453, 0.00355036, 0.00354989", \
+            "0.00355569, 0.00355553, 0.00355559, 0.00355493, 0.00355367");
+        }
+      }
+      timing () {
+        related_pin : "KB";
+        timing_sense : negative_unate;
+        timing_type : three_state_enable;
+        cell_rise ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.362005, 0.598293, 1.5425, 5.31862, 20.4228", \
+            "0.373971, 0.61023, 1.55445, 5.33057, 20.4348", \
+            "0.40851, 0.644794, 1.58897, 5.36509, 20.4693", \
+            "0.530078, 0.766336, 1.71049, 5.4866, 20.5908", \
+            "0.8771, 1.11326, 2.05736, 5.83345, 20.9377");
+        }
+        rise_transition ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.51717, 1.01497, 3.00544, 10.9663, 42.8092", \
+            "0.517176, 1.01498, 3.00544, 10.9663, 42.8092", \
+            "0.517223, 1.01501, 3.00546, 10.9663, 42.8092", \
+            "0.517203, 1.01501, 3.00546, 10.9663, 42.8092", \
+            "0.518096, 1.015, 3.00546, 10.9663, 42.8092");
+        }
+      }
+      internal_power () {
+        related_pin : "KB";
+        rise_power ("energy_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.00601177, 0.00601274, 0.00601164, 0.00596615, 0.00565492", \
+            "0.00600369, 0.00600551, 0.00600509, 0.00596116, 0.00565162", \
+            "0.00600603, 0.00600729, 0.00600693, 0.00596668, 0.00566189", \
+            "0.00601595, 0.00601619, 0.00601595, 0.00598666, 0.00569965", \
+            "0.00601852, 0.00601847, 0.00601842, 0.00600712, 0.00577349");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : three_state_disable;
+        cell_fall ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("-0.000105399, -0.000105399, -0.000105399, -0.000105399, -0.000105399", \
+            "-0.0103166, -0.0103166, -0.0103166, -0.0103166, -0.0103166", \
+            "-0.0379788, -0.0379788, -0.0379788, -0.0379788, -0.0379788", \
+            "-0.134502, -0.134502, -0.134502, -0.134502, -0.134502", \
+            "-0.41022, -0.41022, -0.41022, -0.41022, -0.41022");
+        }
+        fall_transition ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0130589, 0.0130589, 0.0130589, 0.0130589, 0.0130589", \
+            "0.0294759, 0.0294759, 0.0294759, 0.0294759, 0.0294759", \
+            "0.0799115, 0.0799115, 0.0799115, 0.0799115, 0.0799115", \
+            "0.25883, 0.25883, 0.25883, 0.25883, 0.25883", \
+            "0.770974, 0.770974, 0.770974, 0.770974, 0.770974");
+        }
+      }
+      timing () {
+        related_pin : "KB";
+        timing_sense : positive_unate;
+        timing_type : three_state_disable;
+        cell_fall ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.00760627, 0.00760627, 0.00760627, 0.00760627, 0.00760627", \
+            "0.0250166, 0.0250166, 0.0250166, 0.0250166, 0.0250166", \
+            "0.0237307, 0.0237307, 0.0237307, 0.0237307, 0.0237307", \
+            "-0.0745527, -0.0745527, -0.0745527, -0.0745527, -0.0745527", \
+            "-0.453448, -0.453448, -0.453448, -0.453448, -0.453448");
+        }
+        fall_transition ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.000344968, 0.000344968, 0.000344968, 0.000344968, 0.000344968", \
+            "0.015957, 0.015957, 0.015957, 0.015957, 0.015957", \
+            "0.0897801, 0.0897801, 0.0897801, 0.0897801, 0.0897801", \
+            "0.313878, 0.313878, 0.313878, 0.313878, 0.313878", \
+            "0.628443, 0.628443, 0.628443, 0.628443, 0.628443");
+        }
+      }
     }
   }
   cell ("xl_inv_1") {

@@ -48,15 +48,15 @@ library ("xl12_tt_025C_1v80") {
     index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
     index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
   }
+  power_lut_template ("hidden_5") {
+    variable_1 : input_transition_time;
+    index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+  }
   lu_table_template ("constraint_3x3") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("0.015, 0.15, 1.5");
     index_2 ("0.015, 0.15, 1.5");
-  }
-  power_lut_template ("hidden_5") {
-    variable_1 : input_transition_time;
-    index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
   }
   cell ("xl_fill") {
     area : 1.8768;
@@ -67,6 +67,199 @@ library ("xl12_tt_025C_1v80") {
     pg_pin ("VGND") {
       voltage_name : "VGND";
       pg_type : "primary_ground";
+    }
+  }
+  cell ("xl_head_x1") {
+    area : 11.2608;
+    cell_leakage_power : 1.8735e-08;
+    leakage_power () {
+      when : "!CLK&!KB";
+      value : 3.74701e-08;
+    }
+    leakage_power () {
+      when : "!CLK&KB";
+      value : 1.249e-08;
+    }
+    leakage_power () {
+      when : "CLK&!KB";
+      value : 1.249e-08;
+    }
+    leakage_power () {
+      when : "CLK&KB";
+      value : 1.249e-08;
+    }
+    pg_pin ("VPWR") {
+      voltage_name : "VPWR";
+      pg_type : "primary_power";
+    }
+    pg_pin ("VGND") {
+      voltage_name : "VGND";
+      pg_type : "primary_ground";
+    }
+    pin ("CLK") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00150294;
+      rise_capacitance : 0.0014523;
+      fall_capacitance : 0.00155358;
+      max_transition : 1.5;
+      internal_power () {
+        rise_power ("hidden_5") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          values ("-0.00325587, -0.00341981, -0.00354985, -0.00363006, -0.00367701");
+        }
+        fall_power ("hidden_5") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          values ("0.00324947, 0.00341107, 0.00354171, 0.00362763, 0.00367605");
+        }
+      }
+    }
+    pin ("KB") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00268572;
+      rise_capacitance : 0.00264095;
+      fall_capacitance : 0.00273049;
+      max_transition : 1.5;
+      internal_power () {
+        rise_power ("hidden_5") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          values ("-0.00645756, -0.00648922, -0.0065284, -0.00659945, -0.00670672");
+        }
+        fall_power ("hidden_5") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          values ("0.00643027, 0.00644461, 0.00649648, 0.00659074, 0.00670393");
+        }
+      }
+    }
+    pin ("X") {
+      direction : "output";
+      function : "!(CLK&KB)";
+      three_state : "CLK&KB";
+      capacitance : 0.000846639;
+      rise_capacitance : 0.000846448;
+      fall_capacitance : 0.000846831;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      max_capacitance : 0.128;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        timing_type : three_state_enable;
+        cell_rise ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0136529, 0.0219831, 0.0550401, 0.1871, 0.715279", \
+            "0.021597, 0.0304031, 0.0633361, 0.195354, 0.723522", \
+            "0.0321219, 0.0488969, 0.0873094, 0.219061, 0.747149", \
+            "0.0342647, 0.0711805, 0.149484, 0.302854, 0.83029", \
+            "-0.027971, 0.0504807, 0.211339, 0.498608, 1.06892");
+        }
+        rise_transition ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0193956, 0.0398303, 0.121515, 0.44818, 1.75479", \
+            "0.0255513, 0.0418222, 0.121523, 0.448187, 1.75479", \
+            "0.0501963, 0.0678613, 0.12891, 0.448224, 1.75481", \
+            "0.11814, 0.147716, 0.220143, 0.468155, 1.7548", \
+            "0.289043, 0.338767, 0.457496, 0.720983, 1.77913");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power ("energy_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.00451004, 0.00451037, 0.00451062, 0.00451071, 0.00451073", \
+            "0.00450614, 0.00450278, 0.00450137, 0.00450081, 0.00450065", \
+            "0.00451442, 0.00451121, 0.00448881, 0.00448654, 0.00448576", \
+            "0.00451325, 0.00451331, 0.00451502, 0.00450694, 0.00450598", \
+            "0.00451391, 0.00451392, 0.00451415, 0.00451414, 0.00451158");
+        }
+      }
+      timing () {
+        related_pin : "KB";
+        timing_sense : negative_unate;
+        timing_type : three_state_enable;
+        cell_rise ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.222081, 0.366319, 0.942517, 3.24673, 12.4633", \
+            "0.233891, 0.378138, 0.954314, 3.25852, 12.4751", \
+            "0.268045, 0.412276, 0.988447, 3.29265, 12.5093", \
+            "0.388254, 0.532433, 1.10857, 3.41276, 12.6294", \
+            "0.727822, 0.875396, 1.45144, 3.7556, 12.9722");
+        }
+        rise_transition ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.3112, 0.61707, 1.83977, 6.72946, 26.2877", \
+            "0.311213, 0.617083, 1.83977, 6.72947, 26.2877", \
+            "0.311288, 0.61713, 1.83978, 6.72947, 26.2877", \
+            "0.311289, 0.61713, 1.83979, 6.72947, 26.2877", \
+            "0.376326, 0.630954, 1.83979, 6.72947, 26.2877");
+        }
+      }
+      internal_power () {
+        related_pin : "KB";
+        rise_power ("energy_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.00787543, 0.00787695, 0.00787784, 0.00787812, 0.00787687", \
+            "0.0078636, 0.00786618, 0.00786758, 0.00786797, 0.00786671", \
+            "0.00786636, 0.00786801, 0.00786901, 0.00786922, 0.00786794", \
+            "0.00788067, 0.00788115, 0.00788143, 0.00788143, 0.00788023", \
+            "0.00788432, 0.00788446, 0.00788455, 0.00788453, 0.00788368");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : three_state_disable;
+        cell_fall ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("-0.000915176, -0.000915176, -0.000915176, -0.000915176, -0.000915176", \
+            "-0.0105205, -0.0105205, -0.0105205, -0.0105205, -0.0105205", \
+            "-0.0371476, -0.0371476, -0.0371476, -0.0371476, -0.0371476", \
+            "-0.130171, -0.130171, -0.130171, -0.130171, -0.130171", \
+            "-0.395927, -0.395927, -0.395927, -0.395927, -0.395927");
+        }
+        fall_transition ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0118016, 0.0118016, 0.0118016, 0.0118016, 0.0118016", \
+            "0.0281038, 0.0281038, 0.0281038, 0.0281038, 0.0281038", \
+            "0.0786733, 0.0786733, 0.0786733, 0.0786733, 0.0786733", \
+            "0.257235, 0.257235, 0.257235, 0.257235, 0.257235", \
+            "0.768023, 0.768023, 0.768023, 0.768023, 0.768023");
+        }
+      }
+      timing () {
+        related_pin : "KB";
+        timing_sense : positive_unate;
+        timing_type : three_state_disable;
+        cell_fall ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.00754118, 0.00754118, 0.00754118, 0.00754118, 0.00754118", \
+            "0.0109111, 0.0109111, 0.0109111, 0.0109111, 0.0109111", \
+            "0.00783038, 0.00783038, 0.00783038, 0.00783038, 0.00783038", \
+            "-0.110716, -0.110716, -0.110716, -0.110716, -0.110716", \
+            "-0.477937, -0.477937, -0.477937, -0.477937, -0.477937");
+        }
+        fall_transition ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.000148955, 0.000148955, 0.000148955, 0.000148955, 0.000148955", \
+            "0.0294525, 0.0294525, 0.0294525, 0.0294525, 0.0294525", \
+            "0.0542272, 0.0542272, 0.0542272, 0.0542272, 0.0542272", \
+            "0.281528, 0.281528, 0.281528, 0.281528, 0.281528", \
+            "0.596146, 0.596146, 0.596146, 0.596146, 0.596146");
+        }
+      }
     }
   }
   cell ("xl_inv_1") {

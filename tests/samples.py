@@ -2,6 +2,7 @@ from pathlib import Path
 
 SAMPLE = Path(__file__).parent / "cases" / "xl12_sample.lib"
 LATCH_SAMPLE = Path(__file__).parent / "cases" / "xl12_latch_sample.lib"
+HEAD_SAMPLE = Path(__file__).parent / "cases" / "xl12_head_sample.lib"
 
 
 def edited(source, tmp_path, *pairs):

@@ -3,6 +3,7 @@ import functools
 import klayout.db as db
 
 from exlatt import build, cells, draw, layers, template
+from tests.geometry import region
 
 UM = 1000
 PINS = cells.CELLS["xl_latq_1"].pins
@@ -17,13 +18,6 @@ def built():
 def latch():
     return built()[1]
 
-
-def region(cell, spec):
-    result = db.Region()
-    index = cell.layout().find_layer(*spec)
-    if index is not None:
-        result.insert(cell.begin_shapes_rec(index))
-    return result.merged()
 
 
 def test_width_is_whole_sites():

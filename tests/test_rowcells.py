@@ -4,6 +4,7 @@ import klayout.db as db
 import pytest
 
 from exlatt import cells, draw, layers, template
+from tests.geometry import region
 
 ROW_CELLS = sorted(name for name, spec in cells.CELLS.items() if spec.row)
 UM = 1000
@@ -18,13 +19,6 @@ def built(name):
 def build(name):
     return built(name)[1]
 
-
-def region(cell, spec):
-    index = cell.layout().find_layer(*spec)
-    result = db.Region()
-    if index is not None:
-        result.insert(cell.begin_shapes_rec(index))
-    return result.merged()
 
 
 def um_box(x1, y1, x2, y2):

@@ -11,5 +11,6 @@ Each page is generated from the Liberty at tt and ss, the LEF and the layout.
    xl_switch4
    xl_inv_1
    xl_latq_1
+   xl_head_x1
    xl_tap
    xl_fill

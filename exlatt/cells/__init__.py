@@ -16,6 +16,7 @@ class CellSpec:
     lef_class: str = "CORE"
     latch: tuple = ()   # (enable, data) of a level-sensitive latch whose state the logic names IQ
     storage: str = ""   # the latch's internal node that holds the complement of its state
+    three_state: dict = dataclasses.field(default_factory=dict)   # output -> condition for high impedance
 
     def generator(self):
         return getattr(importlib.import_module(self.module), self.function)
@@ -35,6 +36,9 @@ CELLS = {
                          summary="inverter"),
     "xl_latq_1": CellSpec("exlatt.cells.latch", "latq_1", True, {"D": "INPUT", "G": "INPUT", "Q": "OUTPUT"},
                           {"Q": "IQ"}, summary="positive-level latch, Q = D while G = 1", latch=("G", "D"), storage="M"),
+    "xl_head_x1": CellSpec("exlatt.cells.head", "head_x1", True, {"CLK": "INPUT", "KB": "INPUT", "X": "OUTPUT"},
+                           {"X": "!(CLK&KB)"}, summary="precharge and keeper of a footed dynamic gate",
+                           three_state={"X": "CLK&KB"}),
     "xl_tap": CellSpec("exlatt.cells.tap", "build", True, {},
                        summary="ties the nwell to VPWR and the substrate to VGND", lef_class="CORE WELLTAP"),
     "xl_fill": CellSpec("exlatt.cells.fill", "build", True, {}, summary="fills one site of a row",

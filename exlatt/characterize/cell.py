@@ -172,6 +172,9 @@ def characterize(spec, cell, corner, netlist, folder):
     if spec.latch:
         from exlatt.characterize import latch
         return latch.characterize(spec, cell, corner, netlist, folder, SLEWS_NS, LOADS_PF)
+    if spec.three_state:
+        from exlatt.characterize import three_state
+        return three_state.characterize(spec, cell, corner, netlist, folder, SLEWS_NS, LOADS_PF)
     ports = deck.subckt_ports(netlist, cell)
     inputs, outputs = spec.inputs(), spec.outputs()
     slews, loads = SLEWS_NS, LOADS_PF

@@ -150,9 +150,16 @@ def bisection_lines(search):
     return lines
 
 
-def deck_text(cell, corner, netlist, ports, inputs, outputs, runs, spice_options, storage=""):
+def forcing(output):
+    """The source that drives a three-state output through the resistor rforce_OUTPUT."""
+    return f"{output}_force"
+
+
+def deck_text(cell, corner, netlist, ports, inputs, outputs, runs, spice_options, storage="", three_state=()):
     """With storage, the operating points start that inner node from the parameter nodeset, so that a run
-    picks which of a latch's two states it solves."""
+    picks which of a latch's two states it solves. Each three-state output starts every transient at its
+    parameter ic_OUTPUT, and has a source behind a resistor of rforce_OUTPUT, which stays open (1e20 ohm)
+    unless a run measures the output's capacitance."""
     lines = [f"* characterisation of {cell} at {corner.name}", *corner.model_lines(), f".include {Path(netlist).resolve()}"]
 
     params = {"cside": 1e-15}
@@ -160,6 +167,10 @@ def deck_text(cell, corner, netlist, ports, inputs, outputs, runs, spice_options
         params["nodeset"] = 0
     for pin in inputs:
         params.update(waveform(pin, 0, [], 1e-10))
+    for pin in three_state:
+        params.update(waveform(forcing(pin), 0, [], 1e-10))
+        params[f"ic_{pin.lower()}"] = 0
+        params[f"rforce_{pin.lower()}"] = 1e20
     lines.append(".param " + " ".join(f"{name}={number(value)}" for name, value in params.items()))
 
     unknown = [port for port in ports if port not in SUPPLIES and port not in inputs and port not in outputs]
@@ -175,6 +186,12 @@ def deck_text(cell, corner, netlist, ports, inputs, outputs, runs, spice_options
     for pin in outputs:
         lines.append(f"cload_{pin.lower()} {node(pin)} 0 {{cload_{pin.lower()}}}")
         lines.append(f".param cload_{pin.lower()}={{cside}}")
+    for pin in three_state:
+        if pin not in outputs:
+            raise DeckError(f"{cell}: three-state pin {pin} is not an output")
+        lines.append(f".ic v({node(pin)})={{ic_{pin.lower()}}}")
+        lines.append(f"rforce_{pin.lower()} {node(pin)} {node(forcing(pin))} {{rforce_{pin.lower()}}}")
+        lines.append(source(forcing(pin)))
     if spice_options:
         lines.append(f".option {spice_options}")
 

@@ -195,19 +195,34 @@ def cell_group(spec, result, area):
     suffix = template_suffix(result.slews, result.loads)
     for pin in spec.outputs():
         lines += [f'    pin ("{pin}") {{', '      direction : "output";',
-                  f'      function : "{spec.logic[pin]}";',
-                  '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";',
+                  f'      function : "{spec.logic[pin]}";']
+        if pin in spec.three_state:
+            rise, fall = result.capacitance[pin]
+            lines += [f'      three_state : "{spec.three_state[pin]}";',
+                      f"      capacitance : {value((rise + fall) / 2)};",
+                      f"      rise_capacitance : {value(rise)};",
+                      f"      fall_capacitance : {value(fall)};"]
+        lines += ['      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";',
                   f"      max_capacitance : {value(result.loads[-1])};"]
         for arc in result.arcs:
             if arc.output != pin:
                 continue
             lines += ["      timing () {", f'        related_pin : "{arc.related}";',
                       f"        timing_sense : {arc.sense};", f"        timing_type : {arc.timing_type};"]
+            # an enable arc has the tables of the edges that its output can make
+            if arc.timing_type == "combinational" and not all(name in arc.tables for name in TABLES + POWER):
+                raise WriterError(f"{result.cell} arc {arc.related} to {pin} lacks a table")
             for name in TABLES:
-                lines += table(name, f"delay_{suffix}", result.slews, result.loads, arc.tables[name], 8)
-            lines += ["      }", "      internal_power () {", f'        related_pin : "{arc.related}";']
+                if name in arc.tables:
+                    lines += table(name, f"delay_{suffix}", result.slews, result.loads, arc.tables[name], 8)
+            lines.append("      }")
+            # a disable arc moves no output, so its energy is the input's own
+            if not any(name in arc.tables for name in POWER):
+                continue
+            lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
             for name in POWER:
-                lines += table(name, f"energy_{suffix}", result.slews, result.loads, arc.tables[name], 8)
+                if name in arc.tables:
+                    lines += table(name, f"energy_{suffix}", result.slews, result.loads, arc.tables[name], 8)
             lines += ["      }"]
         lines.append("    }")
     lines.append("  }")
@@ -217,6 +232,8 @@ def cell_group(spec, result, area):
 def liberty(corner, results, specs, lef_folder):
     if not results:
         raise WriterError(f"no cell characterised at {corner.name}")
+    # the pool finishes cells in any order, and the templates follow the cells
+    results = sorted(results, key=lambda item: item.cell)
     shapes = set()
     for result in results:
         check_indices(f"{result.cell} slew", result.slews)
@@ -225,7 +242,7 @@ def liberty(corner, results, specs, lef_folder):
             shapes.add((tuple(result.slews), tuple(result.loads)))
     first = results[0]
     lines = header(corner, first.slews, first.loads) + templates(shapes) + constraint_templates(results)
-    for result in sorted(results, key=lambda item: item.cell):
+    for result in results:
         area = lef_area(Path(lef_folder) / f"{result.cell}.lef", result.cell)
         lines += cell_group(specs[result.cell], result, area)
     lines.append("}")

@@ -57,10 +57,11 @@ def timing_arcs(library, cell):
     arcs = []
     for pin in cell.subgroups("pin"):
         for group in pin.subgroups("timing"):
-            if group.timing_type() not in liberty.DELAY_TIMING | liberty.CONSTRAINT_TIMING:
+            if group.timing_type() not in (liberty.DELAY_TIMING | liberty.ENABLE_TIMING | liberty.DISABLE_TIMING
+                                           | liberty.CONSTRAINT_TIMING):
                 raise DatasheetError(f"{group.where()}: {cell.name} has a {group.timing_type()} timing group, "
                                      "which the page does not show")
-            if group.timing_type() not in liberty.DELAY_TIMING:
+            if group.timing_type() in liberty.CONSTRAINT_TIMING:
                 continue
             for related in group.related():
                 if (related, pin.name) not in arcs:
@@ -101,23 +102,34 @@ def figures(library, name, arcs, inputs, pins=None, edge=EDGE, load=LOAD, constr
 
     for related, output in arcs:
         theirs_related, theirs_output = pins.get(related, related), pins.get(output, output)
-        groups = library.timing(cell, theirs_output, theirs_related)
+        found = library.timing(cell, theirs_output, theirs_related)
+        groups = [group for group in found if group.timing_type() not in liberty.DISABLE_TIMING]
         if not groups:
             raise DatasheetError(f"{cell.where()}: {name} has no timing arc from {theirs_related} to {theirs_output}")
-        for kind, label in (("cell_rise", "rise delay"), ("cell_fall", "fall delay")):
-            value = largest([library.table(group, kind).at(**at) for group in groups], kind)
-            rows[(f"{related} to {output}, {label}", "ps")] = value * time * 1000
-        for kind, label in (("rise_transition", "rise transition"), ("fall_transition", "fall transition")):
-            value = largest([library.table(group, kind).at(**at) for group in groups], kind)
-            rows[(f"{related} to {output}, {label}", "ps")] = library.slew_of_index(value) * time * 1000
+        disables = [group for group in found if group.timing_type() in liberty.DISABLE_TIMING]
+        edges = ("rise", "fall")
+        # an enable arc gives only the edges that its output makes
+        if all(group.timing_type() in liberty.ENABLE_TIMING for group in groups):
+            edges = tuple(edge for edge in edges if all(group.subgroups(f"cell_{edge}") for group in groups))
+        for edge in edges:
+            value = largest([library.table(group, f"cell_{edge}").at(**at) for group in groups], f"cell_{edge}")
+            rows[(f"{related} to {output}, {edge} delay", "ps")] = value * time * 1000
+        for edge in edges:
+            value = largest([library.table(group, f"{edge}_transition").at(**at) for group in groups],
+                            f"{edge}_transition")
+            rows[(f"{related} to {output}, {edge} transition", "ps")] = library.slew_of_index(value) * time * 1000
         powers = library.internal_power(cell, theirs_output, theirs_related)
         if not powers:
             raise DatasheetError(f"{cell.where()}: {name} has no internal_power of {theirs_output} "
                                  f"related to {theirs_related}")
-        energy = largest([library.table(group, "rise_power").at(**at) + library.table(group, "fall_power").at(**at)
-                         for group in powers], "internal energy")
-        rows[(f"{related} to {output}, internal energy, rise plus fall", "fJ")] = \
-            energy * library.energy_scale() * 1000
+        energy = largest([sum(library.table(group, f"{edge}_power").at(**at) for edge in edges)
+                          for group in powers], "internal energy")
+        label = "internal energy, rise plus fall" if len(edges) == 2 else f"internal energy, {edges[0]}"
+        rows[(f"{related} to {output}, {label}", "fJ")] = energy * library.energy_scale() * 1000
+        if disables:
+            value = largest([library.table(group, kind).at(**at) for group in disables
+                             for kind in ("cell_rise", "cell_fall") if group.subgroups(kind)], "disable delay")
+            rows[(f"{related} to {output}, disable delay", "ps")] = value * time * 1000
 
     for pin in hidden:
         groups = input_energy(library, cell, pins.get(pin, pin))
@@ -214,10 +226,22 @@ def bench_rows(config, name):
     for bench in benches:
         for spec in data.get("spec", []):
             if spec["figure"].startswith(f"{bench}."):
-                limit = " and ".join(f"{word} {spec[word]:g} {spec.get('unit', '')}".rstrip()
-                                     for word in ("min", "max") if word in spec)
-                rows.append((spec["name"], spec.get("about", ""), limit))
+                rows.append((spec["name"], spec.get("about", ""), limit_text(spec)))
     return benches, rows
+
+
+def limit_text(spec):
+    return " and ".join(f"{word} {spec[word]:g} {spec.get('unit', '')}".rstrip() for word in ("min", "max") if word in spec)
+
+
+def spec_rows(config, name):
+    """Rows whose testbench must hold the cell."""
+    try:
+        data = configuration.read(config)
+    except configuration.ConfigError as error:
+        raise DatasheetError(str(error)) from None
+    return [(spec["name"], spec.get("about", ""), limit_text(spec)) for spec in data.get("spec", [])
+            if spec.get("cell") == name]
 
 
 class Sources:
@@ -249,7 +273,12 @@ def page(name, spec, sources):
     summary = spec.summary[:1].upper() + spec.summary[1:] if spec.summary else name
     lines += [f"{summary}.", ""]
 
-    if spec.logic:
+    if spec.logic and spec.three_state:
+        lines += table(["Output", "Function", "High impedance"],
+                       [(output, f"``{spec.logic[output]}``", f"``{spec.three_state[output]}``")
+                        for output in spec.outputs()])
+        lines += [""]
+    elif spec.logic:
         lines += table(["Output", "Function"], [(output, f"``{spec.logic[output]}``") for output in spec.outputs()])
         lines += [""]
     if spec.latch:
@@ -271,7 +300,7 @@ def page(name, spec, sources):
         capacitances = []
         for corner in corners:
             library = sources.ours[corner]
-            if direction == "input":
+            if direction == "input" or pin in spec.three_state:
                 value = library.pin(name, pin).number("capacitance") * library.capacitance_scale() * 1000
                 capacitances.append(number(value))
             else:
@@ -287,6 +316,12 @@ def page(name, spec, sources):
 
     if characterised:
         lines += figures_section(name, spec, sources)
+        rows = spec_rows(sources.config, name)
+        if rows:
+            lines += ["Specification", "-------------", "",
+                      *paragraph("Testbenches that hold the cell are judged against these rows at every sign-off "
+                                 "corner."),
+                      *table(["Row", "Figure", "Limit"], rows), ""]
     elif spec.pins:
         benches, rows = bench_rows(sources.config, name)
         if not rows:

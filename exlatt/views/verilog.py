@@ -60,12 +60,19 @@ def arc_delays(library, cell, output, related, target, wanted="combinational"):
     if not groups:
         raise VerilogError(f"{pin.where()}: cell {cell} has no timing arc from {related} to {output}")
     picked, points = {}, set()
+    # an enable arc has only the edges that its output can make, and its disable groups give no delay here
+    kinds = ("cell_rise", "cell_fall")
+    if wanted == "three_state_enable":
+        groups = [group for group in groups if group.timing_type() not in liberty.DISABLE_TIMING]
+        kinds = tuple(kind for kind in kinds if any(group.subgroups(kind) for group in groups))
+        if not kinds:
+            raise VerilogError(f"{pin.where()}: the enable arc {related} to {output} of {cell} has no delay table")
     for group in groups:
         timing_type = group.timing_type()
         if timing_type != wanted:
             raise VerilogError(f"{group.where()}: cell {cell} arc {related} to {output} is {timing_type}, "
                                "which the writer does not model")
-        for kind in ("cell_rise", "cell_fall"):
+        for kind in kinds:
             table = library.table(group, kind)
             point = delay_point(table, target)
             value = table.at(*point)
@@ -76,7 +83,7 @@ def arc_delays(library, cell, output, related, target, wanted="combinational"):
         raise VerilogError(f"{pin.where()}: the tables of arc {related} to {output} of {cell} have different indices")
     scale = library.time_scale()
     delays = []
-    for kind in ("cell_rise", "cell_fall"):
+    for kind in kinds:
         value, table = picked[kind]
         text = f"{value * scale:.3f}"
         low, high = table.value_range()
@@ -111,6 +118,13 @@ def setup_hold(library, cell, data, enable):
 def delay_paths(spec, output):
     """(input, timing type) of every delay path into an output: the pins its function reads, and for a latch
     state the data, transparent, and the enable's rising edge."""
+    if output in spec.three_state:
+        enabling = liberty.support(liberty.parse_function(spec.three_state[output]))
+        read = liberty.support(liberty.parse_function(spec.logic[output]))
+        if read - enabling:
+            raise VerilogError(f"{output} reads {', '.join(sorted(read - enabling))} while driven, which the writer "
+                               "does not model")
+        return [(pin, "three_state_enable") for pin in spec.pins if pin in enabling]
     used = liberty.support(liberty.parse_function(spec.logic[output]))
     paths = [(pin, "combinational") for pin in spec.pins if pin in used]
     if spec.latch and STATE in used:
@@ -123,6 +137,9 @@ def check_timing(library, name, spec):
     """Every timing group of the cell must be one that the model writes."""
     known = {(output, related, timing_type) for output in spec.logic
              for related, timing_type in delay_paths(spec, output)}
+    # the model gives no disable delay of its own, as each enable delay stands for the whole path
+    known |= {(output, related, "three_state_disable") for output, related, timing_type in known
+              if timing_type == "three_state_enable"}
     if spec.latch:
         enable, data = spec.latch
         known |= {(data, enable, "setup_falling"), (data, enable, "hold_falling")}
@@ -162,6 +179,13 @@ def check_pins(library, name, spec):
             if not liberty.same_function(theirs, liberty.parse_function(function)):
                 raise VerilogError(f"{pin.where()}: {name} {output} is {pin.text('function')} in the Liberty "
                                    f"and {function} in the cell table")
+        condition = spec.three_state.get(output)
+        if pin.has("three_state") != (condition is not None) or (
+                condition is not None and not liberty.same_function(liberty.parse_function(pin.text("three_state")),
+                                                                    liberty.parse_function(condition))):
+            theirs = pin.text("three_state") if pin.has("three_state") else "none"
+            raise VerilogError(f"{pin.where()}: {name} {output} is three-state when {theirs} in the Liberty and "
+                               f"when {condition or 'never'} in the cell table")
 
 
 def specify(library, name, spec):
@@ -172,6 +196,8 @@ def specify(library, name, spec):
             delays, point = arc_delays(library, name, output, related, target, timing_type)
             if timing_type == "rising_edge":
                 text = f"    (posedge {related} => ({output} +: {spec.latch[1]})) = ({delays[0]}, {delays[1]});"
+            elif timing_type == "three_state_enable":
+                text = f"    ({related} => {output}) = {max(delays, key=float)};"
             else:
                 text = f"    ({related} => {output}) = ({delays[0]}, {delays[1]});"
             paths.append((point, text))
@@ -181,9 +207,12 @@ def specify(library, name, spec):
     lines = []
     for point in sorted({point for point, _ in paths}):
         slew, load = point
-        lines += [f"    // {library.name} cell_rise and cell_fall at the middle input transition ({slew * time:g} ns)",
+        tables = "the enable arcs' delay tables" if spec.three_state else "cell_rise and cell_fall"
+        lines += [f"    // {library.name} {tables} at the middle input transition ({slew * time:g} ns)",
                   f"    // and at the load nearest {FANOUT} {FANOUT_CELL} inputs ({load * capacitance:g} pF for "
                   f"{target * capacitance:.3g} pF)"]
+        if spec.three_state:
+            lines.append("    // each enable delay stands for every edge of its path, since the disable is not characterised")
         lines += [text for at, text in paths if at == point]
     if spec.latch:
         enable, data = spec.latch
@@ -209,7 +238,12 @@ def module(name, spec, timing):
     for output in spec.outputs():
         if output not in spec.logic:
             raise VerilogError(f"{name}: the cell table gives no function for {output}")
-        lines.append(f"  assign {output} = {expression(liberty.parse_function(spec.logic[output]))};")
+        driven = expression(liberty.parse_function(spec.logic[output]))
+        if output in spec.three_state:
+            condition = expression(liberty.parse_function(spec.three_state[output]))
+            lines.append(f"  assign {output} = ({condition}) ? 1'bz : {driven};")
+        else:
+            lines.append(f"  assign {output} = {driven};")
     if timing:
         lines += ["", "  specify", *timing, "  endspecify"]
     lines.append("endmodule")

@@ -8,12 +8,15 @@ module rowcells (
     input  d0,
     input  d1,
     input  g,
+    input  clk,
     output y0,
     output y1,
     output y2,
     output y3,
     output q0,
-    output q1
+    output q1,
+    output h0,
+    output h1
 );
 
   // xl_inv_1: four chains of six, the middle two crossing over at their third stage
@@ -60,5 +63,14 @@ module rowcells (
   xl_latq_1 lat1_1 (.D(d1),   .G(g), .Q(l1_1));
   xl_inv_1  lnv1   (.A(l1_1), .Y(l1_2));
   xl_latq_1 lat1_2 (.D(l1_2), .G(g), .Q(q1));
+
+  // xl_head_x1: two heads on one clock, each with the output inverter that drives its keeper, as in a gate
+  wire x0, x1;
+
+  xl_head_x1 head0 (.CLK(clk), .KB(h0), .X(x0));
+  xl_inv_1   hnv0  (.A(x0),  .Y(h0));
+
+  xl_head_x1 head1 (.CLK(clk), .KB(h1), .X(x1));
+  xl_inv_1   hnv1  (.A(x1),  .Y(h1));
 
 endmodule

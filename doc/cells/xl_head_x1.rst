@@ -1,0 +1,77 @@
+.. written by python3 -m exlatt.views.datasheet
+
+xl_head_x1
+==========
+
+Precharge and keeper of a footed dynamic gate.
+
+======  =============  ==============
+Output  Function       High impedance
+======  =============  ==============
+X       ``!(CLK&KB)``  ``CLK&KB``
+======  =============  ==============
+
+Pins
+----
+
+====  =========  =====  =========  =========
+Pin   Direction  Layer  C tt (fF)  C ss (fF)
+====  =========  =====  =========  =========
+CLK   input      li1    1.50       1.50
+KB    input      li1    2.69       2.60
+X     output     li1    0.847      0.899
+VPWR  inout      met1
+VGND  inout      met1
+====  =========  =====  =========  =========
+
+Size
+----
+
+The cell is 2.76 x 4.08 um, an area of 11.261 um^2, as its LEF gives.
+
+A picture of the layout is drawn into ``build/doc/cells/xl_head_x1.png`` by
+``python3 -m exlatt.views.datasheet``, and is not committed.
+
+Figures
+-------
+
+The figures are read from the xl12_tt_025C_1v80 and xl12_ss_100C_1v60 libraries at an input ramp of
+60 ps from 20 % to 80 % of the swing and a load of 10 fF, by bilinear interpolation between the
+table points. The transition values of these libraries are full-swing ramp times
+(slew_derate_from_library 0.6), so the ramp is the index value 0.1 ns in their tables. Output
+transitions are given as 20 % to 80 % times in every column. The internal energy of an arc is the
+sum of its rise and fall energy. Where an arc has several timing or power groups, the largest value
+is given. The energy of an input alone is that of its edges while no output switches. Leakage is the
+mean over the input states.
+
+==========================================  ====  =========  =========
+Figure                                      Unit  tt         ss
+==========================================  ====  =========  =========
+CLK to X, rise delay                        ps    86.3       105
+CLK to X, rise transition                   ps    91.3       115
+CLK to X, internal energy, rise             fJ    4.49       3.54
+CLK to X, disable delay                     ps    -23.8      -24.1
+KB to X, rise delay                         ps    1163       1886
+KB to X, rise transition                    ps    1348       2201
+KB to X, internal energy, rise              fJ    7.87       6.00
+KB to X, disable delay                      ps    9.37       24.4
+CLK alone, internal energy, rise plus fall  fJ    -0.00844   -0.00565
+KB alone, internal energy, rise plus fall   fJ    -0.0383    -0.0541
+CLK capacitance                             fF    1.50       1.50
+KB capacitance                              fF    2.69       2.60
+Leakage, mean over input states             pW    0.0000187  0.0000583
+==========================================  ====  =========  =========
+
+Specification
+-------------
+
+Testbenches that hold the cell are judged against these rows at every sign-off corner.
+
+=================  =================================================================================  ==========
+Row                Figure                                                                             Limit
+=================  =================================================================================  ==========
+contention_margin  switching point of xl_inv_1 less X, keeper on against three switches and the foot  min 0.4 V
+precharge_time     CLK falling through VDD/2 to X at 90 % of VDD, 10 fF on X                          max 0.3 ns
+hold_drop          VPWR less X, keeper on, three switches off and the foot on                         max 100 mV
+hold_budget        keeper current into X held 100 mV below VPWR                                       min 1 nA
+=================  =================================================================================  ==========

@@ -1,0 +1,81 @@
+"""Heads of the footed dynamic gate: the precharge pfet on CLK and the keeper on KB, both from VPWR to X."""
+
+import math
+
+from exlatt import draw, layers, rules, template
+from exlatt.cells.inv import GATE_LENGTH, column_contacts, pin_label
+from exlatt.cells.latch import HALF, PMOS_FLOOR, around, npc_over, poly_contact
+
+PRECHARGE_WIDTH = 1.0
+KEEPER_WIDTH = 0.42
+KEEPER_LENGTH = 1.0
+
+ENDCAP = rules.POLY_ENDCAP
+
+
+def head_x1(layout):
+    cell = layout.create_cell("xl_head_x1")
+
+    # one strip: VPWR, the precharge gate, X, the keeper gate, VPWR
+    supply_left = template.snap(template.DIFF_SIDE_MARGIN + rules.LICON_DIFF_ENCLOSURE_END + HALF)
+    clock_gate = template.snap(supply_left + HALF + rules.LICON_GATE_SPACE)
+    x_column = template.snap(clock_gate + GATE_LENGTH + rules.LICON_GATE_SPACE + HALF)
+
+    # hvtp keeps its spacing to the plain precharge gate as well as its enclosure of the keeper gate
+    keeper_gate = template.snap(max(x_column + HALF + rules.LICON_GATE_SPACE,
+                                    clock_gate + GATE_LENGTH + rules.HVTP_GATE_SPACE + rules.HVTP_GATE_ENCLOSURE))
+    keeper_end = template.snap(keeper_gate + KEEPER_LENGTH)
+    supply_right = template.snap(keeper_end + rules.LICON_GATE_SPACE + HALF)
+    diff_right = template.snap(supply_right + HALF + rules.LICON_DIFF_ENCLOSURE_END)
+    width = template.snap(template.SITE_WIDTH * math.ceil((diff_right + template.DIFF_SIDE_MARGIN) / template.SITE_WIDTH - 1e-6))
+    draw.row_frame(cell, width)
+
+    # the precharge device is wide and the keeper narrow; the step sits right of the X contacts, clear of the
+    # keeper poly's endcap
+    bottom = PMOS_FLOOR
+    precharge_top = template.snap(bottom + PRECHARGE_WIDTH)
+    keeper_top = template.snap(bottom + KEEPER_WIDTH)
+    step = template.snap(x_column + HALF + rules.LICON_DIFF_ENCLOSURE)
+    if keeper_gate - step < rules.POLY_DIFF_SPACE:
+        raise ValueError("the diffusion step crowds the keeper poly")
+    if precharge_top + ENDCAP > template.HEIGHT - template.DIFF_SIDE_MARGIN:
+        raise ValueError("the precharge device does not fit the row")
+    draw.box(cell, layers.DIFF, template.DIFF_SIDE_MARGIN, bottom, step, precharge_top)
+    draw.box(cell, layers.DIFF, step, bottom, diff_right, keeper_top)
+
+    # keeper threshold implant
+    draw.box(cell, layers.HVTP, keeper_gate - rules.HVTP_GATE_ENCLOSURE, template.snap(bottom - rules.HVTP_GATE_ENCLOSURE),
+             keeper_end + rules.HVTP_GATE_ENCLOSURE, template.snap(keeper_top + rules.HVTP_GATE_ENCLOSURE))
+
+    # supplies up to the rail
+    for x, top in ((supply_left, precharge_top), (supply_right, keeper_top)):
+        low, _ = column_contacts(cell, x, bottom, top)
+        draw.box(cell, layers.LI1, x - HALF, low, x + HALF, template.VPWR_Y)
+
+    # gate contacts below the nwell, on the pin rows
+    pin_y = template.h_track(2)
+    clock_contact = (template.snap(clock_gate + GATE_LENGTH / 2), pin_y)
+    keeper_contact = (template.li_track(math.ceil((keeper_gate + HALF + rules.LICON_POLY_ENCLOSURE_END
+                                                   - template.LI_TRACK_OFFSET) / template.LI_TRACK_PITCH)), pin_y)
+    clock_pad = poly_contact(cell, *clock_contact)
+    keeper_pad = poly_contact(cell, *keeper_contact)
+    npc_over(cell, [clock_contact, keeper_contact])
+    draw.box(cell, layers.POLY, clock_gate, pin_y, clock_gate + GATE_LENGTH, precharge_top + ENDCAP)
+    draw.box(cell, layers.POLY, keeper_gate, template.snap(pin_y - HALF - rules.LICON_POLY_ENCLOSURE), keeper_end,
+             keeper_top + ENDCAP)
+
+    # X: the drain column runs down to its pin row
+    x_bottom, x_top = column_contacts(cell, x_column, bottom, precharge_top)
+    x_pin_y = template.h_track(4)
+    x_box = (x_column - HALF, x_pin_y - HALF, x_column + HALF, x_top)
+    draw.box(cell, layers.LI1, *x_box)
+
+    # pins
+    clock_label = (template.li_track(0), pin_y)
+    clock_pin = around(clock_pad, *clock_label)
+    draw.box(cell, layers.LI1, *clock_pin)
+    pin_label(cell, "CLK", [clock_pin], *clock_label)
+    pin_label(cell, "KB", [keeper_pad], keeper_contact[0], pin_y)
+    x_label = (template.li_track(round((x_column - template.LI_TRACK_OFFSET) / template.LI_TRACK_PITCH)), x_pin_y)
+    pin_label(cell, "X", [x_box], *x_label)
+    return cell
