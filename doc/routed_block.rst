@@ -55,15 +55,15 @@ block therefore replaces the repair steps and clock-tree synthesis with notes
 ``signoff/pending`` until xl_buf_4 and xl_clkbuf_2 exist. Antenna repair is off too, because the
 library has no antenna diode, and signoff does not check antennas on a cell library.
 
-=========================  ======================================================
+=========================  ==============================================================
 Figure                     Value
-=========================  ======================================================
-instances                  161 (26 xl_inv_1, 4 xl_latq_1, 5 xl_tap, 126 xl_fill)
-die                        39.125 x 39.125 um
-core                       22.54 x 20.40 um (5 rows of 49 sites)
-core utilisation           46.5 % with the inverters and latches, 48.6 % with taps
+=========================  ==============================================================
+instances                  220 (28 xl_inv_1, 4 xl_latq_1, 2 xl_head_x1, 6 xl_tap, 180 xl_fill)
+die                        40.885 x 40.885 um
+core                       24.38 x 24.48 um (6 rows of 53 sites)
+core utilisation           41.5 % with the inverters, latches and heads, 43.4 % with taps
 detailed-route violations  0
-=========================  ======================================================
+=========================  ==============================================================
 
-The figures come from ``.ci/run`` on a clean clone of commit aa1d899 under ``taskset -c 0,1``,
-read from the flow's floorplan and routing logs and its final database. The flow took 59 s there.
+The figures come from ``.ci/run`` on a clean clone of commit 3573165 under ``taskset -c 0,1``,
+read from the flow's routing log and its final database. The flow took 57 s there.

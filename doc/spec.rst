@@ -122,8 +122,8 @@ saturation, so its resistance at the settled X is below VDD / I at 0 V, and beca
 switches lose gate drive to their raised sources. The test requires the testbench to lie between
 0.8 and 1.5 times the divider, which catches a factor of two either way.
 
-The figures below come from ``signoff sim --schematic`` on the schematic and from
-``signoff run --only spec`` on the extracted netlists. X and ``keeper_kohm`` are printed by the
+The figures below come from ``signoff sim --schematic`` on the schematic and from ``signoff run``
+in ``.ci/run`` on a clean clone of commit 3573165 on the extracted netlists. X and ``keeper_kohm`` are printed by the
 contention testbench and have no row.
 
 ====================  ==========  ==========  ==========  ==========  =====
