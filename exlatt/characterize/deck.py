@@ -159,7 +159,7 @@ def deck_text(cell, corner, netlist, ports, inputs, outputs, runs, spice_options
     """With storage, the operating points start that inner node from the parameter nodeset, so that a run
     picks which of a latch's two states it solves. Each three-state output starts every transient at its
     parameter ic_OUTPUT, and has a source behind a resistor of rforce_OUTPUT, which stays open (1e20 ohm)
-    unless a run measures the output's capacitance."""
+    except in the runs that hold the output, for its capacitance and its disable delay."""
     lines = [f"* characterisation of {cell} at {corner.name}", *corner.model_lines(), f".include {Path(netlist).resolve()}"]
 
     params = {"cside": 1e-15}
