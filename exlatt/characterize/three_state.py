@@ -18,7 +18,7 @@ SELF_LOAD = 5e-15
 # hidden edges move no output, so their windows need only the input's own edge and its inner nodes
 HIDDEN_SETTLE = 0.5e-9
 
-# the output's capacitance is taken with this ramp and series resistance
+# the output is ramped for its capacitance, and held for the disable runs, through this series resistance
 FORCE_SLEW = 0.15e-9
 FORCE_OHMS = 10.0
 FORCE_SETTLE = 0.5e-9

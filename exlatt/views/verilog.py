@@ -212,7 +212,7 @@ def specify(library, name, spec):
                   f"    // and at the load nearest {FANOUT} {FANOUT_CELL} inputs ({load * capacitance:g} pF for "
                   f"{target * capacitance:.3g} pF)"]
         if spec.three_state:
-            lines.append("    // each enable delay stands for every edge of its path, since the disable is not characterised")
+            lines.append("    // each enable delay stands for every edge of its path, as the model gives no disable delay")
         lines += [text for at, text in paths if at == point]
     if spec.latch:
         enable, data = spec.latch
