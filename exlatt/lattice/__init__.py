@@ -1,0 +1,1 @@
+"""Switching lattices of four-terminal switches: functions, evaluation and synthesis."""
