@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
-CELLS := xl_switch4 xl_inv_1 xl_latq_1 xl_head_x1 xl_tap xl_fill
+CELLS := xl_switch4 xl_inv_1 xl_latq_1 xl_head_x1 xl_tap xl_fill xl_lattice_paper
 
 BLOCK := build/block
 BLOCK_FLOW := $(CURDIR)/$(BLOCK)/flow
@@ -13,6 +13,7 @@ all: signoff
 
 layout:
 	$(PYTHON) -m exlatt.build $(CELLS)
+	$(PYTHON) -m exlatt.lattice.netlist --out build/cells
 
 # the characteriser reads the netlists that signoff extracts, as signoff's own simulations do
 extract: layout
@@ -39,6 +40,7 @@ refresh: views
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/doc/cells/*.rst doc/cells/
+	cp build/cells/*.spice cells/
 
 signoff: views block
 	signoff run signoff/exlatt.toml

@@ -22,8 +22,8 @@ of cases, found by reading the plan and the specification without simulation, wa
      - high
      - The library cell ``xl_switch4`` is a contacted test tile with lengthened arms, pins N, E,
        S, W and G on metal and a ptap strip on VGND. The bare tile is judged inside lattice cells.
-     - signoff drc, lvs, lef and the ``switch4`` bench rows of ``xl_switch4``; lattice cells
-       later (``plan:lattice``)
+     - signoff drc, lvs, lef and the ``switch4`` bench rows of ``xl_switch4``; signoff drc and
+       lvs of ``xl_lattice_paper``, whose bare tiles are tapped by its own ptap strips
    * - R2
      - The charge-sharing search paired a discharging vector with a following f = 0 vector. At ss
        an f = 1 vector followed by f = 0 left X at 1.30 V, while other sequences took it to
@@ -103,7 +103,8 @@ of cases, found by reading the plan and the specification without simulation, wa
        Magic reports bent transistors (poly.11).
      - high
      - The ring stands off the centre by at least 0.075 um (poly.4).
-     - signoff drc and lvs of ``xl_switch4``
+     - signoff drc and lvs of ``xl_switch4`` and of ``xl_lattice_paper`` (36 devices of 0.42 by
+       0.15 um)
    * - S1
      - In the ROM, G comes from a replica path that resets together with Y. When CLK falls, the
        precharge pulls Y down while G is still open, so Q falls and a stored 1 is lost.

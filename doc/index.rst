@@ -7,6 +7,7 @@ Exlatt reference manual
    template
    cells
    cells/index
+   lattice_synthesis
    spec
    characterisation
    routed_block

@@ -42,6 +42,49 @@ The hand figure takes the bin's ``vth0`` as the threshold, which is below the ef
 of a device this narrow and short, so it reads low. The test requires the bench to lie between
 1.0 and 1.8 times the hand figure, which catches a factor of two either way.
 
+Lattice of the paper's function
+-------------------------------
+
+``xl_lattice_paper`` is the 3 x 3 lattice of f = abc + a'b'c + ac'd' + a'c'd' found by the
+synthesis (see Lattice synthesis), with W = 0.42 um and L = 0.15 um. It is a network of switches
+between its top plate X and its bottom plate F and drives no output of its own, so it is judged
+by the testbench ``benches/lattice_paper.sp`` in place of the logic and timing checks. The
+testbench drives every address of a, b, c and d onto the true and complement literal pins, holds
+50 mV between the plates and takes the resistance as V/I from the operating point. The lattice
+counts as conducting below 1 Mohm.
+
+====================  ==============================================  ========  =========
+Row                   Figure                                          Limit     Unit
+====================  ==============================================  ========  =========
+lattice_wrong         addresses at which conduction differs from f    <= 0      addresses
+lattice_r_on          highest resistance over the addresses f = 1     <= 30     kohm
+lattice_r_off         lowest resistance over the addresses f = 0      >= 1      Gohm
+====================  ==============================================  ========  =========
+
+The on limit is the rated path of ``xl_head_x1`` (three switches in series) at the switch's own
+limit of 10 kohm each. The off limit keeps the current of an off lattice with 50 mV across it
+below 50 pA, a twentieth of the hold budget of ``xl_head_x1``. With the full supply across an
+off lattice the current is larger than this figure suggests, and that case is held by the hold
+rows of the head. The testbench lowers ``gmin`` to 1e-15 S, as the switch testbench does.
+
+The figures below come from ``signoff run`` in ``.ci/run`` on a clean clone of commit RUN_ID.
+
+====================  ==========  ==========  =========
+Figure                tt          ss          Unit
+====================  ==========  ==========  =========
+lattice_wrong         0           0           addresses
+lattice_r_on          14.05       24.01       kohm
+lattice_r_off         2346        1.867       Gohm
+====================  ==========  ==========  =========
+
+Every address with f = 1 conducts through a straight column of three switches. The highest on
+resistance belongs to an address whose only conducting path is such a column, so it is compared
+in ``tests/test_lattice_bench.py`` with three times ``switch4_r_ns`` (14.13 kohm at tt, a ratio
+of 0.995, required within 0.9 to 1.1) and with three switches of two devices each from the
+nfet_01v8 model bin as for the switch (10.17 kohm, a ratio of 1.38, required within 1.0 to 1.8).
+The testbench's counting, its threshold and its choice of the highest and lowest resistance are
+tested on a behavioural stand-in for the lattice whose resistance is set per address.
+
 Precharge head
 --------------
 

@@ -9,6 +9,7 @@ GATE_MIN_WIDTH = 0.42
 POLY_SPACE = 0.21  # poly.2
 POLY_DIFF_SPACE = 0.075  # poly.4
 POLY_ENDCAP = 0.13  # poly.8
+DIFF_POLY_EXTENSION = 0.25  # poly.7
 
 # licon
 LICON_SIZE = 0.17  # licon.1

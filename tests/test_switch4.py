@@ -1,15 +1,15 @@
 import klayout.db as db
 import pytest
 
-from exlatt import draw, layers
+from exlatt import draw, layers, pcells
 from exlatt.pcells import switch4
 
 
 def tile(width, length=0.15):
-    switch4.register()
+    pcells.register()
     layout = draw.new_layout()
     parameters = {"W": width, "L": length, "pitch_x": round(width + 0.96, 3), "pitch_y": round(width + 0.94, 3)}
-    cell = layout.create_cell("switch4", switch4.LIBRARY_NAME, parameters)
+    cell = layout.create_cell("switch4", pcells.LIBRARY_NAME, parameters)
     return layout, cell, parameters
 
 
@@ -18,9 +18,9 @@ def region(layout, cell, spec):
 
 
 def test_default_tile_is_pitch_matched():
-    switch4.register()
+    pcells.register()
     layout = draw.new_layout()
-    cell = layout.create_cell("switch4", switch4.LIBRARY_NAME, {})
+    cell = layout.create_cell("switch4", pcells.LIBRARY_NAME, {})
     box = cell.dbbox()
     assert (round(box.width(), 3), round(box.height(), 3)) == (1.38, 1.36)
 

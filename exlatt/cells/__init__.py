@@ -4,6 +4,8 @@ Boolean function of each output in Liberty syntax."""
 import dataclasses
 import importlib
 
+from exlatt.lattice import library, matrix
+
 
 @dataclasses.dataclass(frozen=True)
 class CellSpec:
@@ -28,6 +30,12 @@ class CellSpec:
         return [pin for pin, direction in self.pins.items() if direction == "OUTPUT"]
 
 
+def lattice_pins(literals):
+    """Plates X (top) and F (bottom), then the literal inputs; rails are supplies, not signal pins."""
+    signals = [port for port in matrix.ports(literals) if port not in matrix.CONSTANTS.values()]
+    return {"X": "INOUT", "F": "INOUT", **{port: "INPUT" for port in signals}}
+
+
 CELLS = {
     "xl_switch4": CellSpec("exlatt.cells.switch_tile", "build", False,
                            {"N": "INOUT", "E": "INOUT", "S": "INOUT", "W": "INOUT", "G": "INPUT"},
@@ -39,6 +47,9 @@ CELLS = {
     "xl_head_x1": CellSpec("exlatt.cells.head", "head_x1", True, {"CLK": "INPUT", "KB": "INPUT", "X": "OUTPUT"},
                            {"X": "!(CLK&KB)"}, summary="precharge and keeper of a footed dynamic gate",
                            three_state={"X": "CLK&KB"}),
+    "xl_lattice_paper": CellSpec("exlatt.cells.lattice_paper", "build", False,
+                                 lattice_pins(library.PAPER),
+                                 summary="lattice of f = abc + a'b'c + ac'd' + a'c'd' between plates X and F"),
     "xl_tap": CellSpec("exlatt.cells.tap", "build", True, {},
                        summary="ties the nwell to VPWR and the substrate to VGND", lef_class="CORE WELLTAP"),
     "xl_fill": CellSpec("exlatt.cells.fill", "build", True, {}, summary="fills one site of a row",

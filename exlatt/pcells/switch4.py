@@ -4,8 +4,6 @@ import klayout.db as db
 
 from exlatt import draw, layers, rules, template
 
-LIBRARY_NAME = "EXLATT"
-
 # the ring keeps off the centre by the poly.4 spacing, so that each gate is a plain rectangle (poly.11)
 STANDOFF = rules.POLY_DIFF_SPACE
 
@@ -126,22 +124,3 @@ def draw_tile(cell, width, length, pitch_x, pitch_y):
             raise ValueError(f"switch4: {name} = {value:g} um must be a multiple of {2 * template.GRID:g} um")
     half_x, half_y = pitch_x / 2, pitch_y / 2
     return draw_switch4(cell, half_x, half_y, width, length, (half_x, half_y, half_x, half_y), implant_margin=0)
-
-
-class Library(db.Library):
-
-    def __init__(self):
-        super().__init__()
-        self.description = "Exlatt switching-lattice cells"
-        self.layout().register_pcell("switch4", Switch4())
-        self.register(LIBRARY_NAME)
-
-
-_library = None
-
-
-def register():
-    global _library
-    if _library is None:
-        _library = Library()
-    return _library

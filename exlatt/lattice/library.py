@@ -1,0 +1,8 @@
+"""Literal matrices of the library's lattice cells, rows from the top plate down."""
+
+# python3 -m exlatt.lattice.synth tests/cases/paper_function.txt --max-switches 9 --max-path 3, the 3 x 3 result
+PAPER = (
+    ("c'", "a", "b'"),
+    ("1", "b", "c"),
+    ("d'", "c", "a'"),
+)

@@ -18,7 +18,7 @@ make          # build every cell, characterise it, write its views, route the bl
 make test     # the same, then the pytest suite
 ```
 
-`.ci/run` installs what these need (the `make` package from Debian, and the Python packages of
+`.ci/run` installs what these need (the `make` and `patch` packages from Debian, and the Python packages of
 `pyproject.toml` from PyPI) and then calls `make test`.
 
 ## Tools
@@ -45,7 +45,9 @@ installed on the machine.
 | path | contents |
 |---|---|
 | `exlatt/template.py`, `exlatt/rules.py`, `exlatt/layers.py` | template numbers, the PDK's design-rule numbers and its layer map |
-| `exlatt/pcells/` | the `switch4` PCell, in the KLayout library `EXLATT` |
+| `exlatt/pcells/` | the `switch4` and `lattice` PCells, in the KLayout library `EXLATT` |
+| `exlatt/lattice/` | lattice functions, evaluation, z3 synthesis, literal matrices and the lattice schematic writer |
+| `exlatt/study/` | studies outside CI: the minimum switch pitch (`make pitch`) |
 | `exlatt/cells/` | cell generators |
 | `exlatt/views/` | LEF, Verilog and datasheet writers |
 | `exlatt/characterize/` | the ngspice characteriser and its Liberty writer |
@@ -56,4 +58,4 @@ installed on the machine.
 | `flow/` | the OpenROAD-flow-scripts platform of the library and the routed block (`make block`) |
 | `signoff/` | sign-off configuration and the pending list |
 | `doc/` | reference manual |
-| `tests/` | pytest; `tests/cases` holds the project's own inputs, `tests/fixtures` files from elsewhere (the PDK's Liberty excerpts are cut by `make fixtures`) |
+| `tests/` | pytest; `tests/cases` holds the project's own inputs, `tests/fixtures` files from elsewhere (the PDK's Liberty excerpts are cut by `make fixtures`), `tests/faults` the planted faults that signoff applies to a copy |
