@@ -2,15 +2,10 @@ import re
 
 import pytest
 
-from exlatt.lattice import evaluate, synth
+from exlatt.lattice import evaluate, library, synth
 from exlatt.lattice.function import FunctionError, parse, read
 
 PAPER = "tests/cases/paper_function.txt"
-
-# the 3 x 3 lattice of doc/lattice_synthesis.rst, found with max_path 3
-PAPER_LATTICE = (("c'", "a", "b'"),
-                 ("1", "b", "c"),
-                 ("d'", "c", "a'"))
 
 
 # function files
@@ -108,8 +103,8 @@ def test_max_path_below_the_rows():
 
 def test_paper_lattice_fits_the_head():
     function = read(PAPER)
-    evaluate.check(PAPER_LATTICE, function)
-    assert evaluate.weakest_path(PAPER_LATTICE, function) == (3, 0)
+    evaluate.check(library.PAPER, function)
+    assert evaluate.weakest_path(library.PAPER, function) == (3, 0)
 
 
 def test_paper_function_at_3x3_with_max_path_3():
