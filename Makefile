@@ -57,3 +57,8 @@ clean:
 .PHONY: fixtures
 fixtures:
 	$(PYTHON) -m tests.kit_fixtures --out tests/fixtures inv_1 dlxtp_1
+
+# least switch pitch by a DRC sweep of signoff/pitch.toml; it takes minutes, so it is in neither all nor test
+.PHONY: pitch
+pitch:
+	$(PYTHON) -m exlatt.study.pitch

@@ -7,6 +7,7 @@ Exlatt reference manual
    template
    cells
    cells/index
+   switch4
    lattice_synthesis
    spec
    characterisation

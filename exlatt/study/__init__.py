@@ -1,0 +1,1 @@
+"""Studies that size the library's parts from sign-off runs."""
