@@ -52,7 +52,7 @@ Paper's function
 
 The precharge head ``xl_head_x1`` is rated for three switches in series (see the precharge head
 in the specification), so the lattice for the paper's function is fitted with ``--max-path 3``.
-The table was made on RUN_ID with z3-solver 5.5.0.0 by these commands::
+The table was made on the tree of commit deba7f5 with z3-solver 5.5.0.0 by these commands::
 
    python3 -m exlatt.lattice.synth tests/cases/paper_function.txt --max-switches 9
    python3 -m exlatt.lattice.synth tests/cases/paper_function.txt --max-switches 9 --max-path 3

@@ -67,7 +67,7 @@ below 50 pA, a twentieth of the hold budget of ``xl_head_x1``. With the full sup
 off lattice the current is larger than this figure suggests, and that case is held by the hold
 rows of the head. The testbench lowers ``gmin`` to 1e-15 S, as the switch testbench does.
 
-The figures below come from ``signoff run`` in ``.ci/run`` on a clean clone of commit RUN_ID.
+The figures below come from ``signoff run`` in ``.ci/run`` on a clean clone of commit 18ef4b3.
 
 ====================  ==========  ==========  =========
 Figure                tt          ss          Unit

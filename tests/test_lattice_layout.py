@@ -146,3 +146,16 @@ def test_pcell_refuses_a_size_that_disagrees_with_its_literals():
 def test_ragged_matrix_is_refused():
     with pytest.raises(ValueError, match="rectangular"):
         drawn((("a", "b"), ("a",)))
+
+
+def test_contact_row_is_centred():
+    centres = lattice.contact_row(0.0, 2.0, 0.06)
+    assert len(centres) == 5
+    assert centres[0] + centres[-1] == pytest.approx(2.0)
+    assert all(round(second - first, 3) == rules.LICON_PITCH for first, second in zip(centres, centres[1:]))
+
+
+def test_contact_row_needs_room_for_one_contact():
+    assert len(lattice.contact_row(0.0, 0.29, 0.06)) == 1
+    with pytest.raises(ValueError, match="no room"):
+        lattice.contact_row(0.0, 0.285, 0.06)

@@ -93,9 +93,9 @@ def frame(rows, cols, width, length, pitch_x, pitch_y):
 def contact_row(left, right, enclosure):
     """Centres of a row of licons at the licon pitch, centred between left and right."""
     room = right - left - 2 * enclosure
-    count = int((room - rules.LICON_SIZE) // rules.LICON_PITCH + 1e-9) + 1
     if room < rules.LICON_SIZE - 1e-9:
         raise ValueError(f"lattice: no room for a contact between {left:g} and {right:g} um")
+    count = int((room - rules.LICON_SIZE) // rules.LICON_PITCH + 1e-9) + 1
     first = template.snap((left + right) / 2 - (count - 1) * rules.LICON_PITCH / 2)
     return [round(first + index * rules.LICON_PITCH, 3) for index in range(count)]
 
