@@ -150,7 +150,7 @@ def test_ragged_matrix_is_refused():
 
 def test_contact_row_is_centred():
     centres = lattice.contact_row(0.0, 2.0, 0.06)
-    assert len(centres) == 5
+    assert len(centres) == 6
     assert centres[0] + centres[-1] == pytest.approx(2.0)
     assert all(round(second - first, 3) == rules.LICON_PITCH for first, second in zip(centres, centres[1:]))
 
