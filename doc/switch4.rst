@@ -40,7 +40,7 @@ The minimum pitch was found by sweeping a 3 x 3 lattice through signoff's DRC (t
 deck and Magic's full rules) with ``signoff run signoff/pitch.toml --only drc``, one run for each
 pitch. The minimum of a direction is the smallest pitch that passes together with every larger
 pitch of its sweep. Each sweep held the other pitch at a value that passes, and both minima were
-then run together. The figures below come from ``make pitch`` on commit RUN_ID.
+then run together. The figures below come from ``make pitch`` on a clean clone of commit a628375.
 
 =================================  ==========  ======================================
 Tile                               Process     Size (um)

@@ -3,7 +3,7 @@
 The swept cell is a 3 x 3 lattice (a a b / a b' b / c c' b') at L = 0.15 um. Each point is one GDS
 under ``build/pitch/`` and one run of ``signoff run signoff/pitch.toml --only drc``. Each pitch
 steps by 0.01 um from 12 steps below the rule estimate to 12 steps above it, with the other pitch
-held at the top of its own range. The study made 153 runs on 8 workers in 373 s. All lengths are in
+held at the top of its own range. The study made 153 runs on 8 workers in 212 s. All lengths are in
 um.
 
 Minimum pitch
