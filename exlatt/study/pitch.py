@@ -10,11 +10,11 @@ import os
 import shlex
 import subprocess
 import sys
-import textwrap
 import time
 from pathlib import Path
 
 from exlatt import config, draw, rules, template
+from exlatt.rst import paragraph, table
 from exlatt.lattice import matrix as literal_matrix
 from exlatt.pcells import lattice, switch4
 
@@ -285,19 +285,6 @@ def study(runner, widths, jobs):
     return results, len(verdicts)
 
 
-def table(header, rows):
-    cells = [list(map(str, header))] + [list(map(str, row)) for row in rows]
-    widths = [max(len(row[index]) for row in cells) for index in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(cells[0], widths)).rstrip(), rule]
-    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in cells[1:]]
-    return lines + [rule]
-
-
-def paragraph(text):
-    return textwrap.fill(text, 100, break_on_hyphens=False)
-
-
 def um(value):
     return f"{value:.2f}"
 
@@ -326,12 +313,11 @@ def write_up(results, points, jobs, seconds, argv):
     pairs, formula = offsets(results)
     lines = [f".. written by {' '.join([COMMAND, *map(shlex.quote, argv)])}", ""]
     lines += [
-        paragraph(f"The swept cell is a {len(MATRIX)} x {len(MATRIX[0])} lattice ({literal_matrix.text(MATRIX)}) "
+        *paragraph(f"The swept cell is a {len(MATRIX)} x {len(MATRIX[0])} lattice ({literal_matrix.text(MATRIX)}) "
                   f"at L = {LENGTH:g} um. Each point is one GDS under ``build/pitch/`` and one run of "
                   f"``signoff run {CONFIG} --only drc``. Each pitch steps by {STEP:g} um from {BELOW} steps below "
                   f"the rule estimate to {ABOVE} steps above it, with the other pitch held at the top of its own "
                   f"range. The study made {points} runs on {jobs} workers in {seconds:.0f} s. All lengths are in um."),
-        "",
     ]
 
     lines += ["Minimum pitch", "~~~~~~~~~~~~~", ""]
@@ -348,8 +334,8 @@ def write_up(results, points, jobs, seconds, argv):
         summary = f"The minimum tile is {formula} at every width swept."
     else:
         summary = "The offsets a and b differ between widths, so each width is given on its own."
-    lines += [paragraph(f"{summary} The rules under \"Fails below\" are those that fail one step below the "
-                        "minimum, and \"Pair\" is the run of both minima together."), ""]
+    lines += paragraph(f"{summary} The rules under \"Fails below\" are those that fail one step below the "
+                       "minimum, and \"Pair\" is the run of both minima together.")
 
     lines += ["Matched tile", "~~~~~~~~~~~~", ""]
     rows = []
@@ -360,19 +346,18 @@ def write_up(results, points, jobs, seconds, argv):
         rows.append((um(width), f"{um(low_x)} x {um(low_y)}", f"{um(tile_x)} x {um(tile_y)}", f"{sites} x {tracks}",
                      "pass" if result.tile_verdict.passed else "fail", f"{cost:.1f} %"))
     lines += table(("W", "Minimum tile", "Matched tile", "Sites x tracks", "DRC", "Area cost"), rows)
-    lines += ["", paragraph(f"The matched tile is the smallest whole number of {template.SITE_WIDTH:g} um sites by "
-                            f"{template.TRACK:g} um tracks that holds the minimum tile. Its area cost is its area "
-                            "over the minimum tile's."), ""]
+    lines += ["", *paragraph(f"The matched tile is the smallest whole number of {template.SITE_WIDTH:g} um sites by "
+                             f"{template.TRACK:g} um tracks that holds the minimum tile. Its area cost is its area "
+                             "over the minimum tile's.")]
 
     out_of_order = [f"W = {width:g}, pitch_{axis} = {um(pitch)}" for width, result in results.items()
                     for axis in ("x", "y") for pitch in result.minima[axis].out_of_order]
     lines += ["Non-monotonic points", "~~~~~~~~~~~~~~~~~~~~", ""]
     if out_of_order:
-        lines.append(paragraph("These points pass below a failing point, so none is taken as a minimum: "
-                               f"{'; '.join(out_of_order)}."))
+        lines += paragraph("These points pass below a failing point, so none is taken as a minimum: "
+                           f"{'; '.join(out_of_order)}.")
     else:
-        lines.append("No point passes below a failing point.")
-    lines.append("")
+        lines += ["No point passes below a failing point.", ""]
 
     for width, result in results.items():
         for axis, other in (("x", "y"), ("y", "x")):
