@@ -1,10 +1,20 @@
 """Shape helpers shared by the cell generators. Coordinates are in um; the database unit is 1 nm."""
 
+import math
+
 import klayout.db as db
 
 from exlatt import layers, rules, template
 
 DBU = 0.001
+
+# row-cell devices and contacts
+GATE_LENGTH = rules.GATE_MIN_LENGTH
+HALF = rules.LICON_SIZE / 2
+PMOS_FLOOR = template.NWELL_Y + rules.PDIFF_NWELL_ENCLOSURE
+
+# npc keeps half of its spacing from the side edges, since any cell may be placed alongside
+NPC_SIDE_MARGIN = rules.NPC_SPACE / 2
 
 
 def new_layout():
@@ -65,6 +75,75 @@ def row_frame(cell, width, implants=True):
     if implants:
         box(cell, layers.NSDM, 0, -template.IMPLANT_OVERHANG, width, template.IMPLANT_Y)
         box(cell, layers.PSDM, 0, template.IMPLANT_Y, width, height + template.IMPLANT_OVERHANG)
+
+
+def contact_rows(bottom, top):
+    """Centres of the contacts that fit in a column of diffusion from bottom to top."""
+    usable = top - bottom - 2 * rules.LICON_DIFF_ENCLOSURE
+    count = math.floor((usable - rules.LICON_SIZE) / rules.LICON_PITCH + 1e-9) + 1
+    if count < 1:
+        raise ValueError(f"no contact fits in diffusion {top - bottom:.3f} um wide")
+    first = (bottom + top) / 2 - (count - 1) * rules.LICON_PITCH / 2
+    return [template.snap(first + index * rules.LICON_PITCH) for index in range(count)]
+
+
+def column_contacts(cell, x, bottom, top):
+    centres = contact_rows(bottom, top)
+    for y in centres:
+        square(cell, layers.LICON, x, y, rules.LICON_SIZE)
+    half = rules.LICON_SIZE / 2
+    return centres[0] - half - rules.LICON_LI_ENCLOSURE_END, centres[-1] + half + rules.LICON_LI_ENCLOSURE_END
+
+
+def pin_label(cell, name, boxes, x, y):
+    if not any(box[0] <= x <= box[2] and box[1] <= y <= box[3] for box in boxes):
+        raise ValueError(f"the {name} label at ({x}, {y}) misses its li1 shape")
+    for shape in boxes:
+        box(cell, layers.LI1_PIN, *shape)
+    label(cell, layers.LI1, name, x, y)
+
+
+def nearest_track(x):
+    return template.li_track(round((x - template.LI_TRACK_OFFSET) / template.LI_TRACK_PITCH))
+
+
+def poly_contact(cell, x, y, flat=True):
+    """A licon on its poly and li1 pads; a flat pad takes the long enclosures left and right, a tall one above
+    and below. Returns the li1 pad."""
+    square(cell, layers.LICON, x, y, rules.LICON_SIZE)
+    long_poly = HALF + rules.LICON_POLY_ENCLOSURE_END
+    short_poly = HALF + rules.LICON_POLY_ENCLOSURE
+    long_li = HALF + rules.LICON_LI_PAD_ENCLOSURE_END
+    if flat:
+        box(cell, layers.POLY, x - long_poly, y - short_poly, x + long_poly, y + short_poly)
+        pad = (x - long_li, y - HALF, x + long_li, y + HALF)
+    else:
+        box(cell, layers.POLY, x - short_poly, y - long_poly, x + short_poly, y + long_poly)
+        pad = (x - HALF, y - long_li, x + HALF, y + long_li)
+    pad = tuple(template.snap(value) for value in pad)
+    box(cell, layers.LI1, *pad)
+    return pad
+
+
+def npc_over(cell, centres):
+    reach = HALF + rules.POLY_LICON_NPC_ENCLOSURE
+    xs = [x for x, _ in centres]
+    ys = [y for _, y in centres]
+    box(cell, layers.NPC, min(xs) - reach, min(ys) - reach, max(xs) + reach, max(ys) + reach)
+
+
+def mcon(cell, x, y):
+    square(cell, layers.MCON, x, y, rules.MCON_SIZE)
+
+
+def around(box, x, y):
+    """The box grown to hold a label's li1 strip at (x, y)."""
+    return (template.snap(min(box[0], x - HALF)), template.snap(min(box[1], y - HALF)),
+            template.snap(max(box[2], x + HALF)), template.snap(max(box[3], y + HALF)))
+
+
+def nearest_row(y):
+    return template.h_track(round((y - template.H_TRACK_OFFSET) / template.TRACK))
 
 
 def write(cell, path):

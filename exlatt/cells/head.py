@@ -3,8 +3,9 @@
 import math
 
 from exlatt import draw, layers, rules, template
-from exlatt.cells.inv import GATE_LENGTH, column_contacts, pin_label
-from exlatt.cells.latch import HALF, PMOS_FLOOR, around, npc_over, poly_contact
+
+HALF = draw.HALF
+GATE_LENGTH = draw.GATE_LENGTH
 
 PRECHARGE_WIDTH = 1.0
 KEEPER_WIDTH = 0.42
@@ -32,7 +33,7 @@ def head_x1(layout):
 
     # the precharge device is wide and the keeper narrow; the step sits right of the X contacts, clear of the
     # keeper poly's endcap
-    bottom = PMOS_FLOOR
+    bottom = draw.PMOS_FLOOR
     precharge_top = template.snap(bottom + PRECHARGE_WIDTH)
     keeper_top = template.snap(bottom + KEEPER_WIDTH)
     step = template.snap(x_column + HALF + rules.LICON_DIFF_ENCLOSURE)
@@ -49,7 +50,7 @@ def head_x1(layout):
 
     # supplies up to the rail
     for x, top in ((supply_left, precharge_top), (supply_right, keeper_top)):
-        low, _ = column_contacts(cell, x, bottom, top)
+        low, _ = draw.column_contacts(cell, x, bottom, top)
         draw.box(cell, layers.LI1, x - HALF, low, x + HALF, template.VPWR_Y)
 
     # gate contacts below the nwell, on the pin rows
@@ -57,25 +58,25 @@ def head_x1(layout):
     clock_contact = (template.snap(clock_gate + GATE_LENGTH / 2), pin_y)
     keeper_contact = (template.li_track(math.ceil((keeper_gate + HALF + rules.LICON_POLY_ENCLOSURE_END
                                                    - template.LI_TRACK_OFFSET) / template.LI_TRACK_PITCH)), pin_y)
-    clock_pad = poly_contact(cell, *clock_contact)
-    keeper_pad = poly_contact(cell, *keeper_contact)
-    npc_over(cell, [clock_contact, keeper_contact])
+    clock_pad = draw.poly_contact(cell, *clock_contact)
+    keeper_pad = draw.poly_contact(cell, *keeper_contact)
+    draw.npc_over(cell, [clock_contact, keeper_contact])
     draw.box(cell, layers.POLY, clock_gate, pin_y, clock_gate + GATE_LENGTH, precharge_top + ENDCAP)
     draw.box(cell, layers.POLY, keeper_gate, template.snap(pin_y - HALF - rules.LICON_POLY_ENCLOSURE), keeper_end,
              keeper_top + ENDCAP)
 
     # X: the drain column runs down to its pin row
-    x_bottom, x_top = column_contacts(cell, x_column, bottom, precharge_top)
+    x_bottom, x_top = draw.column_contacts(cell, x_column, bottom, precharge_top)
     x_pin_y = template.h_track(4)
     x_box = (x_column - HALF, x_pin_y - HALF, x_column + HALF, x_top)
     draw.box(cell, layers.LI1, *x_box)
 
     # pins
     clock_label = (template.li_track(0), pin_y)
-    clock_pin = around(clock_pad, *clock_label)
+    clock_pin = draw.around(clock_pad, *clock_label)
     draw.box(cell, layers.LI1, *clock_pin)
-    pin_label(cell, "CLK", [clock_pin], *clock_label)
-    pin_label(cell, "KB", [keeper_pad], keeper_contact[0], pin_y)
+    draw.pin_label(cell, "CLK", [clock_pin], *clock_label)
+    draw.pin_label(cell, "KB", [keeper_pad], keeper_contact[0], pin_y)
     x_label = (template.li_track(round((x_column - template.LI_TRACK_OFFSET) / template.LI_TRACK_PITCH)), x_pin_y)
-    pin_label(cell, "X", [x_box], *x_label)
+    draw.pin_label(cell, "X", [x_box], *x_label)
     return cell

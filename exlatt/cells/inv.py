@@ -5,14 +5,11 @@ import math
 
 from exlatt import draw, layers, rules, template
 
-GATE_LENGTH = rules.GATE_MIN_LENGTH
-
-# npc keeps half of its spacing from the side edges, since any cell may be placed alongside
-NPC_SIDE_MARGIN = rules.NPC_SPACE / 2
+GATE_LENGTH = draw.GATE_LENGTH
 
 # the input contact sits in the gap between the two devices, which must fit it at any contact count
 NMOS_TOP = 1.43
-PMOS_BOTTOM = template.NWELL_Y + rules.PDIFF_NWELL_ENCLOSURE
+PMOS_BOTTOM = draw.PMOS_FLOOR
 
 COLUMN_PITCH = rules.LICON_SIZE + 2 * rules.LICON_GATE_SPACE + GATE_LENGTH
 
@@ -24,24 +21,6 @@ class Stage:
     output_boxes: list
     gates: list
     right: float
-
-
-def contact_rows(bottom, top):
-    """Centres of the contacts that fit in a column of diffusion from bottom to top."""
-    usable = top - bottom - 2 * rules.LICON_DIFF_ENCLOSURE
-    count = math.floor((usable - rules.LICON_SIZE) / rules.LICON_PITCH + 1e-9) + 1
-    if count < 1:
-        raise ValueError(f"no contact fits in diffusion {top - bottom:.3f} um wide")
-    first = (bottom + top) / 2 - (count - 1) * rules.LICON_PITCH / 2
-    return [template.snap(first + index * rules.LICON_PITCH) for index in range(count)]
-
-
-def column_contacts(cell, x, bottom, top):
-    centres = contact_rows(bottom, top)
-    for y in centres:
-        draw.square(cell, layers.LICON, x, y, rules.LICON_SIZE)
-    half = rules.LICON_SIZE / 2
-    return centres[0] - half - rules.LICON_LI_ENCLOSURE_END, centres[-1] + half + rules.LICON_LI_ENCLOSURE_END
 
 
 def inverter(cell, nmos_width, pmos_width, fingers=1, left=template.DIFF_SIDE_MARGIN):
@@ -56,7 +35,7 @@ def inverter(cell, nmos_width, pmos_width, fingers=1, left=template.DIFF_SIDE_MA
     # input contact, clear of the neighbour's npc
     half = rules.LICON_SIZE / 2
     npc = rules.POLY_LICON_NPC_ENCLOSURE
-    contact_left = max(left + npc, NPC_SIDE_MARGIN + npc)
+    contact_left = max(left + npc, draw.NPC_SIDE_MARGIN + npc)
     input_x = template.snap(contact_left + half)
 
     # diffusion columns
@@ -68,7 +47,7 @@ def inverter(cell, nmos_width, pmos_width, fingers=1, left=template.DIFF_SIDE_MA
         draw.box(cell, layers.DIFF, diff_left, bottom, diff_right, top)
 
     # source and drain contacts
-    contacts = [(column_contacts(cell, x, *nmos), column_contacts(cell, x, *pmos)) for x in columns]
+    contacts = [(draw.column_contacts(cell, x, *nmos), draw.column_contacts(cell, x, *pmos)) for x in columns]
     source_top = max(n[1] for n, p in contacts[::2])
     source_bottom = min(p[0] for n, p in contacts[::2])
     input_y = template.snap((source_top + source_bottom) / 2)
@@ -108,25 +87,13 @@ def inverter(cell, nmos_width, pmos_width, fingers=1, left=template.DIFF_SIDE_MA
     return Stage(input_x, input_box, output_boxes, gates, diff_right)
 
 
-def pin_label(cell, name, boxes, x, y):
-    if not any(box[0] <= x <= box[2] and box[1] <= y <= box[3] for box in boxes):
-        raise ValueError(f"the {name} label at ({x}, {y}) misses its li1 shape")
-    for shape in boxes:
-        draw.box(cell, layers.LI1_PIN, *shape)
-    draw.label(cell, layers.LI1, name, x, y)
-
-
-def nearest_track(x):
-    return template.li_track(round((x - template.LI_TRACK_OFFSET) / template.LI_TRACK_PITCH))
-
-
 def inv_1(layout):
     cell = layout.create_cell("xl_inv_1")
     width = 3 * template.SITE_WIDTH
     draw.row_frame(cell, width)
     stage = inverter(cell, 0.65, 1.0)
     pin_y = template.h_track(5)
-    pin_label(cell, "A", [stage.input_box], template.li_track(0), pin_y)
+    draw.pin_label(cell, "A", [stage.input_box], template.li_track(0), pin_y)
     output = stage.output_boxes[0]
-    pin_label(cell, "Y", stage.output_boxes, nearest_track((output[0] + output[2]) / 2), pin_y)
+    draw.pin_label(cell, "Y", stage.output_boxes, draw.nearest_track((output[0] + output[2]) / 2), pin_y)
     return cell

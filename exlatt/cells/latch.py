@@ -3,21 +3,21 @@
 import math
 
 from exlatt import draw, layers, rules, template
-from exlatt.cells.inv import GATE_LENGTH, NPC_SIDE_MARGIN, column_contacts, nearest_track, pin_label
+
+HALF = draw.HALF
+GATE_LENGTH = draw.GATE_LENGTH
 
 INNER_NMOS = 0.42
 INNER_PMOS = 0.64
 OUTPUT_NMOS = 0.65
 OUTPUT_PMOS = 1.0
 
-HALF = rules.LICON_SIZE / 2
 ENDCAP = rules.POLY_ENDCAP
 
 # poly pads of the contacts between the devices are wide and flat, with the long enclosure left and right
 PAD_WIDTH = rules.LICON_SIZE + 2 * rules.LICON_POLY_ENCLOSURE_END
 PAD_HEIGHT = rules.LICON_SIZE + 2 * rules.LICON_POLY_ENCLOSURE
 
-PMOS_FLOOR = template.NWELL_Y + rules.PDIFF_NWELL_ENCLOSURE
 NMOS_CEILING = template.NWELL_Y - rules.NDIFF_NWELL_SPACE
 
 
@@ -40,45 +40,6 @@ def strip(left, pattern):
     return places, template.snap(edge + rules.LICON_DIFF_ENCLOSURE_END)
 
 
-def poly_contact(cell, x, y, flat=True):
-    """A licon on its poly and li1 pads; a flat pad takes the long enclosures left and right, a tall one above
-    and below. Returns the li1 pad."""
-    draw.square(cell, layers.LICON, x, y, rules.LICON_SIZE)
-    long_poly = HALF + rules.LICON_POLY_ENCLOSURE_END
-    short_poly = HALF + rules.LICON_POLY_ENCLOSURE
-    long_li = HALF + rules.LICON_LI_PAD_ENCLOSURE_END
-    if flat:
-        draw.box(cell, layers.POLY, x - long_poly, y - short_poly, x + long_poly, y + short_poly)
-        pad = (x - long_li, y - HALF, x + long_li, y + HALF)
-    else:
-        draw.box(cell, layers.POLY, x - short_poly, y - long_poly, x + short_poly, y + long_poly)
-        pad = (x - HALF, y - long_li, x + HALF, y + long_li)
-    pad = tuple(template.snap(value) for value in pad)
-    draw.box(cell, layers.LI1, *pad)
-    return pad
-
-
-def npc_over(cell, centres):
-    reach = HALF + rules.POLY_LICON_NPC_ENCLOSURE
-    xs = [x for x, _ in centres]
-    ys = [y for _, y in centres]
-    draw.box(cell, layers.NPC, min(xs) - reach, min(ys) - reach, max(xs) + reach, max(ys) + reach)
-
-
-def mcon(cell, x, y):
-    draw.square(cell, layers.MCON, x, y, rules.MCON_SIZE)
-
-
-def around(box, x, y):
-    """The box grown to hold a label's li1 strip at (x, y)."""
-    return (template.snap(min(box[0], x - HALF)), template.snap(min(box[1], y - HALF)),
-            template.snap(max(box[2], x + HALF)), template.snap(max(box[3], y + HALF)))
-
-
-def nearest_row(y):
-    return template.h_track(round((y - template.H_TRACK_OFFSET) / template.TRACK))
-
-
 def latq_1(layout):
     cell = layout.create_cell("xl_latq_1")
 
@@ -94,10 +55,10 @@ def latq_1(layout):
     draw.row_frame(cell, width)
 
     # G contact below the nmos, clear of a neighbour's npc
-    g_x = template.snap(NPC_SIDE_MARGIN + rules.POLY_LICON_NPC_ENCLOSURE + HALF)
+    g_x = template.snap(draw.NPC_SIDE_MARGIN + rules.POLY_LICON_NPC_ENCLOSURE + HALF)
     g_y = template.h_track(1)
-    g_pad = poly_contact(cell, g_x, g_y, flat=False)
-    g_pin = around(g_pad, template.li_track(0), g_y)
+    g_pad = draw.poly_contact(cell, g_x, g_y, flat=False)
+    g_pin = draw.around(g_pad, template.li_track(0), g_y)
     draw.box(cell, layers.LI1, *g_pin)
 
     # rows, from the bottom up
@@ -108,7 +69,7 @@ def latq_1(layout):
     nmos_top = template.snap(nmos_bottom + INNER_NMOS)
     low_row = template.snap(nmos_top + ENDCAP + rules.POLY_SPACE + PAD_HEIGHT / 2)
     high_row = template.snap(low_row + PAD_HEIGHT + rules.POLY_SPACE)
-    pmos_bottom = template.snap(max(high_row + PAD_HEIGHT / 2 + rules.POLY_SPACE + ENDCAP, PMOS_FLOOR))
+    pmos_bottom = template.snap(max(high_row + PAD_HEIGHT / 2 + rules.POLY_SPACE + ENDCAP, draw.PMOS_FLOOR))
     pmos_top = template.snap(pmos_bottom + INNER_PMOS)
     low_bar = template.snap(nmos_bottom - ENDCAP - rules.POLY_SPACE - GATE_LENGTH)
     high_bar = template.snap(pmos_top + ENDCAP + rules.POLY_SPACE)
@@ -116,7 +77,7 @@ def latq_1(layout):
     out_pmos_bottom = template.snap(pmos_top - OUTPUT_PMOS)
     if low_bar < template.DIFF_SIDE_MARGIN or high_bar + GATE_LENGTH > template.HEIGHT - template.DIFF_SIDE_MARGIN:
         raise ValueError("the G poly does not fit around the devices")
-    if out_nmos_top > NMOS_CEILING or out_pmos_bottom < PMOS_FLOOR:
+    if out_nmos_top > NMOS_CEILING or out_pmos_bottom < draw.PMOS_FLOOR:
         raise ValueError("the output devices do not fit the row")
 
     # diffusion
@@ -127,8 +88,8 @@ def latq_1(layout):
 
     # source and drain contacts
     def contacts(x, out=False):
-        return (column_contacts(cell, x, nmos_bottom, out_nmos_top if out else nmos_top),
-                column_contacts(cell, x, out_pmos_bottom if out else pmos_bottom, pmos_top))
+        return (draw.column_contacts(cell, x, nmos_bottom, out_nmos_top if out else nmos_top),
+                draw.column_contacts(cell, x, out_pmos_bottom if out else pmos_bottom, pmos_top))
 
     for x, out in ((supply_x, False), (store_supply_x, False), (out_supply_x, True)):
         (_, n_top), (p_bottom, _) = contacts(x, out)
@@ -168,12 +129,12 @@ def latq_1(layout):
     gb_low_contact = (template.snap(hold_clock + GATE_LENGTH - reach), low_row)
     gb_high_contact = (template.snap(data_clock + reach), high_row)
     n_contact = (template.snap(hold_gate + GATE_LENGTH - reach), high_row)
-    d_pad = poly_contact(cell, *d_contact)
-    gb_low_pad = poly_contact(cell, *gb_low_contact)
-    gb_high_pad = poly_contact(cell, *gb_high_contact)
-    n_pad = poly_contact(cell, *n_contact)
-    npc_over(cell, [d_contact, gb_low_contact, gb_high_contact, n_contact])
-    npc_over(cell, [(g_x, g_y)])
+    d_pad = draw.poly_contact(cell, *d_contact)
+    gb_low_pad = draw.poly_contact(cell, *gb_low_contact)
+    gb_high_pad = draw.poly_contact(cell, *gb_high_contact)
+    n_pad = draw.poly_contact(cell, *n_contact)
+    draw.npc_over(cell, [d_contact, gb_low_contact, gb_high_contact, n_contact])
+    draw.npc_over(cell, [(g_x, g_y)])
 
     # GB: both clock pads, up the middle of the M column, and across to the inverter's drain
     draw.box(cell, layers.LI1, m_x - HALF, gb_low_pad[1], m_x + HALF, gb_high_pad[3])
@@ -183,35 +144,35 @@ def latq_1(layout):
     draw.box(cell, layers.LI1, n_pad[2], n_pad[1], n_x + HALF, n_pad[3])
 
     # M: both gates share a poly bar over the diffusion break, with the contact where the storage drain leaves room
-    m_y = nearest_row((out_nmos_top + out_pmos_bottom) / 2)
+    m_y = draw.nearest_row((out_nmos_top + out_pmos_bottom) / 2)
     m_contact_x = template.snap(n_x + HALF + rules.LI_SPACE + HALF)
     if not (out_nmos_top + rules.POLY_LICON_DIFF_SPACE <= m_y - HALF
             and m_y + HALF + rules.POLY_LICON_DIFF_SPACE <= out_pmos_bottom):
         raise ValueError("the M contact does not fit between the output devices")
     draw.box(cell, layers.POLY, store_gate, m_y - GATE_LENGTH / 2, out_gate + GATE_LENGTH, m_y + GATE_LENGTH / 2)
-    poly_contact(cell, m_contact_x, m_y, flat=False)
-    npc_over(cell, [(m_contact_x, m_y)])
+    draw.poly_contact(cell, m_contact_x, m_y, flat=False)
+    draw.npc_over(cell, [(m_contact_x, m_y)])
 
     # M on met1, from the drain contacts to the gate contact
     m_low = m_nmos[0] + rules.LICON_LI_ENCLOSURE_END + HALF
     m_high = m_pmos[0] + rules.LICON_LI_ENCLOSURE_END + HALF
     for x, y in ((m_x, m_low), (m_x, m_high), (m_contact_x, m_y)):
-        mcon(cell, x, y)
+        draw.mcon(cell, x, y)
     side = HALF + rules.MCON_MET1_ENCLOSURE
     end = HALF + rules.MCON_MET1_ENCLOSURE_END
     draw.box(cell, layers.MET1, m_x - side, m_low - end, m_x + side, m_high + end)
     draw.box(cell, layers.MET1, m_x - side, m_y - side, m_contact_x + end, m_y + side)
 
     # pins
-    pin_label(cell, "G", [g_pin], template.li_track(0), g_y)
+    draw.pin_label(cell, "G", [g_pin], template.li_track(0), g_y)
     # D takes the track left of its contact, since a via on the next one would crowd the met1 of M
     d_track = math.floor((d_contact[0] - template.LI_TRACK_OFFSET) / template.LI_TRACK_PITCH)
-    d_label = (template.li_track(d_track), nearest_row(low_row))
-    d_pin = around(d_pad, *d_label)
+    d_label = (template.li_track(d_track), draw.nearest_row(low_row))
+    d_pin = draw.around(d_pad, *d_label)
     draw.box(cell, layers.LI1, *d_pin)
-    pin_label(cell, "D", [d_pin], *d_label)
-    q_label = (nearest_track(q_x), m_y)
-    q_pin = around((q_x - HALF, m_y - HALF, q_x + HALF, m_y + HALF), *q_label)
+    draw.pin_label(cell, "D", [d_pin], *d_label)
+    q_label = (draw.nearest_track(q_x), m_y)
+    q_pin = draw.around((q_x - HALF, m_y - HALF, q_x + HALF, m_y + HALF), *q_label)
     draw.box(cell, layers.LI1, *q_pin)
-    pin_label(cell, "Q", [columns["Q"], q_pin], *q_label)
+    draw.pin_label(cell, "Q", [columns["Q"], q_pin], *q_label)
     return cell
