@@ -62,3 +62,8 @@ fixtures:
 .PHONY: pitch
 pitch:
 	$(PYTHON) -m exlatt.study.pitch
+
+# the paper's function on sky130_fd_sc_hd, for the area given with the gate
+.PHONY: hd-mapping
+hd-mapping:
+	$(PYTHON) -m exlatt.study.hd_mapping tests/cases/paper_function.txt --out build/hd_mapping
