@@ -69,6 +69,114 @@ library ("xl12_ss_100C_1v60") {
       pg_type : "primary_ground";
     }
   }
+  cell ("xl_foot_x1") {
+    area : 5.6304;
+    cell_leakage_power : 0;
+    leakage_power () {
+      when : "!CLK";
+      value : 0;
+    }
+    leakage_power () {
+      when : "CLK";
+      value : 0;
+    }
+    pg_pin ("VPWR") {
+      voltage_name : "VPWR";
+      pg_type : "primary_power";
+    }
+    pg_pin ("VGND") {
+      voltage_name : "VGND";
+      pg_type : "primary_ground";
+    }
+    pin ("CLK") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00157905;
+      rise_capacitance : 0.00173539;
+      fall_capacitance : 0.00142271;
+      max_transition : 1.5;
+      internal_power () {
+        rise_power ("hidden_5") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          values ("-2.6326e-05, -2.57714e-05, -2.5439e-05, -2.51945e-05, -2.50361e-05");
+        }
+        fall_power ("hidden_5") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          values ("2.63198e-05, 2.57398e-05, 2.54024e-05, 2.51834e-05, 2.50324e-05");
+        }
+      }
+    }
+    pin ("F") {
+      direction : "output";
+      function : "!CLK";
+      three_state : "!CLK";
+      capacitance : 0.00103591;
+      rise_capacitance : 0.00103577;
+      fall_capacitance : 0.00103606;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      max_capacitance : 0.128;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : three_state_enable;
+        cell_fall ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0107846, 0.0153247, 0.0333448, 0.105326, 0.393223", \
+            "0.0186548, 0.0244722, 0.04246, 0.114407, 0.402295", \
+            "0.0306321, 0.0417418, 0.0682406, 0.140485, 0.42829", \
+            "0.0467184, 0.0707027, 0.12499, 0.231767, 0.519767", \
+            "0.0365912, 0.0896442, 0.20164, 0.406775, 0.782439");
+        }
+        fall_transition ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0104311, 0.0202877, 0.0597114, 0.217408, 0.848201", \
+            "0.0168819, 0.0239178, 0.0597729, 0.217428, 0.848205", \
+            "0.0332463, 0.0444139, 0.0733542, 0.217571, 0.848242", \
+            "0.0743002, 0.0953686, 0.14481, 0.259327, 0.848235", \
+            "0.176763, 0.214124, 0.297849, 0.475663, 0.932269");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        fall_power ("energy_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("-1.30736e-05, -1.30646e-05, -1.30604e-05, -1.3059e-05, -1.30587e-05", \
+            "-1.30459e-05, -1.30987e-05, -1.30682e-05, -1.30612e-05, -1.30592e-05", \
+            "-1.30745e-05, -1.30314e-05, -1.30896e-05, -1.30641e-05, -1.306e-05", \
+            "-1.30635e-05, -1.30613e-05, -1.3059e-05, -1.30602e-05, -1.3059e-05", \
+            "-1.30602e-05, -1.30595e-05, -1.30588e-05, -1.30586e-05, -1.30587e-05");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        timing_type : three_state_disable;
+        cell_rise ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("-0.00246228, -0.00246228, -0.00246228, -0.00246228, -0.00246228", \
+            "-0.0123671, -0.0123671, -0.0123671, -0.0123671, -0.0123671", \
+            "-0.0405218, -0.0405218, -0.0405218, -0.0405218, -0.0405218", \
+            "-0.139083, -0.139083, -0.139083, -0.139083, -0.139083", \
+            "-0.42064, -0.42064, -0.42064, -0.42064, -0.42064");
+        }
+        rise_transition ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.00957331, 0.00957331, 0.00957331, 0.00957331, 0.00957331", \
+            "0.0248231, 0.0248231, 0.0248231, 0.0248231, 0.0248231", \
+            "0.072296, 0.072296, 0.072296, 0.072296, 0.072296", \
+            "0.238891, 0.238891, 0.238891, 0.238891, 0.238891", \
+            "0.71504, 0.71504, 0.71504, 0.71504, 0.71504");
+        }
+      }
+    }
+  }
   cell ("xl_head_x1") {
     area : 11.2608;
     cell_leakage_power : 5.82868e-08;

@@ -69,6 +69,114 @@ library ("xl12_tt_025C_1v80") {
       pg_type : "primary_ground";
     }
   }
+  cell ("xl_foot_x1") {
+    area : 5.6304;
+    cell_leakage_power : 0;
+    leakage_power () {
+      when : "!CLK";
+      value : 0;
+    }
+    leakage_power () {
+      when : "CLK";
+      value : 0;
+    }
+    pg_pin ("VPWR") {
+      voltage_name : "VPWR";
+      pg_type : "primary_power";
+    }
+    pg_pin ("VGND") {
+      voltage_name : "VGND";
+      pg_type : "primary_ground";
+    }
+    pin ("CLK") {
+      direction : "input";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00162979;
+      rise_capacitance : 0.00178939;
+      fall_capacitance : 0.00147019;
+      max_transition : 1.5;
+      internal_power () {
+        rise_power ("hidden_5") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          values ("-3.31073e-05, -3.24633e-05, -3.21098e-05, -3.18465e-05, -3.16733e-05");
+        }
+        fall_power ("hidden_5") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          values ("3.30899e-05, 3.24105e-05, 3.20606e-05, 3.18317e-05, 3.16684e-05");
+        }
+      }
+    }
+    pin ("F") {
+      direction : "output";
+      function : "!CLK";
+      three_state : "!CLK";
+      capacitance : 0.000948049;
+      rise_capacitance : 0.000947891;
+      fall_capacitance : 0.000948207;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      max_capacitance : 0.128;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : three_state_enable;
+        cell_fall ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.00796214, 0.0109567, 0.0228912, 0.0705981, 0.261418", \
+            "0.0125545, 0.0177772, 0.030987, 0.0786193, 0.269419", \
+            "0.0168306, 0.0265971, 0.0498405, 0.101738, 0.292366", \
+            "0.0110744, 0.0318425, 0.0785311, 0.171274, 0.37336", \
+            "-0.0501393, -0.00491451, 0.0897358, 0.264691, 0.590439");
+        }
+        fall_transition ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0073217, 0.0130603, 0.0388837, 0.142388, 0.556399", \
+            "0.0143829, 0.0204377, 0.040594, 0.142409, 0.556406", \
+            "0.0285641, 0.0383992, 0.0628992, 0.145512, 0.55646", \
+            "0.0640112, 0.082513, 0.125873, 0.219107, 0.561103", \
+            "0.150962, 0.183986, 0.257663, 0.413838, 0.743833");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        fall_power ("energy_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("-1.65588e-05, -1.65383e-05, -1.65305e-05, -1.65281e-05, -1.65275e-05", \
+            "-1.65044e-05, -1.65442e-05, -1.6543e-05, -1.65315e-05, -1.65283e-05", \
+            "-1.65499e-05, -1.65419e-05, -1.65192e-05, -1.65362e-05, -1.65295e-05", \
+            "-1.6534e-05, -1.65314e-05, -1.65284e-05, -1.6527e-05, -1.65279e-05", \
+            "-1.65295e-05, -1.65286e-05, -1.65276e-05, -1.65273e-05, -1.65275e-05");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : negative_unate;
+        timing_type : three_state_disable;
+        cell_rise ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("-0.00244092, -0.00244092, -0.00244092, -0.00244092, -0.00244092", \
+            "-0.0112013, -0.0112013, -0.0112013, -0.0112013, -0.0112013", \
+            "-0.0362044, -0.0362044, -0.0362044, -0.0362044, -0.0362044", \
+            "-0.12372, -0.12372, -0.12372, -0.12372, -0.12372", \
+            "-0.373746, -0.373746, -0.373746, -0.373746, -0.373746");
+        }
+        rise_transition ("delay_5x5_128ff") {
+          index_1 ("0.015, 0.05, 0.15, 0.5, 1.5");
+          index_2 ("0.0005, 0.002, 0.008, 0.032, 0.128");
+          values ("0.0086162, 0.0086162, 0.0086162, 0.0086162, 0.0086162", \
+            "0.0266649, 0.0266649, 0.0266649, 0.0266649, 0.0266649", \
+            "0.0790071, 0.0790071, 0.0790071, 0.0790071, 0.0790071", \
+            "0.262259, 0.262259, 0.262259, 0.262259, 0.262259", \
+            "0.786006, 0.786006, 0.786006, 0.786006, 0.786006");
+        }
+      }
+    }
+  }
   cell ("xl_head_x1") {
     area : 11.2608;
     cell_leakage_power : 1.8735e-08;

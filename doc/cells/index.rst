@@ -12,6 +12,7 @@ Each page is generated from the Liberty at tt and ss, the LEF and the layout.
    xl_inv_1
    xl_latq_1
    xl_head_x1
+   xl_foot_x1
    xl_lattice_paper
    xl_tap
    xl_fill

@@ -47,6 +47,8 @@ CELLS = {
     "xl_head_x1": CellSpec("exlatt.cells.head", "head_x1", True, {"CLK": "INPUT", "KB": "INPUT", "X": "OUTPUT"},
                            {"X": "!(CLK&KB)"}, summary="precharge and keeper of a footed dynamic gate",
                            three_state={"X": "CLK&KB"}),
+    "xl_foot_x1": CellSpec("exlatt.cells.foot", "foot_x1", True, {"CLK": "INPUT", "F": "OUTPUT"}, {"F": "!CLK"},
+                           summary="foot of a footed dynamic gate", three_state={"F": "!CLK"}),
     "xl_lattice_paper": CellSpec("exlatt.cells.lattice_paper", "build", False,
                                  lattice_pins(library.PAPER),
                                  summary="lattice of f = abc + a'b'c + ac'd' + a'c'd' between plates X and F"),

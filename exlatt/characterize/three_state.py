@@ -270,13 +270,19 @@ def characterize(spec, cell, corner, netlist, folder, slews, loads):
         return characterised.CharacterizeError(f"{cell} {what} at {corner.name}: {error}")
 
     # leakage
+    # a cell whose VPWR reaches no device, as a foot's meets only the nwell, draws exactly nothing from it
+    unpowered = "VPWR" not in characterised.device_nets(netlist)
     leakage, leak = [], {}
     for state, label in states:
         condition = logic.when(state)
         if label not in echoed:
             raise fail(f"leakage {condition}", "no figure in the log")
         power = -echoed[label] * corner.vdd
-        if not power > 0:
+        if unpowered:
+            if power != 0:
+                raise fail(f"leakage {condition}", f"supply current {echoed[label]:.4g} A flows, where VPWR reaches no device")
+            power = 0.0
+        elif not power > 0:
             raise fail(f"leakage {condition}", f"supply current {echoed[label]:.4g} A does not flow into the cell")
         for output in outputs:
             if logic.evaluate(logic.parse(spec.three_state[output]), dict(state)):
@@ -314,7 +320,8 @@ def characterize(spec, cell, corner, netlist, folder, slews, loads):
         for name, table in by_name.items():
             if np.isnan(table).any():
                 raise fail(f"arc {pin} to {output}", f"table {name} is incomplete")
-        senses = {item.enabling == item.value for item in enables(spec, output) if item.pin == pin}
+        # the sense of an enable arc is that of the edge which turns the driver on, whatever level it drives
+        senses = {item.enabling == 1 for item in enables(spec, output) if item.pin == pin}
         sense = "positive_unate" if senses == {True} else "negative_unate" if senses == {False} else "non_unate"
         arcs.append(characterised.Arc(output, pin, sense, {name: table.tolist() for name, table in by_name.items()},
                                       "three_state_enable"))

@@ -9,6 +9,7 @@ module rowcells (
     input  d1,
     input  g,
     input  clk,
+    input  fclk,
     output y0,
     output y1,
     output y2,
@@ -16,7 +17,9 @@ module rowcells (
     output q0,
     output q1,
     output h0,
-    output h1
+    output h1,
+    output f0,
+    output f1
 );
 
   // xl_inv_1: four chains of six, the middle two crossing over at their third stage
@@ -72,5 +75,9 @@ module rowcells (
 
   xl_head_x1 head1 (.CLK(clk), .KB(h1), .X(x1));
   xl_inv_1   hnv1  (.A(x1),  .Y(h1));
+
+  // xl_foot_x1: two feet on one clock, each F on a pin of its own, where a gate has its lattice's bottom plate
+  xl_foot_x1 foot0 (.CLK(fclk), .F(f0));
+  xl_foot_x1 foot1 (.CLK(fclk), .F(f1));
 
 endmodule

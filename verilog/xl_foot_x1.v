@@ -1,0 +1,20 @@
+// written by python3 -m exlatt.views.verilog
+`timescale 1ns / 1ps
+
+module xl_foot_x1 (
+  input CLK,
+  output F
+`ifdef USE_POWER_PINS
+  , inout VPWR
+  , inout VGND
+`endif
+);
+  assign F = (~CLK) ? 1'bz : ~CLK;
+
+  specify
+    // xl12_tt_025C_1v80 the enable arcs' delay tables at the middle input transition (0.15 ns)
+    // and at the load nearest 4 xl_inv_1 inputs (0.008 pF for 0.01 pF)
+    // each enable delay stands for every edge of its path, as the model gives no disable delay
+    (CLK => F) = 0.050;
+  endspecify
+endmodule
