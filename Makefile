@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
-CELLS := xl_switch4 xl_inv_1 xl_latq_1 xl_head_x1 xl_foot_x1 xl_tap xl_fill xl_lattice_paper
+CELLS := xl_switch4 xl_inv_1 xl_latq_1 xl_head_x1 xl_foot_x1 xl_tap xl_fill xl_lattice_paper xl_gate_paper
 
 BLOCK := build/block
 BLOCK_FLOW := $(CURDIR)/$(BLOCK)/flow
@@ -14,6 +14,7 @@ all: signoff
 layout:
 	$(PYTHON) -m exlatt.build $(CELLS)
 	$(PYTHON) -m exlatt.lattice.netlist --out build/cells
+	$(PYTHON) -m exlatt.slice --out build
 
 # the characteriser reads the netlists that signoff extracts, as signoff's own simulations do
 extract: layout

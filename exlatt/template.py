@@ -14,6 +14,8 @@ LI_TRACK_OFFSET = 0.23
 LI_TRACK_PITCH = SITE_WIDTH
 M1_V_TRACK_OFFSET = 0.17
 M1_V_TRACK_PITCH = TRACK
+M3_TRACK_OFFSET = 0.34
+M3_TRACK_PITCH = 0.68
 
 # rails on met1, centred on the cell edges, with an li1 strip under each
 RAIL_WIDTH = 0.48
@@ -45,6 +47,10 @@ def li_track(index):
 
 def m1_v_track(index):
     return round(M1_V_TRACK_OFFSET + index * M1_V_TRACK_PITCH, 3)
+
+
+def m3_track(index):
+    return round(M3_TRACK_OFFSET + index * M3_TRACK_PITCH, 3)
 
 
 def on_pitch(value, offset, pitch, tolerance=1e-6):

@@ -19,6 +19,7 @@ class CellSpec:
     latch: tuple = ()   # (enable, data) of a level-sensitive latch whose state the logic names IQ
     storage: str = ""   # the latch's internal node that holds the complement of its state
     three_state: dict = dataclasses.field(default_factory=dict)   # output -> condition for high impedance
+    verilog_from: str = "liberty"   # or "slice": a gate whose model exlatt.slice writes from its function
 
     def generator(self):
         return getattr(importlib.import_module(self.module), self.function)
@@ -52,6 +53,10 @@ CELLS = {
     "xl_lattice_paper": CellSpec("exlatt.cells.lattice_paper", "build", False,
                                  lattice_pins(library.PAPER),
                                  summary="lattice of f = abc + a'b'c + ac'd' + a'c'd' between plates X and F"),
+    "xl_gate_paper": CellSpec("exlatt.slice", "gate_paper", False,
+                              {"A": "INPUT", "B": "INPUT", "C": "INPUT", "D": "INPUT", "CLK": "INPUT", "Y": "OUTPUT"},
+                              summary="footed dynamic gate of f = abc + a'b'c + ac'd' + a'c'd', Y = f while CLK = 1",
+                              verilog_from="slice"),
     "xl_tap": CellSpec("exlatt.cells.tap", "build", True, {},
                        summary="ties the nwell to VPWR and the substrate to VGND", lef_class="CORE WELLTAP"),
     "xl_fill": CellSpec("exlatt.cells.fill", "build", True, {}, summary="fills one site of a row",

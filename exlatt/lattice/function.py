@@ -98,6 +98,11 @@ def _products(expression, names, where):
     return terms
 
 
+def products(expression, names):
+    """The products of a sum of products over names, each a list of (name, polarity)."""
+    return _products(expression, tuple(names), "<expression>")
+
+
 def parse(text, source="<text>"):
     """The Function of a file with an 'inputs' line and an 'f =' line."""
     names = None

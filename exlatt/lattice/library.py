@@ -6,3 +6,6 @@ PAPER = (
     ("1", "b", "c"),
     ("d'", "c", "a'"),
 )
+
+# f of the paper's lattice, over the inputs a b c d
+PAPER_FUNCTION = "abc + a'b'c + ac'd' + a'c'd'"

@@ -217,6 +217,14 @@ def bench_rows(config, name):
     return benches, rows
 
 
+def own_vectors(config, name):
+    try:
+        data = configuration.read(config)
+    except configuration.ConfigError as error:
+        raise DatasheetError(str(error)) from None
+    return [step for entry in data.get("cell", []) if entry.get("name") == name for step in entry.get("vectors", [])]
+
+
 def limit_text(spec):
     return " and ".join(f"{word} {spec[word]:g} {spec.get('unit', '')}".rstrip() for word in ("min", "max") if word in spec)
 
@@ -311,12 +319,20 @@ def page(name, spec, sources):
                       *table(["Row", "Figure", "Limit"], rows), ""]
     elif spec.pins:
         benches, rows = bench_rows(sources.config, name)
-        if not rows:
-            raise DatasheetError(f"{name} has signal pins, but neither a Liberty cell nor bench rows")
-        lines += ["Specification", "-------------", "",
-                  *paragraph(f"The cell has no Liberty model. It is judged by the bench {', '.join(benches)} "
-                             "against these rows."),
-                  *table(["Row", "Figure", "Limit"], rows), ""]
+        steps = own_vectors(sources.config, name)
+        rows += [row for row in spec_rows(sources.config, name) if row not in rows]
+        if not rows and not steps:
+            raise DatasheetError(f"{name} has signal pins, but neither a Liberty cell, nor bench rows, nor vectors")
+        if benches:
+            text = f"The cell has no Liberty model. It is judged by the bench {', '.join(benches)} against these rows."
+        else:
+            text = (f"The cell has no Liberty model. signoff's logic check drives its extracted netlist with the "
+                    f"cell's own {len(steps)} vectors and compares the outputs with its Verilog model.")
+            if rows:
+                text += " Testbenches that hold the cell are judged against these rows at every sign-off corner."
+        lines += ["Specification", "-------------", "", *paragraph(text)]
+        if rows:
+            lines += [*table(["Row", "Figure", "Limit"], rows), ""]
     return "\n".join(lines).rstrip() + "\n"
 
 

@@ -270,7 +270,7 @@ def write_all(liberty_path, out, config=CONFIG, specs=None):
     out.mkdir(parents=True, exist_ok=True)
     written = []
     for name, spec in specs.items():
-        if name in skipped:
+        if name in skipped or spec.verilog_from != "liberty":
             continue
         path = out / f"{name}.v"
         path.write_text(verilog_text(library, name, spec))
