@@ -108,30 +108,31 @@ Three-state outputs
 -------------------
 
 A cell whose table entry gives a three-state condition (xl_head_x1, X floating while CLK and KB
-are both high) is characterised with its own runs, in one ngspice process for each corner. An
-input is an enable of an output where it alone turns the output's driver on and off, with the
-other inputs at one level. For the head these are CLK with KB high and KB with CLK high. Every
-transient starts the output from an initial condition, and the deck holds a source behind a
-resistor on each three-state output, which stays at 1e20 ohm except in the runs that hold the
-output.
+are both high, and xl_foot_x1, F floating while CLK is low) is characterised with its own runs, in
+one ngspice process for each corner. An input is an enable of an output where it alone turns the
+output's driver on and off, with the other inputs at one level. For the head these are CLK with KB
+high and KB with CLK high, and for the foot CLK alone. Every transient starts the output from an
+initial condition, and the deck holds a source behind a resistor on each three-state output,
+which stays at 1e20 ohm except in the runs that hold the output.
 
 ==========================  ============================================================================
 Figure                      Measurement
 ==========================  ============================================================================
 enable                      one run for each grid point: the output starts at the other rail, the input
                             enables it (``three_state_enable``, ``cell_rise`` and ``rise_transition``
-                            for the head, whose X is only ever driven high), disables it, and enables
-                            it again with the output already at its level. The window after the
-                            enabling edge allows 600 kohm on the load and 5 fF, since the keeper alone
-                            charges X with some ten microamps
+                            for the head, whose X is only ever driven high, ``cell_fall`` and
+                            ``fall_transition`` for the foot, whose F is only pulled low), disables it,
+                            and enables it again with the output already at its level. The window
+                            after the enabling edge allows 600 kohm on the load and 5 fF, since the
+                            keeper alone charges X with some ten microamps
 hidden energy               the disabling edge and the second enabling edge, at the smallest load, give
                             the ``internal_power`` of the input pin
 disable                     the output held at half the supply through 10 ohm while the input turns
                             the driver off; the delay runs from the input's midpoint to the point where
                             the current into the output has fallen to half its enabled value
-                            (``three_state_disable``, ``cell_fall`` for a driver of 1). The output is
-                            held, so the delay does not depend on the load, and each row of the table
-                            repeats one figure
+                            (``three_state_disable``, ``cell_fall`` for a driver of 1 and ``cell_rise``
+                            for a driver of 0). The output is held, so the delay does not depend on
+                            the load, and each row of the table repeats one figure
 output capacitance          both drivers off, the output driven through 10 ohm by a 0.15 ns ramp from
                             0 to the supply and back, charge over swing
 leakage                     operating point of every input state, with the driven output's level
@@ -139,15 +140,25 @@ leakage                     operating point of every input state, with the drive
 pin capacitance             inputs, from the edges of the enable runs at the capacitance grid point
 ==========================  ============================================================================
 
-The disable delays of the head are negative at all but the fastest input ramps. Its devices are
-gated directly by the pins, so the precharge pfet has mostly turned off by the time CLK crosses
-half the supply. Signoff's ``arcs`` check does not simulate ``three_state_disable`` groups, the
-energy of an enable arc, or an output's capacitance. ``tests/test_head.py`` therefore compares the
-disable delay and the enable energy of CLK at one grid point with decks written apart that take
-ngspice's own measurements, and the capacitance of X with small-signal runs at both rails, between
-which the charge over the full swing must lie.
+The timing sense of an enable arc is that of the input edge which turns the driver on, as in the
+PDK's einvp cells, and not that of the output's edge. The head's CLK enables X as it falls
+(``negative_unate``), and the foot's CLK enables F as it rises (``positive_unate``), although F then
+falls.
+
+The disable delays of the head are negative at all but the fastest input ramps, and those of the
+foot at every ramp. Their devices are gated directly by the pins, so the precharge pfet and the
+foot nfet have mostly turned off by the time CLK crosses half the supply. Signoff's ``arcs`` check
+does not simulate ``three_state_disable`` groups, the energy of an enable arc, or an output's
+capacitance. ``tests/test_head.py`` and ``tests/test_foot.py`` therefore compare the disable delay
+and the enable energy of CLK at one grid point with decks written apart that take ngspice's own
+measurements, and the capacitance of X and F with small-signal runs at both rails, between which
+the charge over the full swing must lie.
 
 The head's leakage is below what the operating point resolves. Source, drain and bulk of both
 pfets are at VPWR in every driven state, and the figures come out near the supply times 2^-57 A.
 Signoff's comparison of leakage states meets this roundoff, so it stands on ``signoff/pending`` with
 a ``tool:`` reason, and ``tests/test_head.py`` holds every state of the head below 1 fW instead.
+
+VPWR of the foot reaches no device of its extracted netlist, only the nwell. Its supply current
+must then be exactly zero in every state, and the leakage is written as 0. For any other cell, a
+supply current that does not flow into the cell stops the characterisation.

@@ -40,9 +40,11 @@ Block
 four chains of six xl_inv_1 between its pins, the middle two crossing over at their third stage,
 two chains of two xl_latq_1 on one enable pin ``g``, with an xl_inv_1 between the latches of
 each chain, and two xl_head_x1 on one clock pin ``clk``, each with an xl_inv_1 on X whose output
-drives the head's KB and a block pin, as the output inverter of a gate does. Every cell with logic
-that joins the library gets a chain of its own. The block has no clock tree, so ``g`` and ``clk``
-are timed like the other inputs, against the virtual clock.
+drives the head's KB and a block pin, as the output inverter of a gate does. Two xl_foot_x1 share
+a clock pin ``fclk`` of their own, and each drives a block pin from F, where a gate has the bottom
+plate of its lattice. Every cell with logic that joins the library gets a chain of its own. The
+block has no clock tree, so ``g``, ``clk`` and ``fclk`` are timed like the other inputs, against
+the virtual clock.
 
 Before floorplanning, every instance and every signal net is marked dont_touch, because the
 flow's timing-driven placement removes buffers and its repair steps resize, swap and buffer cells
@@ -58,12 +60,13 @@ library has no antenna diode, and signoff does not check antennas on a cell libr
 =========================  ==============================================================
 Figure                     Value
 =========================  ==============================================================
-instances                  220 (28 xl_inv_1, 4 xl_latq_1, 2 xl_head_x1, 6 xl_tap, 180 xl_fill)
-die                        40.885 x 40.885 um
-core                       24.38 x 24.48 um (6 rows of 53 sites)
-core utilisation           41.5 % with the inverters, latches and heads, 43.4 % with taps
+instances                  222 (28 xl_inv_1, 4 xl_latq_1, 2 xl_head_x1, 2 xl_foot_x1, 6 xl_tap,
+                           180 xl_fill)
+die                        41.445 x 41.445 um
+core                       24.84 x 24.48 um (6 rows of 54 sites)
+core utilisation           42.6 % with the cells of the netlist, 44.4 % with taps
 detailed-route violations  0
 =========================  ==============================================================
 
-The figures come from ``.ci/run`` on a clean clone of commit 3573165 under ``taskset -c 0,1``,
-read from the flow's routing log and its final database. The flow took 57 s there.
+The figures come from ``make block`` under ``taskset -c 4-7`` on the working tree of commit
+c53baf9, read from the flow's routing log and its final database. The flow took 62 s there.

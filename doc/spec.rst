@@ -184,3 +184,39 @@ hold_budget           2285        1430        2285        1430        nA
 The hold drop lies far below the simulator's voltage tolerance, so it shows only that X stays at
 VPWR. The margin against leakage is carried by ``hold_budget``. At tt the divider gives X =
 0.142 V against 0.160 V from the testbench, a ratio of 1.13.
+
+Foot
+----
+
+``xl_foot_x1`` is the foot of a footed dynamic gate, one nfet_01v8 of W = 1.0 um and L = 0.15 um
+from F to VGND with its gate on CLK. While CLK is high it holds the bottom plate of the lattice at
+ground, and while CLK is low it lets F float, so that the lattice cannot pull X down during the
+precharge. In evaluation the foot is in series with every conducting path of the lattice. It may
+add at most 10 % of the rated path of ``xl_head_x1``, whose three switches are held at 30 kohm by
+``lattice_r_on``, so the foot's limit is 3 kohm.
+
+On resistance is measured in ``benches/foot.sp`` with CLK at the supply and 50 mV from F to VGND,
+and is taken as V/I from the operating point.
+
+====================  ===============================================  ========  =======
+Row                   Figure                                           Limit     Unit
+====================  ===============================================  ========  =======
+foot_r_on             on resistance, F to VGND                         <= 3      kohm
+====================  ===============================================  ========  =======
+
+The testbench's figure at tt is compared in ``tests/test_foot.py`` with a hand calculation from the
+nfet_01v8 model bin for W = 1.0 um and L = 0.15 um, made as for the switch (0.805 kohm). The test
+requires the testbench to lie between 0.9 and 1.3 times the hand figure, which catches a factor of
+two either way.
+
+The figures below come from ``signoff run signoff/exlatt.toml`` on the working tree of commit
+c53baf9. ``signoff sim signoff/exlatt.toml foot`` with ``--corner tt_025C_1v80`` and ``--corner
+ss_100C_1v60``, run on the same layout before that commit, gave the same figures.
+
+====================  ==========  ==========  =====
+Figure                tt          ss          Unit
+====================  ==========  ==========  =====
+foot_r_on             0.840       1.371       kohm
+====================  ==========  ==========  =====
+
+At ss the foot takes 4.6 % of the rated path's 30 kohm, less than half of its share.

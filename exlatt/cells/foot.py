@@ -7,7 +7,7 @@ GATE_LENGTH = draw.GATE_LENGTH
 
 FOOT_WIDTH = 1.0
 
-# top of the diffusion, as in xl_inv_1, which leaves the gate contact its row below the nwell
+# top of the diffusion as in xl_inv_1, so that the gate contact fits on the pin row below the nwell
 DIFF_TOP = 1.43
 
 
