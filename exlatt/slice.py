@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from exlatt import draw, layers, rules, template
-from exlatt.lattice import function, library, matrix as literal_matrix, weakest
+from exlatt.lattice import evaluate, function, library, matrix as literal_matrix, weakest
 from exlatt.pcells import lattice as lattice_pcell, switch4
 
 HEAD_RATED_PATH = 3
@@ -647,6 +647,51 @@ def contention_deck(gate):
         ""])
 
 
+def evaluation_deck(gate, load_ff=10, edge_ps=60):
+    """Testbench of CLK rising to Y rising at every address with f = 1, after a precharge at that address."""
+    table = evaluate.truth_table(gate.matrix, gate.names)
+    ports = [name.upper() for name in gate.names]
+    width = len(ports)
+    bits = [f"floor(address / {1 << (width - 1 - index)}) - 2 * floor(address / {1 << (width - index)})"
+            for index in range(width)]
+    return "\n".join([
+        f"* {gate.name} evaluation from CLK to Y at every address with f = 1, written by {COMMAND}",
+        "",
+        "Vpwr vpwr 0 {vdd}",
+        f"Xgate {' '.join(port.lower() for port in ports)} clk y vpwr 0 {gate.name}",
+        ".param " + " ".join(f"bit_{port.lower()} = 0" for port in ports),
+        *(f"V{port.lower()} {port.lower()} 0 {{bit_{port.lower()} * vdd}}" for port in ports),
+        f"Cy y 0 {load_ff}f",
+        "",
+        f"* the address is set while CLK is low, and CLK rises at 1 ns with a {edge_ps} ps edge from 20 % to 80 %",
+        f"Vclk clk 0 pwl(0 0 1n 0 {{1n + {edge_ps / 0.6:.1f}p}} {{vdd}})",
+        "",
+        ".control",
+        "compose ones values " + " ".join(str(address) for address, value in enumerate(table) if value),
+        "set slowest = 0",
+        "set slowest_address = -1",
+        "let index = 0",
+        "while index lt length(ones)",
+        "  let address = ones[index]",
+        *(f"  let bit = {bit}\n  alterparam bit_{port.lower()} = $&bit" for port, bit in zip(ports, bits)),
+        "  reset",
+        "  tran 2p 3n",
+        "  let half = v(vpwr)[0] / 2",
+        "  meas tran delay trig v(clk) val=$&half rise=1 targ v(y) val=$&half rise=1",
+        "  if delay gt $slowest",
+        "    set slowest = $&delay",
+        "    set slowest_address = $&address",
+        "  end",
+        "  let index = index + 1",
+        "end",
+        "let slowest_ns = $slowest * 1e9",
+        'echo "slowest_address = $slowest_address"',
+        'echo "clk_to_y_ns = $&slowest_ns"',
+        ".endc",
+        ".end",
+        ""])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.add_argument("gates", nargs="*")
@@ -661,7 +706,8 @@ def main(argv=None):
         gate = GATES[name]
         for path, text in ((out / "cells" / f"{name}.spice", schematic(gate)),
                            (out / "verilog" / f"{name}.v", verilog(gate)),
-                           (out / "benches" / f"{name.removeprefix('xl_')}_contention.sp", contention_deck(gate))):
+                           (out / "benches" / f"{name.removeprefix('xl_')}_contention.sp", contention_deck(gate)),
+                           (out / "benches" / f"{name.removeprefix('xl_')}_evaluation.sp", evaluation_deck(gate))):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)
             print(path)

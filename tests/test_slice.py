@@ -144,6 +144,14 @@ def test_committed_views_are_the_generators():
     assert (ROOT / "cells/xl_gate_paper.spice").read_text() == slice.schematic(GATE)
     assert (ROOT / "verilog/xl_gate_paper.v").read_text() == slice.verilog(GATE)
     assert (ROOT / "benches/gate_paper_contention.sp").read_text() == slice.contention_deck(GATE)
+    assert (ROOT / "benches/gate_paper_evaluation.sp").read_text() == slice.evaluation_deck(GATE)
+
+
+def test_the_evaluation_deck_visits_every_address_with_f_1():
+    deck = slice.evaluation_deck(GATE)
+    assert "compose ones values 0 2 3 4 8 12 14 15" in deck
+    assert "alterparam bit_d = $&bit" in deck
+    assert "let bit = floor(address / 8) - 2 * floor(address / 16)" in deck
 
 
 def test_the_schematic_holds_the_row_cells_and_the_lattice():
