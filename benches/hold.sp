@@ -11,7 +11,7 @@ Xt2 n2 e2 s2 w2 0 0 xl_switch4
 Rt2 s2 n3 {tile_extra}
 Xt3 n3 e3 s3 w3 0 0 xl_switch4
 Rt3 s3 foot {tile_extra}
-Xfoot foot vpwr 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+Xfoot vpwr foot vpwr 0 xl_foot_x1
 
 * keeper alone, X held at the edge of the hold margin
 Xkeeper vpwr 0 xk vpwr 0 xl_head_x1

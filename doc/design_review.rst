@@ -46,15 +46,18 @@ of cases, found by reading the plan and the specification without simulation, wa
      - A contention row bounds the keeper from above and sets its length first. The keeper of
        ``xl_head_x1`` is 0.42 um by 1.0 um.
      - the ``contention_margin`` row at tt and ss against a chain of three ``xl_switch4`` test
-       tiles and a foot nfet written in the testbench; on each real lattice it is not built yet
+       tiles and ``xl_foot_x1``; the ``gate_paper_contention`` row on ``xl_gate_paper`` with the
+       lattice on its weakest vector; on the ROM's lattices it is not built yet
        (``plan:margin:contention``)
    * - R5
      - With ``precharge = "!CLK"`` signoff moves the address during evaluation. A rising A is a
        falling a', so the slice keeps a wrong Q.
      - high
-     - The slice and the ROM give signoff their own ``vectors``, with the address moving only
-       while CLK is low. Address setup and the capture window are own benches.
-     - not built yet (``plan:cell:xl_slice_paper``)
+     - The gate, the slice and the ROM give signoff their own ``vectors``, with the address
+       moving only while CLK is low. Address setup and the capture window are own benches.
+     - signoff logic of ``xl_gate_paper`` at tt and ss with its 48 vectors, which
+       ``tests/test_slice.py`` holds to the address moving only while CLK is low; the slice is not
+       built yet (``plan:cell:xl_slice_paper``)
    * - R6
      - The flow's global placement removes buffers and its repair steps resize and swap cells,
        so xl_buf_4 and xl_clkbuf_2 would vanish from the routed block.
@@ -92,7 +95,10 @@ of cases, found by reading the plan and the specification without simulation, wa
      - medium
      - Same-net intervals at one strap merge into one interval with one via, and a via blocks
        the neighbouring track.
-     - not built yet (``plan:cell:xl_slice_paper``)
+     - the stub router's tests in ``tests/test_slice.py`` (the merged case, a via that blocks
+       its neighbour, landings just clear of each other and 5 nm closer); signoff drc of
+       ``xl_gate_paper``, whose stubs all lie on the track across their pads; the slices and
+       the ROM are not built yet
    * - R11
      - Only five MCNC files are provided, so three rows of the paper's Table I cannot be run.
      - medium
@@ -152,4 +158,5 @@ of cases, found by reading the plan and the specification without simulation, wa
      - ``xl_latq_1`` passes drc, lvs, pex, lef, abutment, logic, liberty and arcs (setup and
        hold simulated) and sits in the routed block; ``xl_head_x1`` passes the same checks, sits
        in the routed block, and meets the contention, precharge and hold rows on the chain of
-       test tiles
+       test tiles; the contention row on the paper's lattice and the exchanged-literal fault's
+       logic entry came with ``xl_gate_paper``

@@ -9,6 +9,7 @@ Exlatt reference manual
    cells/index
    switch4
    lattice_synthesis
+   gate_paper
    spec
    characterisation
    routed_block

@@ -126,8 +126,7 @@ hold_budget           keeper current into X held 100 mV below VPWR            >=
 
 Contention is measured in ``benches/contention.sp`` with CLK high and KB low, so the keeper
 fights the path. The path is a chain of three ``xl_switch4`` test tiles, N to S, with their gates
-at the supply, over a foot nfet_01v8 of W = 1.0 um and L = 0.15 um whose gate is at the supply.
-The foot is a kit device written in the testbench until ``xl_foot_x1`` exists. Because the
+at the supply, over an ``xl_foot_x1`` whose CLK is at the supply. Because the
 extraction leaves out the contacts and arms of the test tile, each tile is followed by a resistor
 of the same value as ``tile_extra_kohm`` of the switch testbench. An ``xl_inv_1`` loads X. The
 settled X is taken from the operating point, and the switching point is the input at which a
@@ -220,3 +219,51 @@ foot_r_on             0.840       1.371       kohm
 ====================  ==========  ==========  =====
 
 At ss the foot takes 4.6 % of the rated path's 30 kohm, less than half of its share.
+
+Footed dynamic gate of the paper's function
+-------------------------------------------
+
+``xl_gate_paper`` joins the lattice of the paper's function to ``xl_head_x1``, ``xl_foot_x1`` and
+an output ``xl_inv_1`` (see Footed dynamic gate of the paper's function). Its truth table is held by
+signoff's logic check at tt and ss on the extracted netlist, with the gate's own 48 vectors: at
+every address CLK falls, the address moves, and CLK rises, and Y is judged after each step against
+the Verilog model. Two rows hold the gate on its own testbenches, both written by
+``python3 -m exlatt.slice`` from the literal matrix.
+
+``benches/gate_paper_contention.sp`` repeats the contention row of the head on the real lattice.
+The lattice is driven with its weakest vector, which ``exlatt/lattice/weakest.py`` finds from the
+literal matrix. That vector is the address whose shortest conducting path is longest, and among
+equal lengths the one with the fewest switches on any conducting path, then the lowest address. For
+this lattice it is 0000, which conducts through the first column (c', 1, d'). CLK is at the supply
+and Y is held at 0 V by a source, so the keeper stays on. The row is the switching point of a
+separate ``xl_inv_1`` less X.
+
+``benches/gate_paper_evaluation.sp`` precharges the gate at each address with f = 1, raises CLK
+with a 60 ps edge (20 % to 80 %), and measures CLK rising through VDD/2 to Y rising through VDD/2
+with 10 fF on Y. The row is the slowest of the eight. Its limit keeps every evaluation well inside
+signoff's logic step of 6 ns, which the gate gets because it has no Liberty model.
+
+======================  ======================================================  ========  =====
+Row                     Figure                                                  Limit     Unit
+======================  ======================================================  ========  =====
+gate_paper_contention   switching point of xl_inv_1 less X, keeper on against   >= 0.4    V
+                        the weakest vector
+gate_paper_evaluation   CLK rising to Y rising, slowest address with f = 1      <= 2      ns
+======================  ======================================================  ========  =====
+
+The figures below come from ``signoff run`` in ``.ci/run`` on a clean clone of commit dfde894. X
+and the slowest address are printed by the testbenches and have no row.
+
+======================  ==========  ==========  =====
+Figure                  tt          ss          Unit
+======================  ==========  ==========  =====
+gate_paper_contention   0.716       0.676       V
+X in contention         0.146       0.137       V
+gate_paper_evaluation   0.806       1.534       ns
+slowest address         1111        1111
+======================  ==========  ==========  =====
+
+The lattice path has neither the contacts nor the lengthened arms of the test tiles, so X comes
+lower than on the head's chain (0.160 V at tt), as expected. ``tests/test_contention.py`` compares
+X at tt with a resistive divider of the keeper's ``keeper_kohm`` over three times
+``switch4_r_ns`` and ``foot_r_on`` (0.131 V, a ratio of 1.11), and requires 0.8 to 1.5.

@@ -5,15 +5,17 @@ import pytest
 
 from tests.hand import MODELS, ROOT, corner_value, device_resistance, divider, model_bin
 
-RUN_LOG = ROOT / "build/signoff/exlatt/spec/contention/tt_025C_1v80/run.log"
+RUNS = ROOT / "build/signoff/exlatt/spec"
+RUN_LOG = RUNS / "contention/tt_025C_1v80/run.log"
+GATE_LOG = RUNS / "gate_paper_contention/tt_025C_1v80/run.log"
 
 
-def logged(name):
-    if not RUN_LOG.is_file():
-        pytest.fail(f"{RUN_LOG} is missing: run signoff on signoff/exlatt.toml before pytest")
-    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", RUN_LOG.read_text(), re.M)
+def logged(name, log=RUN_LOG):
+    if not log.is_file():
+        pytest.fail(f"{log} is missing: run signoff on signoff/exlatt.toml before pytest")
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log.read_text(), re.M)
     if not found:
-        pytest.fail(f"{RUN_LOG} prints no {name}")
+        pytest.fail(f"{log} prints no {name}")
     return float(found[-1])
 
 
@@ -40,3 +42,11 @@ def test_contention_against_hand_divider():
     hand = divider(1.8, logged("keeper_kohm"), path)
     measured = logged("x_v")
     assert 0.8 <= measured / hand <= 1.5, f"bench X {measured:.3f} V against hand {hand:.3f} V"
+
+
+def test_gate_contention_against_hand_divider():
+    # the weakest vector conducts through three lattice switches, which have no test-tile contacts, and the foot
+    path = 3 * corner_value("switch4_r_ns", "tt") + corner_value("foot_r_on", "tt")
+    hand = divider(1.8, logged("keeper_kohm"), path)
+    measured = logged("x_v", GATE_LOG)
+    assert 0.8 <= measured / hand <= 1.5, f"gate X {measured:.3f} V against hand {hand:.3f} V"

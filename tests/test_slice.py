@@ -9,6 +9,7 @@ from exlatt.lattice.evaluate import LatticeError
 
 ROOT = Path(__file__).resolve().parents[1]
 GATE = slice.GATES["xl_gate_paper"]
+GATE_PORTS = [["C_N", "A", "B_N"], ["VPWR", "B", "C"], ["D_N", "C", "A_N"]]
 
 
 def stubs(pads, straps):
@@ -110,6 +111,12 @@ def test_the_paper_routes_every_stub_on_the_track_over_its_pads():
     routed = slice.route_lattice(ports, pad_x, straps, [3, 3, 4])
     assert all(stub.track == 0 for row in routed for stub in row)
     assert [stub.net for stub in routed[1]] == ["VPWR", "B", "C"]
+
+
+def test_the_plain_strap_order_leaves_the_papers_top_row_without_a_track():
+    straps = slice.strap_positions(slice.strap_order(GATE.names), 6.44, 10)
+    with pytest.raises(slice.SliceError, match=r"lattice row 0: the stub of switch \(0, 0\) \(C_N\)"):
+        slice.route_lattice(GATE_PORTS, [7.845, 9.225, 10.605], straps, [3, 3, 4])
 
 
 def test_pad_tracks_leave_out_the_track_whose_jog_crowds_the_pad_below():

@@ -170,8 +170,15 @@ def test_inverter_page():
 def test_page_of_a_cell_without_liberty_and_bench_fails():
     spec = CellSpec("", "", True, {"A": "INPUT", "Y": "OUTPUT"}, {"Y": "!A"})
     ours = {"tt": KIT["tt"], "ss": KIT["ss"]}
-    with pytest.raises(DatasheetError, match="neither a Liberty cell nor bench rows"):
+    with pytest.raises(DatasheetError, match="neither a Liberty cell, nor bench rows, nor vectors"):
         datasheet.page("xl_inv_1", spec, sources(ours=ours))
+
+
+def test_page_of_a_gate_judged_by_its_vectors():
+    from exlatt.cells import CELLS
+    text = datasheet.page("xl_gate_paper", CELLS["xl_gate_paper"], sources())
+    assert "own 48 vectors" in text
+    assert "gate_paper_contention" in text and "gate_paper_evaluation" in text
 
 
 def test_missing_arc_in_the_datasheet_fails(tmp_path):

@@ -40,4 +40,5 @@ judged against these rows at every sign-off corner.
 Row                    Figure                                                                                               Limit
 =====================  ===================================================================================================  =========
 gate_paper_contention  switching point of xl_inv_1 less X of xl_gate_paper, keeper on against the lattice's weakest vector  min 0.4 V
+gate_paper_evaluation  CLK rising to Y rising, slowest address with f = 1, 10 fF on Y                                       max 2 ns
 =====================  ===================================================================================================  =========
