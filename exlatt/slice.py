@@ -1,15 +1,15 @@
 """Footed dynamic gates: a lattice with its plates along the gate, and the row cells at the end where the
-plates stop. python3 -m exlatt.slice --out build writes the gates of the library with their views."""
+plates stop. python3 -m exlatt.build draws them; python3 -m exlatt.slice --out build writes their schematics,
+Verilog models and testbenches."""
 
 import argparse
 import dataclasses
-import itertools
 from pathlib import Path
 
 import klayout.db as db
 
-from exlatt import draw, layers, rules, template
-from exlatt.lattice import evaluate, function, library, matrix as literal_matrix, weakest
+from exlatt import cells, draw, layers, rules, template
+from exlatt.lattice import evaluate, function, library, weakest
 from exlatt.pcells import lattice as lattice_pcell, switch4
 
 HEAD_RATED_PATH = 3
@@ -18,8 +18,8 @@ HEAD_RATED_PATH = 3
 LANDING_WIDTH = round(rules.VIA_SIZE + 2 * rules.VIA_MET1_ENCLOSURE_END, 3)
 LANDING_HEIGHT = round(rules.VIA_SIZE + 2 * rules.VIA_MET1_ENCLOSURE, 3)
 
-# met2 straps and jogs take a via2 landing across their width
-STRAP_WIDTH = round(rules.VIA2_SIZE + 2 * rules.VIA2_MET2_ENCLOSURE + 0.02, 3)
+# met2 straps and jogs take a via1 or via2 landing across their width
+STRAP_WIDTH = round(max(rules.VIA2_SIZE + 2 * rules.VIA2_MET2_ENCLOSURE, rules.VIA_SIZE + 2 * rules.VIA_MET2_ENCLOSURE), 3)
 STRAP_PITCH = template.LI_TRACK_PITCH
 M3_LINE = round(rules.VIA2_SIZE + 2 * rules.VIA2_MET3_ENCLOSURE, 3)
 
@@ -179,7 +179,6 @@ def check_rating(gate):
 def subcell(layout, name):
     if layout.has_cell(name):
         return layout.cell(name)
-    from exlatt import cells
     return cells.CELLS[name].generator()(layout)
 
 

@@ -157,27 +157,27 @@ MACRO xl_gate_paper
       RECT 10.445 3.1 10.97 3.36 ;
       RECT 10.445 4.46 10.765 4.72 ;
     LAYER met2 ;
-      RECT 0.08 3.895 0.38 5.965 ;
-      RECT 0.54 1.515 0.84 1.91 ;
-      RECT 0.54 6.25 0.84 6.645 ;
-      RECT 1.02 0.835 1.32 1.205 ;
-      RECT 1.02 4.915 1.32 5.285 ;
-      RECT 1.92 1.7 2.22 2.565 ;
-      RECT 1.92 4.235 2.22 7.495 ;
-      RECT 2.4 0.155 2.7 1.04 ;
-      RECT 3.3 1.7 3.6 3.245 ;
-      RECT 3.78 2.915 4.08 3.925 ;
-      RECT 4.68 1.77 4.98 4.605 ;
-      RECT 6.52 0 6.82 8.16 ;
-      RECT 6.98 0 7.28 8.16 ;
-      RECT 7.44 0 7.74 8.16 ;
-      RECT 7.9 0 8.2 8.16 ;
-      RECT 8.36 0 8.66 8.16 ;
-      RECT 8.82 0 9.12 8.16 ;
-      RECT 9.28 0 9.58 8.16 ;
-      RECT 9.74 0 10.04 8.16 ;
-      RECT 10.2 0 10.5 8.16 ;
-      RECT 10.66 0 10.96 8.16 ;
+      RECT 0.09 3.895 0.37 5.965 ;
+      RECT 0.55 1.515 0.83 1.91 ;
+      RECT 0.55 6.25 0.83 6.645 ;
+      RECT 1.03 0.835 1.31 1.205 ;
+      RECT 1.03 4.915 1.31 5.285 ;
+      RECT 1.93 1.7 2.21 2.565 ;
+      RECT 1.93 4.235 2.21 7.495 ;
+      RECT 2.41 0.155 2.69 1.04 ;
+      RECT 3.31 1.7 3.59 3.245 ;
+      RECT 3.79 2.915 4.07 3.925 ;
+      RECT 4.69 1.77 4.97 4.605 ;
+      RECT 6.53 0 6.81 8.16 ;
+      RECT 6.99 0 7.27 8.16 ;
+      RECT 7.45 0 7.73 8.16 ;
+      RECT 7.91 0 8.19 8.16 ;
+      RECT 8.37 0 8.65 8.16 ;
+      RECT 8.83 0 9.11 8.16 ;
+      RECT 9.29 0 9.57 8.16 ;
+      RECT 9.75 0 10.03 8.16 ;
+      RECT 10.21 0 10.49 8.16 ;
+      RECT 10.67 0 10.95 8.16 ;
     LAYER met3 ;
       RECT 0.065 5.615 8.215 5.945 ;
       RECT 1.005 0.855 10.975 1.185 ;

@@ -41,12 +41,18 @@ def drawn_matrix(root):
 
 
 @pytest.fixture(scope="module")
-def patched(tmp_path_factory):
+def patched_root(tmp_path_factory):
     root = tmp_path_factory.mktemp("fault")
     shutil.copytree(ROOT / "exlatt", root / "exlatt")
     shutil.copytree(ROOT / "tests", root / "tests", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "cells", root / "cells")
     subprocess.run(["patch", "-p1", "-s", "-d", str(root), "-i", str(PATCH)], check=True)
-    return drawn_matrix(root)
+    return root
+
+
+@pytest.fixture(scope="module")
+def patched(patched_root):
+    return drawn_matrix(patched_root)
 
 
 def test_patch_says_it_is_a_test_bug():
@@ -71,3 +77,24 @@ def test_exchanged_lattice_computes_another_function(patched):
     evaluate.check(library.PAPER, paper)
     with pytest.raises(evaluate.LatticeError):
         evaluate.check(patched, paper)
+
+
+GATE = """
+import json, sys
+import exlatt
+from exlatt import draw, slice
+assert exlatt.__file__.startswith(sys.argv[1]), exlatt.__file__
+layout = draw.new_layout()
+slice.gate_paper(layout)
+gate = slice.GATES["xl_gate_paper"]
+print(json.dumps(slice.drawn_ports(layout.cell(gate.lattice_cell), slice.lattice_frame(gate))))
+"""
+
+
+def test_the_patched_gate_builds_and_wires_the_exchanged_literals(patched, patched_root):
+    root = patched_root
+    result = subprocess.run([sys.executable, "-c", GATE, str(root)], cwd=root, capture_output=True, text=True,
+                            env={**os.environ, "PYTHONPATH": str(root)})
+    assert result.returncode == 0, result.stderr
+    wired = tuple(tuple(literal(port) for port in row) for row in json.loads(result.stdout))
+    assert wired == patched != library.PAPER

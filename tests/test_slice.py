@@ -16,6 +16,13 @@ def stubs(pads, straps):
     return slice.row_stubs([(0, column, x, net) for column, (x, net) in enumerate(pads)], straps)
 
 
+def test_straps_and_lines_keep_their_spacing():
+    from exlatt import rules, template
+    assert slice.STRAP_PITCH - slice.STRAP_WIDTH >= rules.MET2_SPACE
+    assert template.M3_TRACK_PITCH - slice.M3_LINE >= rules.MET3_SPACE
+    assert slice.STRAP_WIDTH >= rules.VIA_SIZE + 2 * rules.VIA_MET2_ENCLOSURE
+
+
 # stub router
 
 def test_neighbouring_pads_of_one_literal_share_the_strap_between_them():
