@@ -30,6 +30,8 @@ while index lt length(ones)
   reset
   tran 2p 3n
   let half = v(vpwr)[0] / 2
+  * a Y that never rises leaves the delay at 1 s, so the row fails rather than skipping the address
+  let delay = 1
   meas tran delay trig v(clk) val=$&half rise=1 targ v(y) val=$&half rise=1
   if delay gt $slowest
     set slowest = $&delay

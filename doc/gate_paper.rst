@@ -54,7 +54,8 @@ algorithm, from the track across the pads down. Pads of one net whose nearest st
 share one stub and one via, and an mcon or via landing keeps every landing of a neighbouring track
 at least the met1 spacing away, because two landings 0.34 um apart leave 0.08 um of met1 (design
 review R10). A lattice row that does not route stops the generator with the switch and the number
-of tracks named. In ``xl_gate_paper`` every stub lies on the track across its pads.
+of tracks named. The left-edge algorithm is greedy and does not try other assignments, so it
+can refuse a row that another assignment would route, and it then stops in the same way. In ``xl_gate_paper`` every stub lies on the track across its pads.
 
 The generator also refuses a lattice whose weakest conducting path is longer than the three
 switches that ``xl_head_x1`` is rated for, and names the path.

@@ -676,6 +676,8 @@ def evaluation_deck(gate, load_ff=10, edge_ps=60):
         "  reset",
         "  tran 2p 3n",
         "  let half = v(vpwr)[0] / 2",
+        "  * a Y that never rises leaves the delay at 1 s, so the row fails rather than skipping the address",
+        "  let delay = 1",
         "  meas tran delay trig v(clk) val=$&half rise=1 targ v(y) val=$&half rise=1",
         "  if delay gt $slowest",
         "    set slowest = $&delay",
