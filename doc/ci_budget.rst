@@ -5,35 +5,38 @@ CI runs ``bash .ci/run`` on a clean clone with an empty HOME and must end within
 2-core machine. Each step of the plan has a budget, which is replaced by a timed run as its part
 lands.
 
-The times below come from ``.ci/run`` on a clean clone of commit f44e889 (the lattice issue), run
+The times below come from ``.ci/run`` on a clean clone of commit 38fe763 (the gate issue), run
 under ``taskset -c 0,1`` to hold it to two cores, with the steps of ``make test`` then timed one by
-one in the same clone. The whole run took 430 s. The characterisation time is the one that
-``.ci/run`` printed.
+one in the same clone under the same two cores. The whole run took 413 s.
 
 ========================================  ==============  ===================================
 Step                                      Budget          Timed (2 cores)
 ========================================  ==============  ===================================
 installs (Debian make, PyPI packages)     3 min           0 s (everything already present)
-layout, LEF and lattice schematics        1 min           1.1 s (seven cells)
-extraction of every cell                  2 min           4.9 s (``signoff extract``)
-characterisation, tt and ss               10 min          254 s (xl_inv_1 13 s, xl_head_x1 68 s
-                                                          and xl_latq_1 254 s at the slower
-                                                          corner, two at a time)
-Verilog and datasheets                    1 min           3.2 s
-routed block                              6 min           59 s (220 instances)
-signoff run, library without the ROM      12 min          37 s (seven cells, the block and two
+layout, LEF, schematics and gate views    1 min           1.1 s (nine cells)
+extraction of every cell                  2 min           5.4 s (``signoff extract``)
+characterisation, tt and ss               10 min          227 s (as printed by ``.ci/run``:
+                                                          xl_inv_1 17 s, xl_foot_x1 44 s,
+                                                          xl_head_x1 88 s and xl_latq_1 231 s
+                                                          at the slower corner, two at a time)
+Verilog and datasheets                    1 min           2.7 s
+routed block                              6 min           60 s (222 instances)
+signoff run, library without the ROM      12 min          81 s (nine cells, the block and three
                                                           faults)
 ROM logic check, tt and ss                12 min          not built yet
-pytest                                    3 min           36 s
+pytest                                    3 min           39 s (465 tests)
 ========================================  ==============  ===================================
 
 The signoff run extracts every cell, runs both DRC decks, LVS, the abutment rows, the Liberty and
-arcs checks, the benches of the switch, the lattice and the head at both corners and the routed
-block's DRC and LVS, and plants the two exchanged-literal faults in copies of the project (8 s).
-Most of the routed block's time goes to the flow's own make steps.
+arcs checks, the logic check of ``xl_gate_paper`` with its 48 vectors at both corners, the benches
+of the switch, the lattice, the foot, the head and the gate at both corners and the routed block's
+DRC and LVS, and plants the three exchanged-literal faults in copies of the project (21 s). Most of
+the routed block's time goes to the flow's own make steps. The run of commit f44e889 took 430 s
+with seven cells and two faults, and this one 413 s with nine cells and three, so runs on this
+machine spread by more than the new cells cost.
 
-The characteriser did not change in this issue, yet the latch took 254 s here against 213 s in the
-run of commit 3573165, so runs on this machine spread by about 20 %. Of the latch's
+In the run of commit f44e889 the latch took 254 s, against 213 s in the run of commit 3573165 and
+231 s here, so characterisation times on this machine spread by about 20 %. Of the latch's
 characterisation at tt, the 36 setup and hold searches (13 transients each, at a step of at most
 2.5 ps) took 115 s and the 50 delay runs 51 s, each part run alone on one core of this machine from
 the netlist of commit 9d86499. The head's characterisation took 21.1 s at tt and 21.9 s at ss with
@@ -43,5 +46,6 @@ The pip step installs nothing new on a machine that already has klayout, z3-solv
 a machine without them will take longer than shown.
 
 The sky130_fd_sc_hd reference flow and the ROM access bench run in ``make compare``, outside CI.
-The minimum-pitch sweep (``make pitch``, 153 DRC runs through signoff) and the lattice synthesis
-table also run outside CI. The sweep took 212 s on 8 workers on a clean clone of commit a628375.
+The minimum-pitch sweep (``make pitch``, 153 DRC runs through signoff), the lattice synthesis
+table and the mapping of the paper's function onto sky130_fd_sc_hd (``make hd-mapping``) also run
+outside CI. The sweep took 212 s on 8 workers on a clean clone of commit a628375.

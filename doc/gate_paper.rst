@@ -70,7 +70,7 @@ Area
 
 The lattice, the row cells and the gate are whole sites wide and whole tracks high, so each area
 below is its LEF size. The sizes come from ``python3 -m exlatt.build`` in ``.ci/run`` on a clean
-clone of commit dfde894.
+clone of commit 38fe763.
 
 ===================================  =====  ===============  ===========
 Part                                 Count  Size (um)        Area (um^2)
@@ -109,8 +109,8 @@ Timing
 ------
 
 The evaluation row of the specification gives the delay from CLK rising to Y rising at every
-address with f = 1: 0.806 ns at tt and 1.534 ns at ss, both at address 1111, in ``.ci/run`` on a
-clean clone of commit dfde894. The weakest-vector search picks 0000 for the contention row. Both
+address with f = 1: 0.806 ns at tt and 1.533 ns at ss, both at address 1111, in ``.ci/run`` on a
+clean clone of commit 38fe763. The weakest-vector search picks 0000 for the contention row. Both
 addresses conduct through one column of three switches, but at 1111 the switches (1, 0) and (1, 2)
 are on as well and join the middle of the path, so more diffusion is discharged through the lower
 two switches and the foot. That extra capacitance is the likely cause of the slower evaluation. It

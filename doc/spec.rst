@@ -165,7 +165,9 @@ switches lose gate drive to their raised sources. The test requires the testbenc
 0.8 and 1.5 times the divider, which catches a factor of two either way.
 
 The figures below come from ``signoff sim --schematic`` on the schematic and from ``signoff run``
-in ``.ci/run`` on a clean clone of commit 3573165 on the extracted netlists. X and ``keeper_kohm`` are printed by the
+in ``.ci/run`` on a clean clone of commit 38fe763 on the extracted netlists, where both testbenches
+take ``xl_foot_x1`` as the foot. They agree to the digits given with those of commit 3573165, where
+the foot was a kit device written in the testbenches. X and ``keeper_kohm`` are printed by the
 contention testbench and have no row.
 
 ====================  ==========  ==========  ==========  ==========  =====
@@ -251,7 +253,7 @@ gate_paper_contention   switching point of xl_inv_1 less X, keeper on against   
 gate_paper_evaluation   CLK rising to Y rising, slowest address with f = 1      <= 2      ns
 ======================  ======================================================  ========  =====
 
-The figures below come from ``signoff run`` in ``.ci/run`` on a clean clone of commit dfde894. X
+The figures below come from ``signoff run`` in ``.ci/run`` on a clean clone of commit 38fe763. X
 and the slowest address are printed by the testbenches and have no row.
 
 ======================  ==========  ==========  =====
@@ -259,7 +261,7 @@ Figure                  tt          ss          Unit
 ======================  ==========  ==========  =====
 gate_paper_contention   0.716       0.676       V
 X in contention         0.146       0.137       V
-gate_paper_evaluation   0.806       1.534       ns
+gate_paper_evaluation   0.806       1.533       ns
 slowest address         1111        1111
 ======================  ==========  ==========  =====
 
