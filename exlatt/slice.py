@@ -132,7 +132,10 @@ def drawn_ports(cell, frame):
     for shape in cell.shapes(layout.layer(*layers.LI1_LABEL)).each():
         if shape.is_text():
             point = shape.dtext.trans.disp
-            labels[(round(point.x, 3), round(point.y, 3))] = shape.text_string
+            where = (round(point.x, 3), round(point.y, 3))
+            if where in labels:
+                raise SliceError(f"{cell.name}: two labels at ({where[0]:g}, {where[1]:g})")
+            labels[where] = shape.text_string
     ports = []
     for row, y in enumerate(frame.row_y):
         ports.append([])

@@ -126,6 +126,21 @@ def test_the_plain_strap_order_leaves_the_papers_top_row_without_a_track():
         slice.route_lattice(GATE_PORTS, [7.845, 9.225, 10.605], straps, [3, 3, 4])
 
 
+def test_a_pad_with_two_labels_or_none_fails():
+    from exlatt import layers
+    from exlatt.pcells import lattice
+    layout = draw.new_layout()
+    cell = layout.create_cell("doubled")
+    frame = lattice.draw_lattice(cell, (("a",),))
+    x, y = frame.column_x[0] + 0.485, frame.row_y[0] + 0.485
+    draw.label(cell, layers.LI1, "B", x, y)
+    with pytest.raises(slice.SliceError, match="two labels"):
+        slice.drawn_ports(cell, frame)
+    bare = layout.create_cell("bare")
+    with pytest.raises(slice.SliceError, match=r"switch \(0, 0\) carries no label"):
+        slice.drawn_ports(bare, frame)
+
+
 def test_pad_tracks_leave_out_the_track_whose_jog_crowds_the_pad_below():
     frame = slice.lattice_frame(GATE)
     assert [slice.pad_tracks(frame, 1.02, row) for row in range(3)] == [
