@@ -157,6 +157,7 @@ class Gate:
     lattice_cell: str       # library cell that holds the lattice
     straps: tuple           # one period of the strap order
     function: str           # sum of products over names, for the Verilog model
+    latch: bool = False     # a slice: xl_latq_1 after the output inverter, enabled by the pin G, output Q
 
 
 GATES = {
@@ -165,6 +166,9 @@ GATES = {
     "xl_gate_paper": Gate("xl_gate_paper", library.PAPER, ("a", "b", "c", "d"), "xl_lattice_paper",
                           ("D", "VGND", "C_N", "VPWR", "D_N", "A", "B", "C", "B_N", "A_N"),
                           library.PAPER_FUNCTION),
+    "xl_slice_paper": Gate("xl_slice_paper", library.PAPER, ("a", "b", "c", "d"), "xl_lattice_paper",
+                           ("D", "VGND", "C_N", "VPWR", "D_N", "A", "B", "C", "B_N", "A_N"),
+                           library.PAPER_FUNCTION, latch=True),
 }
 
 
@@ -548,6 +552,10 @@ def gate_paper(layout):
     return build_gate(layout, GATES["xl_gate_paper"])
 
 
+def slice_paper(layout):
+    return build_gate(layout, GATES["xl_slice_paper"])
+
+
 # views written from the literal matrix and the row cells' schematics
 
 COMMAND = "python3 -m exlatt.slice"
@@ -574,7 +582,8 @@ def instance(label, name, nets, folder):
 
 
 def gate_ports(gate):
-    return [name.upper() for name in gate.names] + ["CLK", "Y", "VPWR", "VGND"]
+    data = ["G", "Q"] if gate.latch else ["Y"]
+    return [name.upper() for name in gate.names] + ["CLK", *data, "VPWR", "VGND"]
 
 
 def schematic(gate, folder=SCHEMATICS):
@@ -588,6 +597,8 @@ def schematic(gate, folder=SCHEMATICS):
         lines.append(instance(f"Xliteral_{name.lower()}", "xl_inv_1", {"A": name, "Y": name + "_N", **rails}, folder))
     lattice_nets = {"X": "X", "F": "F", **rails, **{port: port for name in variables for port in (name, name + "_N")}}
     lines.append(instance("Xlattice", gate.lattice_cell, lattice_nets, folder))
+    if gate.latch:
+        lines.append(instance("Xlatch", "xl_latq_1", {"D": "Y", "G": "G", "Q": "Q", **rails}, folder))
     lines.append(f".ends {gate.name}")
     return "\n".join(lines) + "\n"
 
@@ -597,19 +608,35 @@ def verilog(gate):
     terms = [" & ".join(("" if polarity else "~") + name.upper() for name, polarity in term) or "1'b1"
              for term in products]
     inputs = "".join(f"  input {name.upper()},\n" for name in gate.names)
+    evaluated = f"CLK & ({' | '.join(f'({term})' for term in terms)})"
+    if gate.latch:
+        return (f"// written by {COMMAND}\n`timescale 1ns / 1ps\n\n"
+                f"// Y is f of the address while CLK is high and 0 while CLK is low, and Q takes Y while G is high;\n"
+                f"// the address must hold while CLK is high, and G opens after Y is valid and closes before Y falls\n"
+                f"module {gate.name} (\n{inputs}  input CLK,\n  input G,\n  output Q\n`ifdef USE_POWER_PINS\n"
+                f"  , inout VPWR\n  , inout VGND\n`endif\n);\n"
+                f"  wire Y = {evaluated};\n  reg IQ;\n\n  always @(G or Y)\n    if (G) IQ = Y;\n\n"
+                f"  assign Q = IQ;\nendmodule\n")
     return (f"// written by {COMMAND}\n`timescale 1ns / 1ps\n\n"
             f"// Y is f of the address while CLK is high and 0 while CLK is low; the address must hold while CLK is high\n"
             f"module {gate.name} (\n{inputs}  input CLK,\n  output Y\n`ifdef USE_POWER_PINS\n  , inout VPWR\n"
             f"  , inout VGND\n`endif\n);\n"
-            f"  assign Y = CLK & ({' | '.join(f'({term})' for term in terms)});\nendmodule\n")
+            f"  assign Y = {evaluated};\nendmodule\n")
 
 
 def vectors(gate):
-    """signoff's vectors for the gate: at every address CLK falls, the address moves, then CLK rises."""
+    """signoff's vectors. A gate: at every address CLK falls, the address moves, then CLK rises. A slice: at every
+    access the address moves while CLK is low, CLK rises, G opens after the evaluation and closes, then CLK falls;
+    Q is judged after every step from the first G opening on, so a Q that follows the precharge fails."""
     steps = []
     for address in range(1 << len(gate.names)):
         bits = format(address, f"0{len(gate.names)}b")
-        steps += ["CLK=0", " ".join(f"{name.upper()}={bit}" for name, bit in zip(gate.names, bits)), "CLK=1"]
+        moved = " ".join(f"{name.upper()}={bit}" for name, bit in zip(gate.names, bits))
+        if gate.latch:
+            unjudged = "? " if address == 0 else ""
+            steps += [unjudged + moved, unjudged + "CLK=1", "G=1", "G=0", "CLK=0"]
+        else:
+            steps += ["CLK=0", moved, "CLK=1"]
     return steps
 
 
@@ -708,10 +735,11 @@ def main(argv=None):
     out = Path(args.out)
     for name in names:
         gate = GATES[name]
-        for path, text in ((out / "cells" / f"{name}.spice", schematic(gate)),
-                           (out / "verilog" / f"{name}.v", verilog(gate)),
-                           (out / "benches" / f"{name.removeprefix('xl_')}_contention.sp", contention_deck(gate)),
-                           (out / "benches" / f"{name.removeprefix('xl_')}_evaluation.sp", evaluation_deck(gate))):
+        files = [(out / "cells" / f"{name}.spice", schematic(gate)), (out / "verilog" / f"{name}.v", verilog(gate))]
+        if not gate.latch:
+            files += [(out / "benches" / f"{name.removeprefix('xl_')}_contention.sp", contention_deck(gate)),
+                      (out / "benches" / f"{name.removeprefix('xl_')}_evaluation.sp", evaluation_deck(gate))]
+        for path, text in files:
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)
             print(path)

@@ -57,6 +57,12 @@ CELLS = {
                               {"A": "INPUT", "B": "INPUT", "C": "INPUT", "D": "INPUT", "CLK": "INPUT", "Y": "OUTPUT"},
                               summary="footed dynamic gate of f = abc + a'b'c + ac'd' + a'c'd', Y = f while CLK = 1",
                               verilog_from="slice"),
+    "xl_slice_paper": CellSpec("exlatt.slice", "slice_paper", False,
+                               {"A": "INPUT", "B": "INPUT", "C": "INPUT", "D": "INPUT", "CLK": "INPUT", "G": "INPUT",
+                                "Q": "OUTPUT"},
+                               summary="one-bit footed dynamic slice of f = abc + a'b'c + ac'd' + a'c'd', Q takes f "
+                                       "while G = 1",
+                               verilog_from="slice"),
     "xl_tap": CellSpec("exlatt.cells.tap", "build", True, {},
                        summary="ties the nwell to VPWR and the substrate to VGND", lef_class="CORE WELLTAP"),
     "xl_fill": CellSpec("exlatt.cells.fill", "build", True, {}, summary="fills one site of a row",
