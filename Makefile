@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
-CELLS := xl_switch4 xl_inv_1 xl_latq_1 xl_head_x1 xl_foot_x1 xl_tap xl_fill xl_lattice_paper xl_gate_paper
+CELLS := xl_switch4 xl_inv_1 xl_latq_1 xl_head_x1 xl_foot_x1 xl_tap xl_fill xl_lattice_paper xl_gate_paper xl_slice_paper
 
 BLOCK := build/block
 BLOCK_FLOW := $(CURDIR)/$(BLOCK)/flow

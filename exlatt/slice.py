@@ -271,12 +271,14 @@ def transform(x, row):
     return db.DTrans(db.DVector(x, row * template.HEIGHT))
 
 
-def place_rows(layout, top, variables):
-    """Row 0: tap, literal inverters, foot. Row 1: tap, literal inverters, head, output inverter. Both rows
-    end at the same x, where the lattice's plates stop; the shorter row is filled on its left."""
+def place_rows(layout, top, variables, latch=False):
+    """Row 0: tap, literal inverters, then the latch of a slice and the foot. Row 1: tap, literal inverters,
+    head, output inverter. Both rows end at the same x, where the lattice's plates stop; the shorter row is
+    filled on its left. The latch stays clear of the plate wires, whose met1 would cross its own."""
     width = {name: outline(subcell(layout, name)).width() for name in
-             ("xl_tap", "xl_fill", "xl_inv_1", "xl_head_x1", "xl_foot_x1")}
-    ends = ([("xl_foot_x1", "foot")], [("xl_head_x1", "head"), ("xl_inv_1", "out")])
+             ("xl_tap", "xl_fill", "xl_inv_1", "xl_head_x1", "xl_foot_x1", "xl_latq_1")}
+    ends = ([("xl_latq_1", "latch")] * latch + [("xl_foot_x1", "foot")],
+            [("xl_head_x1", "head"), ("xl_inv_1", "out")])
     end_width = [sum(width[name] for name, _ in end) for end in ends]
     best = None
     for low in range(len(variables), -1, -1):
@@ -338,9 +340,11 @@ def spaced(first, second, space):
             or first.bottom >= second.top + space - 1e-9 or second.bottom >= first.top + space - 1e-9)
 
 
-def assign_lines(terminals, tracks, fixed):
+def assign_lines(terminals, tracks, fixed, spans=None):
     """A met3 track for every net, so that no two jogs of different nets share a met2 column and no pin
-    landing crowds met1 of another net. fixed holds (net, box) of the met1 already drawn."""
+    landing crowds met1 of another net. fixed holds (net, box) of the met1 already drawn. Nets whose lines
+    (spans: net -> left and right x) keep the met3 spacing apart may share a track, once every free track
+    has been tried."""
     nets = sorted({terminal.net for terminal in terminals})
     by_net = {net: [terminal for terminal in terminals if terminal.net == net] for net in nets}
 
@@ -362,13 +366,20 @@ def assign_lines(terminals, tracks, fixed):
                     return False
         return True
 
+    def apart(net, other):
+        if spans is None:
+            return False
+        (left, right), (other_left, other_right) = spans[net], spans[other]
+        return left >= other_right + rules.MET3_SPACE - 1e-9 or other_left >= right + rules.MET3_SPACE - 1e-9
+
     def search(index, chosen):
         if index == len(nets):
             return dict(chosen)
         net = nets[index]
         middle = sum(terminal.pin_y(0) for terminal in by_net[net]) / len(by_net[net])
-        for track in sorted(tracks, key=lambda y: (abs(y - middle), y)):
-            if track in chosen.values() or not fits(net, track, chosen):
+        for track in sorted(tracks, key=lambda y: (y in chosen.values(), abs(y - middle), y)):
+            if not fits(net, track, chosen) or any(
+                    other_track == track and not apart(net, other) for other, other_track in chosen.items()):
                 continue
             chosen[net] = track
             found = search(index + 1, chosen)
@@ -419,7 +430,7 @@ def build_gate(layout, gate):
     check_rating(gate)
     top = layout.create_cell(gate.name)
     variables = [name.upper() for name in gate.names]
-    placed, right = place_rows(layout, top, variables)
+    placed, right = place_rows(layout, top, variables, gate.latch)
     by_role = {item.role: item for item in placed}
     height = 2 * template.HEIGHT
 
@@ -456,12 +467,13 @@ def build_gate(layout, gate):
     # Y back to the keeper
     keeper = by_role["head"].pins["KB"][0]
     y_target = keeper.center().y
-    points = [contact_point(keeper, y_target, "KB"), contact_point(by_role["out"].pins["Y"][0], y_target, "Y")]
-    for point in points:
+    y_points = [contact_point(keeper, y_target, "KB"), contact_point(by_role["out"].pins["Y"][0], y_target, "Y")]
+    for point in y_points:
         mcon_pad(top, *point)
-    y_wire = wire(top, points)
+    y_wire = wire(top, y_points)
     fixed.append(("Y", y_wire))
-    port(top, layers.MET1, "Y", y_wire.left, y_wire.bottom, y_wire.right, y_wire.top)
+    if not gate.latch:
+        port(top, layers.MET1, "Y", y_wire.left, y_wire.bottom, y_wire.right, y_wire.top)
 
     # rails run on over the lattice; its taps reach them on met1
     half = template.RAIL_WIDTH / 2
@@ -520,9 +532,29 @@ def build_gate(layout, gate):
         inverter = by_role[f"literal {name}"]
         terminals.append(Terminal(name, *pin_x(inverter.pins["A"][0])))
         terminals.append(Terminal(name + "_N", *pin_x(inverter.pins["Y"][0])))
+    if gate.latch:
+        latch = by_role["latch"]
+        fixed += [("latch", box) for box in inner_met1(layout, latch)]
+        q_pin = latch.pins["Q"][0]
+        q_points = [contact_point(q_pin, y, "Q") for y in (q_pin.bottom, q_pin.top)]
+        for point in q_points:
+            mcon_pad(top, *point)
+        q_wire = wire(top, q_points)
+        fixed.append(("Q", q_wire))
+        port(top, layers.MET1, "Q", q_wire.left, q_wire.bottom, q_wire.right, q_wire.top)
+        terminals += [Terminal("G", *pin_x(latch.pins["G"][0])), Terminal("Y", *pin_x(latch.pins["D"][0])),
+                      Terminal("Y", y_points[1][0], rail_y=y_points[1][1])]
     line_tracks = [template.m3_track(index) for index in range(round(height / template.M3_TRACK_PITCH) + 1)
                    if M3_LINE / 2 <= template.m3_track(index) <= height - M3_LINE / 2]
-    lines = assign_lines(terminals, line_tracks, fixed)
+    spans = {}
+    for net in {terminal.net for terminal in terminals}:
+        xs = [terminal.x for terminal in terminals if terminal.net == net] + [x for x, name in straps if name == net]
+        left, right_end = min(xs) - M3_LINE / 2, max(xs) + M3_LINE / 2
+        shortfall = rules.MET3_MIN_AREA / M3_LINE - (right_end - left)
+        if shortfall > 0:
+            left = template.snap(left - shortfall - template.GRID)
+        spans[net] = (left, right_end)
+    lines = assign_lines(terminals, line_tracks, fixed, spans)
     for terminal in terminals:
         track = lines[terminal.net]
         y = terminal.pin_y(track)
@@ -533,14 +565,28 @@ def build_gate(layout, gate):
         via2(top, terminal.x, track)
     for net, track in lines.items():
         xs = [terminal.x for terminal in terminals if terminal.net == net]
-        ends = [x for x, name in straps if name == net]
-        for x in ends:
-            via2(top, x, track)
-        left, right_end = min(xs + ends) - M3_LINE / 2, max(xs + ends) + M3_LINE / 2
+        for x, name in straps:
+            if name == net:
+                via2(top, x, track)
+        left, right_end = spans[net]
         draw.box(top, layers.MET3, left, track - M3_LINE / 2, right_end, track + M3_LINE / 2)
-        if net in variables or net == "CLK":
+        if net in variables or net in ("CLK", "G"):
             port(top, layers.MET3, net, left, track - M3_LINE / 2, min(xs) + M3_LINE / 2, track + M3_LINE / 2)
     return top
+
+
+def inner_met1(layout, placed):
+    """met1 of a placed row cell other than its rails, in gate coordinates."""
+    cell = layout.cell(placed.name)
+    trans = transform(placed.x, placed.row)
+    half = template.RAIL_WIDTH / 2
+    boxes = []
+    for shape in cell.shapes(layout.layer(*layers.MET1)).each():
+        box = shape.dbbox()
+        if box.bottom <= half + 1e-9 or box.top >= template.HEIGHT - half - 1e-9:
+            continue
+        boxes.append(box.transformed(trans))
+    return boxes
 
 
 def pin_x(box):

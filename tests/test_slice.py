@@ -251,3 +251,95 @@ def test_a_pin_landing_keeps_off_met1_of_another_net():
     assert lines["A"] == 2.38
     with pytest.raises(slice.SliceError):
         slice.assign_lines(terminals, [1.7], [wire])
+
+
+def test_nets_whose_lines_keep_apart_share_a_track():
+    terminals = [terminal("A", 0.23, 1.6, 2.0), terminal("B", 2.07, 1.6, 2.0)]
+    spans = {"A": (0.065, 0.395), "B": (0.695, 2.235)}
+    assert slice.assign_lines(terminals, [1.7], [], spans) == {"A": 1.7, "B": 1.7}
+    crowded = {"A": (0.065, 0.4), "B": (0.695, 2.235)}
+    with pytest.raises(slice.SliceError, match="find no met3 tracks among 1"):
+        slice.assign_lines(terminals, [1.7], [], crowded)
+
+
+def test_a_shared_track_is_taken_only_when_no_free_track_is_left():
+    terminals = [terminal("A", 0.23, 1.6, 2.0), terminal("B", 2.07, 1.6, 2.0)]
+    spans = {"A": (0.065, 0.395), "B": (0.695, 2.235)}
+    lines = slice.assign_lines(terminals, [1.7, 2.38], [], spans)
+    assert sorted(lines.values()) == [1.7, 2.38]
+
+
+# the slice
+
+SLICE = slice.GATES["xl_slice_paper"]
+_slice = {}
+
+
+def built_slice():
+    if not _slice:
+        layout = draw.new_layout()
+        _slice["layout"] = layout
+        _slice["top"] = slice.slice_paper(layout)
+    return _slice["layout"], _slice["top"]
+
+
+def test_the_slice_puts_its_latch_beside_the_foot_and_fills_whole_rows():
+    layout, top = built_slice()
+    box = slice.outline(top)
+    assert (box.width(), box.height()) == pytest.approx((13.8, 8.16))
+    placed = {layout.cell(child.cell_index).name: child.dtrans.disp for child in top.each_inst()}
+    assert placed["xl_latq_1"].y == 0 and placed["xl_foot_x1"].y == 0
+    assert placed["xl_latq_1"].x + 4.14 == pytest.approx(placed["xl_foot_x1"].x)
+
+
+def test_the_slice_has_g_on_met3_q_on_met1_and_no_y_pin():
+    from exlatt import layers
+    layout, top = built_slice()
+    texts = {}
+    for spec in (layers.MET1, layers.MET3):
+        for shape in top.shapes(layout.layer(*layers.LABEL_OF[spec])).each():
+            texts[shape.text_string] = spec
+    assert texts["G"] == layers.MET3 and texts["CLK"] == layers.MET3
+    assert texts["Q"] == layers.MET1
+    assert "Y" not in texts
+
+
+def test_every_met3_line_of_the_slice_meets_the_least_area():
+    import klayout.db as db
+    from exlatt import layers, rules
+    layout, top = built_slice()
+    lines = db.Region(top.begin_shapes_rec(layout.layer(*layers.MET3))).merged()
+    assert min(polygon.area() for polygon in lines.each()) * layout.dbu ** 2 >= rules.MET3_MIN_AREA - 1e-9
+
+
+def test_committed_slice_vectors_are_the_generators():
+    config = tomllib.loads((ROOT / "signoff/exlatt.toml").read_text())
+    entry = next(cell for cell in config["cell"] if cell["name"] == "xl_slice_paper")
+    assert entry["vectors"] == slice.vectors(SLICE)
+    assert len(entry["vectors"]) == 80
+
+
+def test_the_slice_opens_g_only_inside_the_evaluation_and_judges_q_from_the_first_opening():
+    clock = gate = 0
+    opened = False
+    for step in slice.vectors(SLICE):
+        judged = not step.startswith("? ")
+        settings = dict(item.split("=") for item in step.removeprefix("? ").split())
+        if set(settings) - {"CLK", "G"}:
+            assert clock == 0 and gate == 0, step
+        if "G" in settings:
+            assert clock == 1, step
+        if "CLK" in settings:
+            assert gate == 0, step
+        clock = int(settings.get("CLK", clock))
+        gate = int(settings.get("G", gate))
+        opened = opened or gate == 1
+        assert judged == opened, step
+
+
+def test_committed_slice_views_are_the_generators():
+    assert (ROOT / "cells/xl_slice_paper.spice").read_text() == slice.schematic(SLICE)
+    assert (ROOT / "verilog/xl_slice_paper.v").read_text() == slice.verilog(SLICE)
+    text = slice.schematic(SLICE)
+    assert ".subckt xl_slice_paper A B C D CLK G Q VPWR VGND" in text
+    assert "Xlatch Y G Q VPWR VGND xl_latq_1" in text
