@@ -15,6 +15,7 @@ layout:
 	$(PYTHON) -m exlatt.build $(CELLS)
 	$(PYTHON) -m exlatt.lattice.netlist --out build/cells
 	$(PYTHON) -m exlatt.slice --out build
+	$(PYTHON) -m exlatt.capture --out build
 
 # the characteriser reads the netlists that signoff extracts, as signoff's own simulations do
 extract: layout
