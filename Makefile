@@ -16,6 +16,7 @@ layout:
 	$(PYTHON) -m exlatt.lattice.netlist --out build/cells
 	$(PYTHON) -m exlatt.slice --out build
 	$(PYTHON) -m exlatt.capture --out build
+	$(PYTHON) -m exlatt.address_setup --out build
 
 # the characteriser reads the netlists that signoff extracts, as signoff's own simulations do
 extract: layout

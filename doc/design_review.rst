@@ -87,7 +87,10 @@ of cases, found by reading the plan and the specification without simulation, wa
      - medium
      - latq_1 is enabled by G, which opens after the slowest evaluation and closes before the
        precharge pulls Y down.
-     - ``xl_latq_1`` has the G pin, with setup and hold to the falling G; the capture window
+     - the capture testbench of ``xl_slice_paper`` (``benches/slice_paper_capture.sp``) at tt
+       and ss: rows ``capture_setup``, ``capture_hold`` and ``capture_q_changes`` (at most one
+       change of Q per access over f = 1, 1, 0, 1); its parser's tests in
+       ``tests/test_capture.py``, an early G among them; the ROM's window against its replica G
        is not built yet (``plan:margin:capture_window``)
    * - R10
      - Two pads of one literal whose nearest strap lies between them get adjacent tracks, and
@@ -118,7 +121,10 @@ of cases, found by reading the plan and the specification without simulation, wa
      - G is gated with CLK so that it falls first, and the head and foot clock of the slices is
        delayed until G has closed. The ROM bench measures this race and checks Q until the next
        opening of G.
-     - not built yet (``plan:cell:xl_rom16x8``)
+     - in the one-bit slice, signoff's logic check of ``xl_slice_paper`` judges Q after G
+       closes, after CLK falls and until the next G opening, and the row ``capture_hold`` holds
+       Y's fall after G's; the ROM's gating of G with CLK and its delayed head and foot clock
+       are not built yet (``plan:cell:xl_rom16x8``)
    * - S2
      - The three-vector charge-sharing search allows one evaluated vector. In the 2 x 2 XOR
        lattice, accesses 10 and 01 each isolate discharged nodes, and 11 then joins seven low

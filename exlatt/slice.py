@@ -340,11 +340,9 @@ def spaced(first, second, space):
             or first.bottom >= second.top + space - 1e-9 or second.bottom >= first.top + space - 1e-9)
 
 
-def assign_lines(terminals, tracks, fixed, spans=None):
+def assign_lines(terminals, tracks, fixed):
     """A met3 track for every net, so that no two jogs of different nets share a met2 column and no pin
-    landing crowds met1 of another net. fixed holds (net, box) of the met1 already drawn. Nets whose lines
-    (spans: net -> left and right x) keep the met3 spacing apart may share a track, once every free track
-    has been tried."""
+    landing crowds met1 of another net. fixed holds (net, box) of the met1 already drawn."""
     nets = sorted({terminal.net for terminal in terminals})
     by_net = {net: [terminal for terminal in terminals if terminal.net == net] for net in nets}
 
@@ -366,20 +364,13 @@ def assign_lines(terminals, tracks, fixed, spans=None):
                     return False
         return True
 
-    def apart(net, other):
-        if spans is None:
-            return False
-        (left, right), (other_left, other_right) = spans[net], spans[other]
-        return left >= other_right + rules.MET3_SPACE - 1e-9 or other_left >= right + rules.MET3_SPACE - 1e-9
-
     def search(index, chosen):
         if index == len(nets):
             return dict(chosen)
         net = nets[index]
         middle = sum(terminal.pin_y(0) for terminal in by_net[net]) / len(by_net[net])
-        for track in sorted(tracks, key=lambda y: (y in chosen.values(), abs(y - middle), y)):
-            if not fits(net, track, chosen) or any(
-                    other_track == track and not apart(net, other) for other, other_track in chosen.items()):
+        for track in sorted(tracks, key=lambda y: (abs(y - middle), y)):
+            if track in chosen.values() or not fits(net, track, chosen):
                 continue
             chosen[net] = track
             found = search(index + 1, chosen)
@@ -554,7 +545,7 @@ def build_gate(layout, gate):
         if shortfall > 0:
             left = template.snap(left - shortfall - template.GRID)
         spans[net] = (left, right_end)
-    lines = assign_lines(terminals, line_tracks, fixed, spans)
+    lines = assign_lines(terminals, line_tracks, fixed)
     for terminal in terminals:
         track = lines[terminal.net]
         y = terminal.pin_y(track)

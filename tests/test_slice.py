@@ -253,22 +253,6 @@ def test_a_pin_landing_keeps_off_met1_of_another_net():
         slice.assign_lines(terminals, [1.7], [wire])
 
 
-def test_nets_whose_lines_keep_apart_share_a_track():
-    terminals = [terminal("A", 0.23, 1.6, 2.0), terminal("B", 2.07, 1.6, 2.0)]
-    spans = {"A": (0.065, 0.395), "B": (0.695, 2.235)}
-    assert slice.assign_lines(terminals, [1.7], [], spans) == {"A": 1.7, "B": 1.7}
-    crowded = {"A": (0.065, 0.4), "B": (0.695, 2.235)}
-    with pytest.raises(slice.SliceError, match="find no met3 tracks among 1"):
-        slice.assign_lines(terminals, [1.7], [], crowded)
-
-
-def test_a_shared_track_is_taken_only_when_no_free_track_is_left():
-    terminals = [terminal("A", 0.23, 1.6, 2.0), terminal("B", 2.07, 1.6, 2.0)]
-    spans = {"A": (0.065, 0.395), "B": (0.695, 2.235)}
-    lines = slice.assign_lines(terminals, [1.7, 2.38], [], spans)
-    assert sorted(lines.values()) == [1.7, 2.38]
-
-
 # the slice
 
 SLICE = slice.GATES["xl_slice_paper"]

@@ -15,5 +15,6 @@ Each page is generated from the Liberty at tt and ss, the LEF and the layout.
    xl_foot_x1
    xl_lattice_paper
    xl_gate_paper
+   xl_slice_paper
    xl_tap
    xl_fill

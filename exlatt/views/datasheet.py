@@ -7,6 +7,7 @@ from pathlib import Path
 
 from exlatt import cells, config as configuration, liberty
 from exlatt.rst import paragraph, table
+from exlatt.views import clocking
 from exlatt.views.lef import LefError, read_macro
 from exlatt.views.verilog import STATE, delay_paths
 
@@ -240,7 +241,8 @@ def spec_rows(config, name):
 
 
 class Sources:
-    def __init__(self, ours, kit, config=CONFIG, lef=LEF):
+    def __init__(self, ours, kit, config=CONFIG, lef=LEF, records=clocking.RECORDS):
+        self.records = records
         self.ours = {corner: liberty.Library(path, whole=True) for corner, path in ours.items()}
         self.kit_paths = {corner: Path(path) for corner, path in kit.items()}
         for corner, path in self.kit_paths.items():
@@ -333,7 +335,26 @@ def page(name, spec, sources):
         lines += ["Specification", "-------------", "", *paragraph(text)]
         if rows:
             lines += [*table(["Row", "Figure", "Limit"], rows), ""]
+    if name in clocking.PHASES:
+        lines += clock_section(name, sources.records)
     return "\n".join(lines).rstrip() + "\n"
+
+
+def clock_section(name, folder):
+    try:
+        run, phases = clocking.read_record(name, folder)
+    except clocking.ClockingError as error:
+        raise DatasheetError(str(error)) from None
+    corners = list(phases)
+    figures = [figure for figure, _ in clocking.PHASES[name]]
+    rows = [(clocking.LABELS[figure], *(f"{phases[corner][figure]:.3f}" for corner in corners)) for figure in figures]
+    return ["Clock", "-----", "",
+            *paragraph(f"The least CLK phases of the slice on its extracted netlist, from the sign-off run of commit "
+                       f"{run}. The low time is the shortest low phase, with the address moving as CLK falls after an "
+                       f"evaluation, at which every access of the setup testbench still reads right. The high time is "
+                       f"the slowest Y valid after CLK rises plus the setup of xl_latq_1, in which G can open as Y "
+                       f"becomes valid and close with CLK a setup later."),
+            *table(["Phase", *corners], rows), ""]
 
 
 def figures_section(name, spec, sources):
