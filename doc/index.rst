@@ -10,6 +10,7 @@ Exlatt reference manual
    switch4
    lattice_synthesis
    gate_paper
+   slice_paper
    spec
    characterisation
    routed_block

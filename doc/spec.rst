@@ -269,3 +269,89 @@ The lattice path has neither the contacts nor the lengthened arms of the test ti
 lower than on the head's chain (0.160 V at tt), as expected. ``tests/test_contention.py`` compares
 X at tt with a resistive divider of the keeper's ``keeper_kohm`` over three times
 ``switch4_r_ns`` and ``foot_r_on`` (0.131 V, a ratio of 1.11), and requires 0.8 to 1.5.
+
+One-bit slice of the paper's function
+-------------------------------------
+
+``xl_slice_paper`` adds ``xl_latq_1`` and the latch enable G to the gate (see One-bit slice of the
+paper's function). Its truth table is held by signoff's logic check at tt and ss with the slice's own
+80 vectors. Two testbenches hold its clocking, both on the extracted slice with 10 fF on Q and 60 ps
+edges (20 % to 80 %).
+
+``benches/slice_paper_capture.sp`` (``python3 -m exlatt.capture``) first finds the slowest address
+with f = 1 by evaluating each from a long precharge, and then runs five accesses with f = 0, 1, 1,
+0, 1, the 1s at that address and the 0s at 0001. CLK is high for 4 ns and low for 2 ns, the address
+moves 1 ns after CLK falls, and G rises 2 ns after CLK rises and falls at the same instant as CLK.
+G's rise is the limit of the gate's evaluation row, so a gate that meets that row has Y valid
+before G opens. The post step of the testbench reads the waveform and the setup and hold of D to
+the falling G from the Liberty of ``xl_latq_1`` at that corner, each the larger of its rise and
+fall constraint at the G and Y transitions that the run measured. The first access primes the
+latch and is not judged.
+
+=====================  ===========================================================================
+Figure                 Definition
+=====================  ===========================================================================
+capture setup window   G falling less Y rising, less the latch's setup. Y rising is the later of
+                       the access's own and that of the slowest address after a long precharge,
+                       whose lattice nodes sit higher and take longer to discharge.
+capture hold window    Y falling after CLK falls less G falling, less the latch's hold
+Q changes              the most crossings of VDD/2 by Q within one access, from one CLK rise to
+                       the next
+Q errors               accesses whose Q after G closes is not f
+least CLK high time    the slowest Y rising after CLK rises plus the latch's setup
+=====================  ===========================================================================
+
+The margin of both windows is 0.05 ns, the skew that the slice allows between the edges of its CLK
+and G pins, so that G may fall up to 50 ps after CLK. The least CLK high time is held to the gate's
+evaluation limit of 2 ns plus 0.5 ns for the latch's setup.
+
+``benches/slice_paper_setup.sp`` (``python3 -m exlatt.address_setup``) sweeps the address setup and
+the CLK low time in one ngspice process. Both sweeps run the one-bit address changes into an address
+with f = 0 during which the lattice conducts while both literals of the changed bit are on, because
+the complement follows its pin through an inverter. The paper's lattice has 18 of them. Each change
+is one access, and Q read 0.2 ns after G closes must be 0. The setup sweep starts each access from a
+precharge at the old address and moves the address from 0.3 ns before CLK rises to CLK's rising edge
+in steps of 0.05 ns. The edge is the last point, because the address must hold while CLK is high,
+and a slice that reads right there has a least setup of 0. The CLK low sweep starts from an
+evaluation at the old address, moves the address as CLK falls, and shortens the low time from
+0.35 ns to 0.15 ns in steps of 0.05 ns. A sweep whose first point fails, or that passes at every
+point of the CLK low sweep, gives 1e9 ns, so that its row fails. The figures found are then checked
+together by a walk of 65 accesses that makes every ordered one-bit change of the address once, with
+CLK low for the larger of the two figures and the address moving the least setup before CLK rises.
+
+======================  ==============================================================  ========  =====
+Row                     Figure                                                          Limit     Unit
+======================  ==============================================================  ========  =====
+capture_setup           capture setup window, CLK high 4 ns                             >= 0.05   ns
+capture_hold            capture hold window, G falling with CLK                         >= 0.05   ns
+capture_q_changes       most changes of Q in one access                                 <= 1
+capture_q_errors        accesses whose Q is not f                                       <= 0
+slice_paper_clk_high    least CLK high time                                             <= 2.5    ns
+setup_address           least address setup to CLK rising                               <= 0.2    ns
+setup_check             wrong reads of Q in the walk at the figures found               <= 0
+slice_paper_clk_low     least CLK low time, the address moving as CLK falls             <= 0.5    ns
+======================  ==============================================================  ========  =====
+
+The setup limit of 0.2 ns is a tenth of the gate's 2 ns evaluation limit, and the CLK low limit of
+0.5 ns is that setup plus the head's precharge limit of 0.3 ns. The figures below come from
+``signoff run`` in ``make test`` on the working tree of commit 67c37f4.
+
+======================  ==========  ==========  =====
+Figure                  tt          ss          Unit
+======================  ==========  ==========  =====
+capture_setup           3.080       2.292       ns
+capture_hold            0.276       0.391       ns
+capture_q_changes       1           1
+capture_q_errors        0           0
+slice_paper_clk_high    0.920       1.708       ns
+setup_address           0           0           ns
+setup_check             0           0
+slice_paper_clk_low     0.25        0.30        ns
+======================  ==========  ==========  =====
+
+The capture hold window assumes that G falls with CLK. Y falls 0.1 to 0.2 ns after CLK falls, and
+most of the window is the latch's negative hold. The tests of the post step in
+``tests/test_capture.py`` run synthetic waveforms (a missing edge, a garbled sample, windows and
+constraints in both orders, an early G with two changes of Q) and the testbench itself on a
+behavioural slice against a hand calculation. ``tests/test_address_setup.py`` runs the setup
+testbench on a behavioural slice whose setup and CLK low time are known.

@@ -53,7 +53,7 @@ slice_paper_clk_low   least CLK low time, the address moving as CLK falls after 
 Clock
 -----
 
-The least CLK phases of the slice on its extracted netlist, from the sign-off run of commit b47b9f7.
+The least CLK phases of the slice on its extracted netlist, from the sign-off run of commit 67c37f4.
 The low time is the shortest low phase, with the address moving as CLK falls after an evaluation, at
 which every access of the setup testbench still reads right. The high time is the slowest Y valid
 after CLK rises plus the setup of xl_latq_1, in which G can open as Y becomes valid and close with
