@@ -76,7 +76,7 @@ def walk(width, start=0, order=None):
 # testbench
 
 def bit(variable, index, width):
-    return f"(floor({variable} / {1 << (width - 1 - index)}) - 2 * floor({variable} / {1 << (width - index)}))"
+    return f"({slice.address_bits(width, variable)[index]})"
 
 
 def volts(level):

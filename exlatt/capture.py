@@ -70,12 +70,10 @@ def access_times():
 
 def deck(gate):
     table = evaluate.truth_table(gate.matrix, gate.names)
-    ones = [address for address, value in enumerate(table) if value]
     zero = next(address for address, value in enumerate(table) if not value)
     ports = [name.upper() for name in gate.names]
     width = len(ports)
-    bits = [f"floor(address / {1 << (width - 1 - index)}) - 2 * floor(address / {1 << (width - index)})"
-            for index in range(width)]
+    bits = slice.address_bits(width)
     zero_bits = [(zero >> (width - 1 - index)) & 1 for index in range(width)]
     rises, falls, moves = access_times()
     end = FIRST_RISE_NS + len(SEQUENCE) * period_ns()
@@ -117,29 +115,9 @@ def deck(gate):
         "",
         ".control",
         "* slowest address with f = 1, from the first access alone with the address held",
-        "compose ones values " + " ".join(str(address) for address in ones),
-        "set slowest = 0",
-        "set slowest_address = -1",
-        "let index = 0",
-        "while index lt length(ones)",
-        "  let address = ones[index]",
-        *(f"  let bit = {bit}\n  alterparam bit_{port.lower()} = $&bit\n  alterparam zero_{port.lower()} = $&bit"
-          for port, bit in zip(ports, bits)),
-        "  reset",
-        f"  tran {STEP_PS}p {picoseconds(falls[0] - ramp_ns() / 2)}",
-        "  let half = v(vpwr)[0] / 2",
-        "  * a Y that never rises leaves the delay at 1 s, which the accesses then fail on",
-        "  let delay = 1",
-        "  meas tran delay trig v(clk) val=$&half rise=1 targ v(xslice.y) val=$&half rise=1",
-        "  if delay gt $slowest",
-        "    set slowest = $&delay",
-        "    set slowest_address = $&address",
-        "  end",
-        "  let index = index + 1",
-        "end",
-        "let slowest_ns = $slowest * 1e9",
-        'echo "slowest_address = $slowest_address"',
-        'echo "clk_to_y_ns = $&slowest_ns"',
+        *slice.slowest_search(gate, f"tran {STEP_PS}p {picoseconds(falls[0] - ramp_ns() / 2)}", "v(xslice.y)",
+                              "a Y that never rises leaves the delay at 1 s, which the accesses then fail on",
+                              also=("zero",)),
         "",
         "* accesses",
         "let address = $slowest_address",

@@ -713,13 +713,47 @@ def contention_deck(gate):
         ""])
 
 
+def address_bits(width, variable="address"):
+    """ngspice expressions of the bits of an address held in a vector, most significant first."""
+    return [f"floor({variable} / {1 << (width - 1 - index)}) - 2 * floor({variable} / {1 << (width - index)})"
+            for index in range(width)]
+
+
+def slowest_search(gate, tran, target, remark, also=()):
+    """Control lines that evaluate every address with f = 1 after a precharge and print the slowest, CLK rising
+    to target rising, with bit_<port> (and <name>_<port> for each name in also) set to the address."""
+    table = evaluate.truth_table(gate.matrix, gate.names)
+    ports = [name.lower() for name in gate.names]
+    settings = [f"  let bit = {bit}" + "".join(f"\n  alterparam {name}_{port} = $&bit" for name in ("bit", *also))
+                for port, bit in zip(ports, address_bits(len(ports)))]
+    return [
+        "compose ones values " + " ".join(str(address) for address, value in enumerate(table) if value),
+        "set slowest = 0",
+        "set slowest_address = -1",
+        "let index = 0",
+        "while index lt length(ones)",
+        "  let address = ones[index]",
+        *settings,
+        "  reset",
+        f"  {tran}",
+        "  let half = v(vpwr)[0] / 2",
+        f"  * {remark}",
+        "  let delay = 1",
+        f"  meas tran delay trig v(clk) val=$&half rise=1 targ {target} val=$&half rise=1",
+        "  if delay gt $slowest",
+        "    set slowest = $&delay",
+        "    set slowest_address = $&address",
+        "  end",
+        "  let index = index + 1",
+        "end",
+        "let slowest_ns = $slowest * 1e9",
+        'echo "slowest_address = $slowest_address"',
+        'echo "clk_to_y_ns = $&slowest_ns"']
+
+
 def evaluation_deck(gate, load_ff=10, edge_ps=60):
     """Testbench of CLK rising to Y rising at every address with f = 1, after a precharge at that address."""
-    table = evaluate.truth_table(gate.matrix, gate.names)
     ports = [name.upper() for name in gate.names]
-    width = len(ports)
-    bits = [f"floor(address / {1 << (width - 1 - index)}) - 2 * floor(address / {1 << (width - index)})"
-            for index in range(width)]
     return "\n".join([
         f"* {gate.name} evaluation from CLK to Y at every address with f = 1, written by {COMMAND}",
         "",
@@ -733,28 +767,8 @@ def evaluation_deck(gate, load_ff=10, edge_ps=60):
         f"Vclk clk 0 pwl(0 0 1n 0 {{1n + {edge_ps / 0.6:.1f}p}} {{vdd}})",
         "",
         ".control",
-        "compose ones values " + " ".join(str(address) for address, value in enumerate(table) if value),
-        "set slowest = 0",
-        "set slowest_address = -1",
-        "let index = 0",
-        "while index lt length(ones)",
-        "  let address = ones[index]",
-        *(f"  let bit = {bit}\n  alterparam bit_{port.lower()} = $&bit" for port, bit in zip(ports, bits)),
-        "  reset",
-        "  tran 2p 3n",
-        "  let half = v(vpwr)[0] / 2",
-        "  * a Y that never rises leaves the delay at 1 s, so the row fails rather than skipping the address",
-        "  let delay = 1",
-        "  meas tran delay trig v(clk) val=$&half rise=1 targ v(y) val=$&half rise=1",
-        "  if delay gt $slowest",
-        "    set slowest = $&delay",
-        "    set slowest_address = $&address",
-        "  end",
-        "  let index = index + 1",
-        "end",
-        "let slowest_ns = $slowest * 1e9",
-        'echo "slowest_address = $slowest_address"',
-        'echo "clk_to_y_ns = $&slowest_ns"',
+        *slowest_search(gate, "tran 2p 3n", "v(y)",
+                        "a Y that never rises leaves the delay at 1 s, so the row fails rather than skipping the address"),
         ".endc",
         ".end",
         ""])
