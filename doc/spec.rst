@@ -318,6 +318,9 @@ evaluation at the old address, moves the address as CLK falls, and shortens the 
 point of the CLK low sweep, gives 1e9 ns, so that its row fails. The figures found are then checked
 together by a walk of 65 accesses that makes every ordered one-bit change of the address once, with
 CLK low for the larger of the two figures and the address moving the least setup before CLK rises.
+Changes of two or more bits at once are neither swept nor walked. While several bits move, more
+literals can be on together than in any one-bit change, so the least setup for them is not
+measured.
 
 ======================  ==============================================================  ========  =====
 Row                     Figure                                                          Limit     Unit
