@@ -202,29 +202,29 @@ def read_waveform(path):
     return Waveform(*columns)
 
 
-def read_sequence(path):
+def logged_line(path, pattern, what):
+    """The one line of the deck's log that pattern matches, its group."""
     path = Path(path)
     if not path.is_file():
         raise CaptureError(f"{path}: no log of the deck")
-    found = SEQUENCE_LINE.findall(path.read_text())
+    found = pattern.findall(path.read_text())
     if len(found) != 1:
-        raise CaptureError(f"{path}: expected one line 'capture accesses f: ...', found {len(found)}")
-    values = [number(word, f"{path}: the accesses' f") for word in found[0].split()]
+        raise CaptureError(f"{path}: expected one line '{what} ...', found {len(found)}")
+    return found[0]
+
+
+def read_sequence(path):
+    line = logged_line(path, SEQUENCE_LINE, "capture accesses f:")
+    values = [number(word, f"{path}: the accesses' f") for word in line.split()]
     if not values or any(value not in (0, 1) for value in values):
-        raise CaptureError(f"{path}: the accesses' f ({found[0].strip()}) are not all 0 or 1")
+        raise CaptureError(f"{path}: the accesses' f ({line.strip()}) are not all 0 or 1")
     return [int(value) for value in values]
 
 
 def read_idle(path):
     """CLK to Y of the slowest address in the search, whose access starts from the operating point, where the
     lattice's inner nodes sit higher than after an evaluation, so it can be slower than any access of the run."""
-    path = Path(path)
-    if not path.is_file():
-        raise CaptureError(f"{path}: no log of the deck")
-    found = IDLE_LINE.findall(path.read_text())
-    if len(found) != 1:
-        raise CaptureError(f"{path}: expected one line 'clk_to_y_ns = ...', found {len(found)}")
-    return number(found[0].strip(), f"{path}: clk_to_y_ns")
+    return number(logged_line(path, IDLE_LINE, "clk_to_y_ns =").strip(), f"{path}: clk_to_y_ns")
 
 
 # accesses
