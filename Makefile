@@ -15,8 +15,9 @@ layout:
 	$(PYTHON) -m exlatt.build $(CELLS)
 	$(PYTHON) -m exlatt.lattice.netlist --out build/cells
 	$(PYTHON) -m exlatt.slice --out build
-	$(PYTHON) -m exlatt.capture --out build
-	$(PYTHON) -m exlatt.address_setup --out build
+	$(PYTHON) -m exlatt.benches.gate --out build
+	$(PYTHON) -m exlatt.benches.capture --out build
+	$(PYTHON) -m exlatt.benches.address_setup --out build
 
 # the characteriser reads the netlists that signoff extracts, as signoff's own simulations do
 extract: layout

@@ -1,4 +1,4 @@
-* xl_gate_paper keeper against its lattice's weakest vector, written by python3 -m exlatt.slice
+* xl_gate_paper keeper against its lattice's weakest vector, written by python3 -m exlatt.benches.gate
 
 * the weakest vector 0000 (a b c d) conducts through 3 switches: (0, 0) (1, 0) (2, 0)
 Vpwr vpwr 0 {vdd}

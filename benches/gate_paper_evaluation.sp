@@ -1,4 +1,4 @@
-* xl_gate_paper evaluation from CLK to Y at every address with f = 1, written by python3 -m exlatt.slice
+* xl_gate_paper evaluation from CLK to Y at every address with f = 1, written by python3 -m exlatt.benches.gate
 
 Vpwr vpwr 0 {vdd}
 Xgate a b c d clk y vpwr 0 xl_gate_paper

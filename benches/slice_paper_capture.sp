@@ -1,4 +1,4 @@
-* xl_slice_paper capture of Y by xl_latq_1 against G, written by python3 -m exlatt.capture
+* xl_slice_paper capture of Y by xl_latq_1 against G, written by python3 -m exlatt.benches.capture
 
 Vpwr vpwr 0 {vdd}
 Xslice a b c d clk g q vpwr 0 xl_slice_paper

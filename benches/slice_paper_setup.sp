@@ -1,4 +1,4 @@
-* xl_slice_paper least address setup and CLK low time, written by python3 -m exlatt.address_setup
+* xl_slice_paper least address setup and CLK low time, written by python3 -m exlatt.benches.address_setup
 
 Vpwr vpwr 0 {vdd}
 Xslice a b c d clk g q vpwr 0 xl_slice_paper

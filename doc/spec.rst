@@ -278,7 +278,7 @@ paper's function). Its truth table is held by signoff's logic check at tt and ss
 80 vectors. Two testbenches hold its clocking, both on the extracted slice with 10 fF on Q and 60 ps
 edges (20 % to 80 %).
 
-``benches/slice_paper_capture.sp`` (``python3 -m exlatt.capture``) first finds the slowest address
+``benches/slice_paper_capture.sp`` (``python3 -m exlatt.benches.capture``) first finds the slowest address
 with f = 1 by evaluating each from a long precharge, and then runs five accesses with f = 0, 1, 1,
 0, 1, the 1s at that address and the 0s at 0001. CLK is high for 4 ns and low for 2 ns, the address
 moves 1 ns after CLK falls, and G rises 2 ns after CLK rises and falls at the same instant as CLK.
@@ -305,7 +305,7 @@ The margin of both windows is 0.05 ns, the skew that the slice allows between th
 and G pins, so that G may fall up to 50 ps after CLK. The least CLK high time is held to the gate's
 evaluation limit of 2 ns plus 0.5 ns for the latch's setup.
 
-``benches/slice_paper_setup.sp`` (``python3 -m exlatt.address_setup``) sweeps the address setup and
+``benches/slice_paper_setup.sp`` (``python3 -m exlatt.benches.address_setup``) sweeps the address setup and
 the CLK low time in one ngspice process. Both sweeps run the one-bit address changes into an address
 with f = 0 during which the lattice conducts while both literals of the changed bit are on, because
 the complement follows its pin through an inverter. The paper's lattice has 18 of them. Each change

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from exlatt import address_setup, slice
+from exlatt import slice
+from exlatt.benches import address_setup
 from exlatt.lattice import evaluate
 
 ROOT = Path(__file__).resolve().parents[1]

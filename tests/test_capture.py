@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from exlatt import capture, slice
-from exlatt.capture import CaptureError
+from exlatt import slice
+from exlatt.benches import capture
+from exlatt.benches.capture import CaptureError
 from exlatt.lattice import evaluate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -324,7 +325,7 @@ def test_the_deck_through_ngspice_against_a_hand_calculation(tmp_path):
     write_liberty(tmp_path / "lib" / "xl12_stand_in.lib", setup=(0.15, 0.25), hold=(-0.10, 0.05))
     environment = {**os.environ, "SIGNOFF_DIR": str(run), "SIGNOFF_CORNER": "stand_in", "SIGNOFF_VDD": "1.8",
                    "PYTHONPATH": str(ROOT)}
-    post = subprocess.run([sys.executable, "-m", "exlatt.capture"], capture_output=True, text=True, cwd=tmp_path,
+    post = subprocess.run([sys.executable, "-m", "exlatt.benches.capture"], capture_output=True, text=True, cwd=tmp_path,
                           env=environment)
     assert post.returncode == 0, post.stderr
     found = dict(re.findall(r"^(\w+) = (\S+)$", post.stdout, re.M))

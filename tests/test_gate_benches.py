@@ -5,6 +5,7 @@ import subprocess
 import pytest
 
 from exlatt import slice
+from exlatt.benches import gate as gate_benches
 
 GATE = slice.GATES["xl_gate_paper"]
 ONES = [0, 2, 3, 4, 8, 12, 14, 15]
@@ -20,7 +21,7 @@ Bpath CLK Y I = V(CLK,Y) / pwl(8*(V(A) > 0.9) + 4*(V(B) > 0.9) + 2*(V(C) > 0.9) 
 
 def evaluate(tmp_path, resistances):
     points = ", ".join(f"{address}, {value:g}" for address, value in enumerate(resistances))
-    deck = slice.evaluation_deck(GATE).replace("\n.end\n", "\n" + STAND_IN.format(points=points) + ".end\n")
+    deck = gate_benches.evaluation_deck(GATE).replace("\n.end\n", "\n" + STAND_IN.format(points=points) + ".end\n")
     path = tmp_path / "deck.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path)
@@ -31,7 +32,7 @@ def evaluate(tmp_path, resistances):
 
 
 def test_the_stand_in_addresses_follow_the_function():
-    assert re.search(r"^compose ones values (.*)$", slice.evaluation_deck(GATE), re.M)[1].split() == [
+    assert re.search(r"^compose ones values (.*)$", gate_benches.evaluation_deck(GATE), re.M)[1].split() == [
         str(address) for address in ONES]
 
 

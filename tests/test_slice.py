@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from exlatt import draw, slice
+from exlatt.benches import gate as gate_benches
 from exlatt.lattice import evaluate, function, library, weakest
 from exlatt.lattice.evaluate import LatticeError
 
@@ -172,12 +173,12 @@ def test_the_address_moves_only_while_clk_is_low():
 def test_committed_views_are_the_generators():
     assert (ROOT / "cells/xl_gate_paper.spice").read_text() == slice.schematic(GATE)
     assert (ROOT / "verilog/xl_gate_paper.v").read_text() == slice.verilog(GATE)
-    assert (ROOT / "benches/gate_paper_contention.sp").read_text() == slice.contention_deck(GATE)
-    assert (ROOT / "benches/gate_paper_evaluation.sp").read_text() == slice.evaluation_deck(GATE)
+    assert (ROOT / "benches/gate_paper_contention.sp").read_text() == gate_benches.contention_deck(GATE)
+    assert (ROOT / "benches/gate_paper_evaluation.sp").read_text() == gate_benches.evaluation_deck(GATE)
 
 
 def test_the_evaluation_deck_visits_every_address_with_f_1():
-    deck = slice.evaluation_deck(GATE)
+    deck = gate_benches.evaluation_deck(GATE)
     assert "compose ones values 0 2 3 4 8 12 14 15" in deck
     assert "alterparam bit_d = $&bit" in deck
     assert "let bit = floor(address / 8) - 2 * floor(address / 16)" in deck
@@ -216,7 +217,7 @@ def test_the_model_function_is_the_papers_and_the_lattices():
 
 def test_the_contention_deck_drives_the_weakest_vector():
     vector = weakest.weakest_vector(GATE.matrix, GATE.names)
-    deck = slice.contention_deck(GATE)
+    deck = gate_benches.contention_deck(GATE)
     for name in "abcd":
         level = "{vdd}" if vector.assignment[name] else "{0}"
         assert f"V{name} {name} 0 {level}" in deck

@@ -1,6 +1,7 @@
 import pytest
 
-from exlatt import capture, liberty
+from exlatt import liberty
+from exlatt.benches import capture
 from tests.hand import ROOT
 
 RUN = ROOT / "build/signoff/exlatt/spec/slice_paper_capture"

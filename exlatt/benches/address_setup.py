@@ -1,13 +1,14 @@
 """Least address setup and least CLK low time of a slice, swept over the one-bit address changes that can
-discharge X. python3 -m exlatt.address_setup --out build writes the testbench."""
+discharge X. python3 -m exlatt.benches.address_setup --out build writes the testbench."""
 
 import argparse
 from pathlib import Path
 
 from exlatt import slice
+from exlatt.benches import gate as gate_benches
 from exlatt.lattice import evaluate, function
 
-COMMAND = "python3 -m exlatt.address_setup"
+COMMAND = "python3 -m exlatt.benches.address_setup"
 
 # edges and latch window
 EDGE_PS = 60                # 20 % to 80 %, as in the evaluation bench
@@ -76,7 +77,7 @@ def walk(width, start=0, order=None):
 # testbench
 
 def bit(variable, index, width):
-    return f"({slice.address_bits(width, variable)[index]})"
+    return f"({gate_benches.address_bits(width, variable)[index]})"
 
 
 def volts(level):

@@ -1,4 +1,4 @@
-"""Capture of the slice's output by xl_latq_1 against G. python3 -m exlatt.capture --out build writes the
+"""Capture of the slice's output by xl_latq_1 against G. python3 -m exlatt.benches.capture --out build writes the
 testbench, and without arguments it is the testbench's post step."""
 
 import argparse
@@ -10,9 +10,10 @@ import sys
 from pathlib import Path
 
 from exlatt import liberty, slice
+from exlatt.benches import gate as gate_benches
 from exlatt.lattice import evaluate
 
-COMMAND = "python3 -m exlatt.capture"
+COMMAND = "python3 -m exlatt.benches.capture"
 BENCH = "slice_paper_capture"
 GATE = "xl_slice_paper"
 LATCH = "xl_latq_1"
@@ -73,7 +74,7 @@ def deck(gate):
     zero = next(address for address, value in enumerate(table) if not value)
     ports = [name.upper() for name in gate.names]
     width = len(ports)
-    bits = slice.address_bits(width)
+    bits = gate_benches.address_bits(width)
     zero_bits = [(zero >> (width - 1 - index)) & 1 for index in range(width)]
     rises, falls, moves = access_times()
     end = FIRST_RISE_NS + len(SEQUENCE) * period_ns()
@@ -115,7 +116,7 @@ def deck(gate):
         "",
         ".control",
         "* slowest address with f = 1, from the first access alone with the address held",
-        *slice.slowest_search(gate, f"tran {STEP_PS}p {picoseconds(falls[0] - ramp_ns() / 2)}", "v(xslice.y)",
+        *gate_benches.slowest_search(gate, f"tran {STEP_PS}p {picoseconds(falls[0] - ramp_ns() / 2)}", "v(xslice.y)",
                               "a Y that never rises leaves the delay at 1 s, which the accesses then fail on",
                               also=("zero",)),
         "",

@@ -47,8 +47,8 @@ installed on the machine.
 | `exlatt/template.py`, `exlatt/rules.py`, `exlatt/layers.py` | template numbers, the PDK's design-rule numbers and its layer map |
 | `exlatt/pcells/` | the `switch4` and `lattice` PCells, in the KLayout library `EXLATT` |
 | `exlatt/lattice/` | lattice functions, evaluation, z3 synthesis, the weakest vector, literal matrices and the lattice schematic writer |
-| `exlatt/slice.py` | the slice generator: footed dynamic gates (`xl_gate_paper`) and bit slices (`xl_slice_paper`) with their schematics, Verilog models and the gates' testbenches |
-| `exlatt/capture.py`, `exlatt/address_setup.py` | the slice's capture-window testbench with its post step, and its address-setup testbench |
+| `exlatt/slice.py` | the slice generator: footed dynamic gates (`xl_gate_paper`) and bit slices (`xl_slice_paper`) with their schematics and Verilog models |
+| `exlatt/benches/` | generators of the gates' and slices' testbenches with their post steps: the gate's contention and evaluation (`gate.py`), the slice's capture window (`capture.py`) and address setup (`address_setup.py`) |
 | `exlatt/study/` | studies outside CI: the minimum switch pitch (`make pitch`) and the paper's function mapped onto sky130_fd_sc_hd (`make hd-mapping`) |
 | `exlatt/cells/` | cell generators |
 | `exlatt/views/` | LEF, Verilog and datasheet writers, and the record of a slice's least clock phases from a sign-off run (`python3 -m exlatt.views.clocking COMMIT`) |
@@ -56,7 +56,7 @@ installed on the machine.
 | `exlatt/liberty.py` | Liberty reader and table interpolation |
 | `cells/` | schematics, written apart from the layouts |
 | `lef/`, `lib/`, `verilog/` | committed views; `make refresh` copies the built LEF, Liberty and Verilog here |
-| `benches/` | ngspice testbenches for the specification rows; those of the gates and slices are written by `python3 -m exlatt.slice`, `exlatt.capture` and `exlatt.address_setup` |
+| `benches/` | ngspice testbenches for the specification rows; those of the gates and slices are written by the modules of `exlatt/benches/` |
 | `flow/` | the OpenROAD-flow-scripts platform of the library and the routed block (`make block`) |
 | `signoff/` | sign-off configuration and the pending list |
 | `doc/` | reference manual |
