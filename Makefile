@@ -7,7 +7,7 @@ BLOCK := build/block
 BLOCK_FLOW := $(CURDIR)/$(BLOCK)/flow
 BLOCK_CONFIG := $(CURDIR)/flow/blocks/rowcells/config.mk
 
-.PHONY: all layout extract liberty views block signoff test pytest refresh clean
+.PHONY: all layout extract benches liberty views block signoff test pytest refresh clean
 
 all: signoff
 
@@ -23,7 +23,12 @@ layout:
 extract: layout
 	signoff extract signoff/exlatt.toml $(CELLS)
 
-liberty: extract
+# the charge-sharing and noise testbenches pick their vectors from the extracted capacitances
+benches: extract
+	$(PYTHON) -m exlatt.benches.sharing --out build
+	$(PYTHON) -m exlatt.benches.noise --out build
+
+liberty: benches
 	$(PYTHON) -m exlatt.characterize
 
 views: liberty
@@ -45,6 +50,7 @@ refresh: views
 	cp build/verilog/*.v verilog/
 	cp build/doc/cells/*.rst doc/cells/
 	cp build/cells/*.spice cells/
+	cp build/benches/*.sp benches/
 
 signoff: views block
 	signoff run signoff/exlatt.toml
@@ -71,3 +77,8 @@ pitch:
 .PHONY: hd-mapping
 hd-mapping:
 	$(PYTHON) -m exlatt.study.hd_mapping tests/cases/paper_function.txt --out build/hd_mapping
+
+# keeper bounds by a sweep of its length on the extracted gate; minutes, so in neither all nor test
+.PHONY: keeper
+keeper: benches
+	$(PYTHON) -m exlatt.benches.keeper --run $$(git rev-parse --short HEAD)

@@ -161,12 +161,14 @@ def worst(tables):
     return np.max(np.array(tables, dtype=float), axis=0).tolist()
 
 
-def run_ngspice(folder, deck_text):
+def run_ngspice(folder, deck_text, model_check=False):
+    """model_check keeps BSIM4's parameter check on, so that a size where the kit's model breaks stops the run."""
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob(f"{deck.MARK}_*.txt"):
         stale.unlink()
     (folder / "deck.sp").write_text(deck_text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    settings = ["set num_threads=1", *([] if model_check else ["set ng_nomodcheck"]), "set norefvalue", "set ngbehavior=hsa"]
+    (folder / ".spiceinit").write_text("\n".join(settings) + "\n")
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     completed = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "run.log"], cwd=folder, env=environment,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)

@@ -1,0 +1,166 @@
+"""Charge-sharing testbench of a footed dynamic gate: the access sequence that the node-state search finds, with the
+last vector at the least address setup. python3 -m exlatt.benches.sharing --out build writes it."""
+
+import argparse
+import tomllib
+from pathlib import Path
+
+from exlatt import slice
+from exlatt.lattice import evaluate, sharing
+
+COMMAND = "python3 -m exlatt.benches.sharing"
+ROOT = Path(__file__).resolve().parents[2]
+CONFIG = ROOT / "signoff/exlatt.toml"
+EXTRACTED = ROOT / "build/extracted"
+
+EDGE_PS = 60            # 20 % to 80 %
+WALK_NS = 0.5
+HOLD_NS = 1.0
+HIGH_NS = 3.0
+RECOVERY_NS = 2.0
+LOAD_FF = 10
+
+# the division run moves the last vector once CLK is high and the literal inverters have followed, because at the
+# edge itself the precharge device and the late complements still refill part of the joined nodes
+DIVISION_SETUP_NS = -0.15
+
+
+class BenchError(Exception):
+    pass
+
+
+def stated_setup(config=CONFIG):
+    """The least address setup that the slice is rated for: the limit of the row setup_address."""
+    try:
+        rows = tomllib.loads(Path(config).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{config}: {error}") from None
+    for row in rows:
+        if row.get("name") == "setup_address":
+            if not isinstance(row.get("max"), (int, float)):
+                raise BenchError(f"{config}: setup_address has no max")
+            return float(row["max"])
+    raise BenchError(f"{config}: no row setup_address")
+
+
+def event_of(gate, netlist_path):
+    path = Path(netlist_path)
+    if not path.is_file():
+        raise BenchError(f"no netlist {path}: run make extract first")
+    capacitance = sharing.lattice_capacitances(path.read_text(), gate.matrix, "xlattice_")
+    event = sharing.search(gate.matrix, gate.names, capacitance)
+    if event is None:
+        raise BenchError(f"{gate.name} has no address with f = 0, so no charge-sharing event")
+    if not event.nodes:
+        raise BenchError(f"{gate.name}: no access leaves a discharged node that an address with f = 0 joins to X")
+    return event
+
+
+def schedule(event, setup_ns, width):
+    """Times (ns) of every address change and CLK edge, each the middle of its edge: a walk of every address
+    while CLK is low, then one access per phase, the address moving as CLK falls; the last vector comes setup_ns
+    before the last rising edge of CLK."""
+    if not -HIGH_NS / 2 < setup_ns < HOLD_NS:
+        raise BenchError(f"a setup of {setup_ns} ns is outside {-HIGH_NS / 2} to {HOLD_NS} ns")
+    if len(event.phases[-1]) < 2:
+        raise BenchError("the last phase holds no precharge vector before the last one")
+    moves = [(index * WALK_NS, address) for index, address in enumerate(range(1 << width))]
+    clock = []
+    time = (1 << width) * WALK_NS
+    for number_, phase in enumerate(event.phases):
+        for address in phase[:-1]:
+            moves.append((time, address))
+            time += HOLD_NS
+        if number_ < len(event.phases) - 1:
+            moves.append((time, phase[-1]))
+            time += HOLD_NS
+        else:
+            moves.append((time, phase[-1]))
+            time += setup_ns
+        clock.append((time, time + HIGH_NS))
+        time += HIGH_NS
+    return moves, clock
+
+
+def pwl(points, ramp_ns):
+    """A PWL source text from (time, level) steps, each step a ramp centred on its time."""
+    words = ["0", f"{{{points[0][1]}}}"]
+    level = points[0][1]
+    for time, target in points[1:]:
+        if target == level:
+            continue
+        words += [f"{time - ramp_ns / 2:.4f}n", f"{{{level}}}", f"{time + ramp_ns / 2:.4f}n", f"{{{target}}}"]
+        level = target
+    return "pwl(" + " ".join(words) + ")"
+
+
+def deck(gate, event, setup_ns, title="charge sharing at the least address setup"):
+    width = len(gate.names)
+    ramp = EDGE_PS / 0.6 / 1000
+    moves, clock = schedule(event, setup_ns, width)
+    ports = [name.upper() for name in gate.names]
+    rise, fall = clock[-1]
+    stop = rise + max(RECOVERY_NS, HIGH_NS)
+    bit_sources = []
+    for position, port in enumerate(ports):
+        levels = [(time, "vdd" if address >> (width - 1 - position) & 1 else "0") for time, address in moves]
+        bit_sources.append(f"V{port.lower()} {port.lower()} 0 {pwl(levels, ramp)}")
+    clock_levels = [(0.0, "0")] + [step for high in clock[:-1] for step in ((high[0], "vdd"), (high[1], "0"))]
+    clock_levels.append((rise, "vdd"))
+    phases = " / ".join(" ".join(format(address, f"0{width}b") for address in phase) for phase in event.phases)
+    nodes = " ".join(event.nodes)
+    return "\n".join([
+        f"* {gate.name} {title}, written by {COMMAND}",
+        "",
+        f"* addresses ({' '.join(gate.names)}) while CLK is low, one access a phase: {phases}",
+        f"* the last vector {event.bits} joins {len(event.nodes)} discharged nodes, "
+        f"{event.capacitance * 1e15:.2f} fF extracted: {nodes}",
+        f"* it moves {abs(setup_ns):g} ns {'before' if setup_ns >= 0 else 'after'} CLK rises at {rise:.2f} ns; "
+        "earlier addresses move as CLK falls",
+        "Vpwr vpwr 0 {vdd}",
+        f"Xgate {' '.join(port.lower() for port in ports)} clk y vpwr 0 {gate.name}",
+        *bit_sources,
+        f"Vclk clk 0 {pwl(clock_levels, ramp)}",
+        f"Cy y 0 {LOAD_FF}f",
+        "",
+        "* switching point of a second inverter",
+        "Xtrip in out vpwr 0 xl_inv_1",
+        "Vin in 0 0",
+        "",
+        ".control",
+        f"tran 5p {stop:.3f}n",
+        "let supply = v(vpwr)[0]",
+        f"meas tran x_low_v min v(xgate.x) from={rise - setup_ns - ramp:.4f}n to={stop:.3f}n",
+        f"meas tran x_recovered_v find v(xgate.x) at={rise + RECOVERY_NS:.4f}n",
+        f"meas tran y_high_v max v(y) from={rise:.4f}n to={stop:.3f}n",
+        "let recovered = 100 * x_recovered_v / supply",
+        'echo "x_recovered_pct = $&recovered"',
+        "",
+        "dc vin 0 $&supply 0.005",
+        "meas dc trip_v find v(in) when v(out)=v(in)",
+        "let margin = tran1.x_low_v - trip_v",
+        'echo "margin_v = $&margin"',
+        ".endc",
+        ".end",
+        ""])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND)
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--netlist", default=str(EXTRACTED / "xl_gate_paper.spice"))
+    args = parser.parse_args(argv)
+    gate = slice.GATES["xl_gate_paper"]
+    event = event_of(gate, args.netlist)
+    out = Path(args.out) / "benches"
+    out.mkdir(parents=True, exist_ok=True)
+    files = [(out / "gate_paper_sharing.sp", deck(gate, event, stated_setup())),
+             (out / "gate_paper_sharing_division.sp",
+              deck(gate, event, DIVISION_SETUP_NS, "charge sharing, the last vector after CLK rises"))]
+    for path, text in files:
+        path.write_text(text)
+        print(path)
+
+
+if __name__ == "__main__":
+    main()

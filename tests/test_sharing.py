@@ -1,0 +1,416 @@
+import itertools
+import os
+import random
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from exlatt.benches import run
+from exlatt.benches import sharing as benches
+from exlatt.characterize.corners import Corner
+from exlatt.lattice import evaluate, library, sharing
+
+ROOT = Path(__file__).resolve().parents[1]
+EXTRACTED = ROOT / "build" / "extracted"
+PAPER_NAMES = ("a", "b", "c", "d")
+CROSSED = (("a", "b"), ("b'", "a'"))
+TT = Corner("tt_025C_1v80", "tt", 1.8, 25)
+VDD = 1.8
+DEVICE_LINE = ("X2 xlattice_v_0_2 C xlattice_c_1_2 VGND sky130_fd_pr__nfet_01v8 "
+               "ad=0.1029 pd=0.91 as=0.1512 ps=1.14 w=0.42 l=0.15")
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous"
+
+# the droop of the division run within 15 % of capacitive division; a factor of 2 in either capacitance moves the
+# hand droop by 23 % to 27 %
+DROOP_BAND = 0.15
+
+
+def extracted(cell):
+    path = EXTRACTED / f"{cell}.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run make extract before pytest")
+    return path
+
+
+def paper_event():
+    text = extracted("xl_gate_paper").read_text()
+    capacitance = sharing.lattice_capacitances(text, library.PAPER, "xlattice_")
+    return sharing.search(library.PAPER, PAPER_NAMES, capacitance), capacitance
+
+
+# model of the test, apart from the module's
+
+def switch_nodes(rows, columns, row, column):
+    north = "X" if row == 0 else f"v_{row - 1}_{column}"
+    south = "F" if row == rows - 1 else f"v_{row}_{column}"
+    west = f"w_{row}" if column == 0 else f"h_{row}_{column - 1}"
+    east = f"e_{row}" if column == columns - 1 else f"h_{row}_{column}"
+    return north, east, south, west
+
+
+def conducting(literal, names, address):
+    if literal in ("0", "1"):
+        return literal == "1"
+    bit = address >> (len(names) - 1 - names.index(literal.rstrip("'"))) & 1
+    return bool(bit) != literal.endswith("'")
+
+
+class Model:
+    """Low nodes as sets: an address joins nodes to X and to F through the switches that it turns on."""
+
+    def __init__(self, literals, names):
+        self.literals, self.names = literals, names
+        rows, columns = len(literals), len(literals[0])
+        self.nodes = set()
+        for row, column in itertools.product(range(rows), range(columns)):
+            self.nodes |= {f"c_{row}_{column}", *switch_nodes(rows, columns, row, column)} - {"X", "F"}
+        self.addresses = range(1 << len(names))
+        self.joins = [self.join(address) for address in self.addresses]
+        charged = set().union(*(to_x for to_x, _, _ in self.joins))
+        self.start = frozenset(self.nodes - charged)
+
+    def join(self, address):
+        rows, columns = len(self.literals), len(self.literals[0])
+        group = {node: {node} for node in self.nodes | {"X", "F"}}
+        for row, column in itertools.product(range(rows), range(columns)):
+            if conducting(self.literals[row][column], self.names, address):
+                merged = set().union(*(group[node] for node in (f"c_{row}_{column}",
+                                                                *switch_nodes(rows, columns, row, column))))
+                for node in merged:
+                    group[node] = merged
+        conducts = "F" in group["X"]
+        return group["X"] - {"X", "F"}, group["F"] - {"X", "F"}, conducts
+
+    def precharge(self, low, address):
+        return low - self.joins[address][0]
+
+    def access(self, low, address):
+        to_x, to_f, _ = self.joins[address]
+        return (low - to_x) | to_f
+
+    def shared(self, low, final):
+        to_x, _, conducts = self.joins[final]
+        assert not conducts
+        return low & to_x
+
+    def replay(self, phases, final):
+        low = self.start
+        for phase in phases[:-1]:
+            for address in phase[:-1]:
+                low = self.precharge(low, address)
+            low = self.access(low, phase[-1])
+        for address in phases[-1][:-1]:
+            low = self.precharge(low, address)
+        return self.shared(low, final)
+
+    def largest(self, vectors, weight=len):
+        """The largest shared set over every sequence of at most vectors vectors, the last a final vector of f = 0
+        that follows a precharge vector or the start."""
+        finals = [address for address in self.addresses if not self.joins[address][2]]
+        steps = [(kind, address) for kind in ("precharge", "access") for address in self.addresses]
+        best = frozenset()
+        for length in range(vectors):
+            for sequence in itertools.product(steps, repeat=length):
+                if sequence and sequence[-1][0] != "precharge":
+                    continue
+                low = self.start
+                for kind, address in sequence:
+                    low = self.precharge(low, address) if kind == "precharge" else self.access(low, address)
+                for final in finals:
+                    shared = self.shared(low, final)
+                    if weight(shared) > weight(best):
+                        best = shared
+        return best
+
+
+# search
+
+def test_the_crossed_lattice_shares_seven_nodes_at_11():
+    nodes = sharing.lattice_nodes(CROSSED)
+    assert set(nodes) == Model(CROSSED, ("a", "b")).nodes
+    event = sharing.search(CROSSED, ("a", "b"), {node: 1.0 for node in nodes})
+    assert event.bits == "11"
+    assert event.nodes == ("h_0_0", "v_0_0", "w_0", "c_0_0", "e_0", "v_0_1", "c_0_1")
+    assert event.capacitance == 7.0
+
+
+def test_three_vectors_share_at_most_four_nodes_of_the_crossed_lattice():
+    model = Model(CROSSED, ("a", "b"))
+    assert len(model.largest(3)) == 4
+    assert len(model.largest(4)) == 7
+
+
+def test_the_crossed_event_is_a_legal_sequence():
+    model = Model(CROSSED, ("a", "b"))
+    event = sharing.search(CROSSED, ("a", "b"), {node: 1.0 for node in sharing.lattice_nodes(CROSSED)})
+    assert all(phase for phase in event.phases[:-1])
+    assert len(event.phases[-1]) >= 2
+    assert event.phases[-1][-1] == event.final
+    assert not model.joins[event.final][2]
+    assert model.replay(event.phases, event.final) == set(event.nodes)
+
+
+def test_the_paper_event_is_the_largest_of_four_vectors():
+    event, capacitance = paper_event()
+    model = Model(library.PAPER, PAPER_NAMES)
+    assert model.replay(event.phases, event.final) == set(event.nodes)
+    best = model.largest(4, lambda nodes: sum(capacitance[node] for node in nodes))
+    # pytest.approx keeps its absolute tolerance of 1e-12 unless abs is given, which would pass any two values in farads
+    assert event.capacitance == pytest.approx(sum(capacitance[node] for node in best), rel=1e-12, abs=0)
+
+
+def test_random_small_lattices_against_four_vectors():
+    generator = random.Random(7)
+    names = ("a", "b")
+    events = 0
+    for _ in range(60):
+        rows, columns = generator.choice([(2, 2), (2, 3), (3, 2)])
+        literals = tuple(tuple(generator.choice(evaluate.literals(names)) for _ in range(columns)) for _ in range(rows))
+        capacitance = {node: generator.randint(1, 9) for node in sharing.lattice_nodes(literals)}
+        event = sharing.search(literals, names, capacitance)
+        model = Model(literals, names)
+        if all(conducts for _, _, conducts in model.joins):
+            assert event is None, literals
+            continue
+        events += 1
+        assert all(phase for phase in event.phases[:-1]) and event.phases[-1][-1] == event.final, literals
+        assert model.replay(event.phases, event.final) == set(event.nodes), literals
+        best = model.largest(4, lambda nodes: sum(capacitance[node] for node in nodes))
+        assert event.capacitance >= sum(capacitance[node] for node in best), literals
+    assert events > 40
+
+
+@pytest.mark.parametrize("heavy, final, nodes", [
+    ("c_0_0", 0b10, ("h_0_0", "v_0_0", "w_0", "c_0_0")),
+    ("c_0_1", 0b01, ("h_0_0", "e_0", "v_0_1", "c_0_1"))])
+def test_the_heavier_node_set_is_picked_in_both_orders(heavy, final, nodes):
+    # f = ab; 10 joins the left switch of the top row to X and 01 the right one
+    literals = (("a", "b"), ("b", "a"))
+    capacitance = {node: 1e-15 for node in sharing.lattice_nodes(literals)}
+    capacitance[heavy] = 5e-15
+    event = sharing.search(literals, ("a", "b"), capacitance)
+    assert (event.final, event.nodes) == (final, nodes)
+    assert event.capacitance == pytest.approx(8e-15, rel=1e-9, abs=0)
+
+
+def test_a_lattice_that_always_conducts_has_no_event():
+    literals = (("1",),)
+    assert sharing.search(literals, ("a",), {node: 1.0 for node in sharing.lattice_nodes(literals)}) is None
+
+
+def test_a_lattice_that_never_shares_has_an_empty_event():
+    literals = (("a",),)
+    event = sharing.search(literals, ("a",), {node: 1.0 for node in sharing.lattice_nodes(literals)})
+    assert event is not None
+    assert (event.final, event.nodes, event.capacitance) == (0, (), 0)
+
+
+def test_a_missing_or_negative_capacitance_fails():
+    capacitance = {node: 1.0 for node in sharing.lattice_nodes(CROSSED)}
+    with pytest.raises(sharing.SharingError, match="no capacitance for the lattice node c_1_1"):
+        sharing.search(CROSSED, ("a", "b"), {node: value for node, value in capacitance.items() if node != "c_1_1"})
+    with pytest.raises(sharing.SharingError, match="the capacitance of w_1 is -1"):
+        sharing.search(CROSSED, ("a", "b"), {**capacitance, "w_1": -1.0})
+
+
+def test_the_state_bound_is_exact_on_the_paper_lattice():
+    event, capacitance = paper_event()
+    with pytest.raises(sharing.SharingError, match=f"bound of {event.states - 1} states"):
+        sharing.search(library.PAPER, PAPER_NAMES, capacitance, bound=event.states - 1)
+    assert sharing.search(library.PAPER, PAPER_NAMES, capacitance, bound=event.states) == event
+
+
+# capacitance reader
+
+def kit_numbers():
+    text = (KIT / "models_fet.spice").read_text()
+    start = text.index(".subckt  sky130_fd_pr__nfet_01v8 ")
+    card = text[start:text.index(".ends", start)]
+    found = {}
+    for key in ("cjsws", "cjswgs", "cgdo"):
+        values = set(re.findall(rf"\b{key}\s*=\s*\{{\s*([0-9.]+[eE][-+]?\d+)\s*[*/]\s*sw_func_\w+\s*\}}", card))
+        assert len(values) == 1, f"{key}: {values}"
+        found[key] = float(values.pop())
+    assert set(re.findall(r"\bcjs\s*=\s*\{(\w+)\}", card)) == {"sw_nsd_pw_cj"}
+    settings = (KIT / "parameters_fet_tt.spice").read_text()
+    found["cjs"] = float(re.search(r"^\.param\s+sw_nsd_pw_cj\s*=\s*\{([0-9.]+)\+corner_factor\*0\.0\}", settings,
+                                   re.M)[1])
+    return found
+
+
+def line_of(text, pattern):
+    for number, line in enumerate(text.splitlines(), start=1):
+        if re.match(pattern, line):
+            return number, line
+    raise AssertionError(f"no line {pattern}")
+
+
+def test_one_junction_by_hand():
+    kit = kit_numbers()
+    area, perimeter, width = 0.1029e-12, 0.91e-6, 0.42e-6
+    hand = kit["cjs"] * area + kit["cjsws"] * (perimeter - width) + (kit["cjswgs"] + kit["cgdo"]) * width
+    found = sharing.node_capacitances(DEVICE_LINE, ["xlattice_v_0_2"])["xlattice_v_0_2"]
+    assert found == pytest.approx(hand, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("multiplier", ["m=2", "mult=2"])
+def test_a_device_multiplier_counts_twice_or_fails(multiplier):
+    single = sharing.node_capacitances(DEVICE_LINE, ["xlattice_v_0_2"])["xlattice_v_0_2"]
+    try:
+        double = sharing.node_capacitances(f"{DEVICE_LINE} {multiplier}", ["xlattice_v_0_2"])["xlattice_v_0_2"]
+    except sharing.SharingError:
+        return
+    assert double == pytest.approx(2 * single, rel=1e-9, abs=0)
+
+
+def test_a_renamed_lattice_node_fails_naming_it():
+    text = re.sub(r"\bxlattice_v_0_2\b", "xlattice_v_0_2_moved", extracted("xl_gate_paper").read_text())
+    with pytest.raises(sharing.SharingError, match=r"holds no node xlattice_v_0_2$"):
+        sharing.lattice_capacitances(text, library.PAPER, "xlattice_")
+
+
+def test_a_garbled_capacitor_fails_naming_its_line():
+    text = extracted("xl_gate_paper").read_text()
+    number, line = line_of(text, r"C\S+ \S+ xlattice_\S+ \S+$")
+    lines = text.splitlines()
+    lines[number - 1] = line.rsplit(" ", 1)[0] + " 4.2e-1x7"
+    with pytest.raises(sharing.SharingError, match=f"netlist line {number}: the capacitor .* reads '4.2e-1x7'"):
+        sharing.lattice_capacitances("\n".join(lines), library.PAPER, "xlattice_")
+
+
+def test_a_device_without_drain_area_fails():
+    text = extracted("xl_gate_paper").read_text()
+    number, line = line_of(text, r"X\S+ xlattice_\S+ .* ad=")
+    lines = text.splitlines()
+    lines[number - 1] = re.sub(r" ad=\S+", "", line)
+    with pytest.raises(sharing.SharingError, match=f"netlist line {number}: the device on .* does not give ad"):
+        sharing.lattice_capacitances("\n".join(lines), library.PAPER, "xlattice_")
+
+
+def test_an_unknown_device_fails():
+    text = extracted("xl_gate_paper").read_text()
+    number, line = line_of(text, r"X\S+ xlattice_\S+ .* sky130_fd_pr__nfet_01v8 ")
+    lines = text.splitlines()
+    lines[number - 1] = line.replace("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_nokit")
+    with pytest.raises(sharing.SharingError, match="the kit has no device sky130_fd_pr__nfet_nokit"):
+        sharing.lattice_capacitances("\n".join(lines), library.PAPER, "xlattice_")
+
+
+# deck writer
+
+def spec_blocks(text):
+    head, *blocks = text.split("[[spec]]")
+    return head, blocks
+
+
+def test_the_stated_setup_is_the_spec_row():
+    rows = tomllib.loads((ROOT / "signoff/exlatt.toml").read_text())["spec"]
+    assert benches.stated_setup() == [row["max"] for row in rows if row["name"] == "setup_address"][0] == 0.2
+
+
+@pytest.mark.parametrize("change, message", [
+    ("drop the row", "no row setup_address"),
+    ("drop the max", "setup_address has no max"),
+    ("no file", "No such file")])
+def test_a_config_without_the_setup_fails(tmp_path, change, message):
+    head, blocks = spec_blocks((ROOT / "signoff/exlatt.toml").read_text())
+    (chosen,) = [index for index, block in enumerate(blocks) if '\nname = "setup_address"\n' in block]
+    if change == "drop the row":
+        del blocks[chosen]
+    else:
+        blocks[chosen] = re.sub(r"\nmax = .*\n", "\n", blocks[chosen])
+    config = tmp_path / "exlatt.toml"
+    if change != "no file":
+        config.write_text("[[spec]]".join([head, *blocks]))
+    with pytest.raises(benches.BenchError, match=message):
+        benches.stated_setup(config)
+
+
+@pytest.mark.parametrize("setup", [0.2, benches.DIVISION_SETUP_NS])
+def test_the_schedule_of_the_paper_event(setup):
+    event, _ = paper_event()
+    width = len(PAPER_NAMES)
+    moves, clock = benches.schedule(event, setup, width)
+    times = [time for time, _ in moves]
+    assert times == sorted(times) and len(set(times)) == len(times)
+
+    walk, rest = moves[:1 << width], moves[1 << width:]
+    assert walk == [(index * benches.WALK_NS, index) for index in range(1 << width)]
+    assert walk[-1][0] < clock[0][0]
+    assert len(clock) == len(event.phases)
+    start = (1 << width) * benches.WALK_NS
+    for number, phase in enumerate(event.phases):
+        if number:
+            start = clock[number - 1][1]
+        placed, rest = rest[:len(phase)], rest[len(phase):]
+        assert [address for _, address in placed] == list(phase)
+        if number < len(event.phases) - 1:
+            assert [time for time, _ in placed] == pytest.approx(
+                [start + step * benches.HOLD_NS for step in range(len(phase))])
+            assert clock[number][0] == pytest.approx(start + len(phase) * benches.HOLD_NS)
+        else:
+            assert [time for time, _ in placed[:-1]] == pytest.approx(
+                [start + step * benches.HOLD_NS for step in range(len(phase) - 1)])
+    assert not rest
+
+    last, rise = moves[-1][0], clock[-1][0]
+    assert moves[-1][1] == event.final
+    assert rise - last == pytest.approx(setup)
+    assert (last > rise) == (setup < 0)
+    for time, _ in moves[:-1]:
+        assert not any(high <= time < low for high, low in clock)
+
+
+def test_a_final_phase_without_a_precharge_vector_fails():
+    event = sharing.Event(PAPER_NAMES, ((12,), (13,)), 13, ("c_0_0",), 1e-15, 1)
+    with pytest.raises(benches.BenchError, match="no precharge vector"):
+        benches.schedule(event, 0.2, len(PAPER_NAMES))
+
+
+@pytest.mark.parametrize("setup, fails", [
+    (benches.HOLD_NS, True), (benches.HOLD_NS - 0.01, False),
+    (-benches.HIGH_NS / 2, True), (-benches.HIGH_NS / 2 + 0.01, False)])
+def test_the_setup_range(setup, fails):
+    event = sharing.Event(PAPER_NAMES, ((12,), (6, 13)), 13, ("c_0_0",), 1e-15, 1)
+    if fails:
+        with pytest.raises(benches.BenchError, match="outside"):
+            benches.schedule(event, setup, len(PAPER_NAMES))
+    else:
+        benches.schedule(event, setup, len(PAPER_NAMES))
+
+
+def test_the_committed_decks_are_the_generated_ones(tmp_path):
+    benches.main(["--out", str(tmp_path), "--netlist", str(extracted("xl_gate_paper"))])
+    for name in ("gate_paper_sharing.sp", "gate_paper_sharing_division.sp"):
+        assert (tmp_path / "benches" / name).read_text() == (ROOT / "benches" / name).read_text(), name
+
+
+# capacitive division, design review K1
+
+def division_droop(joined, top):
+    return VDD * joined / (top + joined)
+
+
+def test_the_division_run_droops_as_capacitive_division(tmp_path):
+    event, _ = paper_event()
+    text = extracted("xl_gate_paper").read_text()
+    top = sharing.node_capacitances(text, ["x"])["x"]
+    joined = sharing.components(library.PAPER, sharing.assignment_of(PAPER_NAMES, event.final))
+    assert {node for node in sharing.lattice_nodes(library.PAPER) if joined[node] == joined["X"]} == set(event.nodes)
+
+    hand = division_droop(event.capacitance, top)
+    for changed in (division_droop(2 * event.capacitance, top), division_droop(event.capacitance / 2, top),
+                    division_droop(event.capacitance, 2 * top), division_droop(event.capacitance, top / 2)):
+        assert abs(changed / hand - 1) > DROOP_BAND, changed / hand
+
+    deck = (ROOT / "benches" / "gate_paper_sharing_division.sp").read_text()
+    figures = run.run(deck, TT, [extracted("xl_gate_paper"), extracted("xl_inv_1")], tmp_path, ("x_low_v",))
+    droop = VDD - figures["x_low_v"]
+    assert abs(droop / hand - 1) < DROOP_BAND, (droop, hand)
+
+
+def test_a_size_with_a_unit_suffix_fails():
+    with pytest.raises(sharing.SharingError, match="in um"):
+        sharing.node_capacitances(DEVICE_LINE.replace("w=0.42", "w=0.42u"), ["xlattice_v_0_2"])
