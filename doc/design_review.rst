@@ -4,7 +4,9 @@ Design review
 Before design work, concrete failing cases were worked through the plan of the library with only
 the requirements and the plan at hand, and the plan was fixed for each (R1 to R12). A second set
 of cases, found by reading the plan and the specification without simulation, was added later
-(S1 to S4), and two more came from a review of a later change to the plan (C1 and C2). Where the part that a finding concerns is not built yet, the row of
+(S1 to S4), two more came from a review of a later change to the plan (C1 and C2), and four from a
+review of the change to high-threshold pfets and the charge-sharing, noise and keeper work (K1 to
+K4). Where the part that a finding concerns is not built yet, the row of
 ``signoff/pending`` that stands for it is named, and the finding's fix is part of that row.
 
 .. list-table::
@@ -31,14 +33,17 @@ of cases, found by reading the plan and the specification without simulation, wa
      - high
      - Node-state model (discharged through F in evaluation, recharged only when joined to X in
        precharge) searched over sequences of vectors, and the bench simulates the chosen one.
-     - not built yet (``plan:margin:charge_sharing``)
+     - ``exlatt/lattice/sharing.py`` and the ``gate_paper_sharing`` row at tt and ss on
+       ``xl_gate_paper`` (sequence 1100, then 0110 as CLK falls, then 1101); on the ROM's
+       lattices not built yet (``plan:margin:charge_sharing``)
    * - R3
      - A droop-only charge-sharing row cannot catch a shrunk keeper, because the droop is set by
        capacitive division.
      - high
      - The row has two figures, the lowest X and X at a stated recovery time. The keeper fault
        must fail the recovery figure.
-     - not built yet (``plan:fault:keeper_shrink``)
+     - the rows ``gate_paper_sharing`` and ``gate_paper_recovery``; the fault ``keeper_shrink``
+       (keeper 1.5 um long) fails ``gate_paper_recovery`` in signoff
    * - R4
      - A keeper sized only from below wins against a three-switch path. At L = 0.15 um X stays
        at 1.28 V (tt), above the inverter's trip point.
@@ -133,7 +138,9 @@ of cases, found by reading the plan and the specification without simulation, wa
      - The node-state search runs over any number of accesses until no new state appears, and
        its result is checked against the rule that every node not joined to X before the final
        vector may be low.
-     - not built yet (``plan:margin:charge_sharing``)
+     - ``tests/test_sharing.py``: the search finds the seven nodes on that lattice, a brute
+       force over at most three steps finds four, and a state bound one short of the fixed point
+       fails; the charge-sharing rows of ``xl_gate_paper`` at tt and ss
    * - S3
      - The ROM's access bench stands in for the logic check, so a Verilog model with A[3:0]
        reversed would pass every row.
@@ -166,3 +173,40 @@ of cases, found by reading the plan and the specification without simulation, wa
        in the routed block, and meets the contention, precharge and hold rows on the chain of
        test tiles; the contention row on the paper's lattice and the exchanged-literal fault's
        logic entry came with ``xl_gate_paper``
+   * - K1
+     - The last vector of the charge-sharing sequence arrives while the precharge is still on, so
+       a model that recharges it shows no event, while a testbench with setup to spare refills
+       the nodes and reads far less droop than capacitive division.
+     - high
+     - The search joins the last vector's nodes to X with no recharge, as a bound. The row's
+       testbench applies it at the least address setup of 0.2 ns. A second testbench applies it
+       0.15 ns after CLK rises for the comparison with capacitive division, because at the edge
+       itself part of the nodes still refills.
+     - ``tests/test_sharing.py``: droop of 1.076 V at tt against 1.125 V by division, a ratio of
+       0.956 within the required 0.85 to 1.15, which every doubled or halved capacitance misses
+   * - K2
+     - Schematics carry no junction areas, so on the gate's schematic the droop is a few
+       millivolts at any keeper and the keeper minimum cannot be found there.
+     - high
+     - The keeper sweep changes only the keeper's length in the netlist that ``signoff extract``
+       writes for ``xl_gate_paper``.
+     - ``exlatt/benches/keeper.py`` (``make keeper``, ``doc/generated/keeper_sweep.rst``) and
+       ``tests/test_keeper.py``, which recomputes the bound on the extracted netlist
+   * - K3
+     - The kit's ss model of pfet_01v8_hvt breaks at W = 0.42 um for L from about 0.4 to
+       0.6 um (80 uA at L = 0.4 um, a fatal parameter error at 0.5 um), and the head's page
+       quoted X = 1.24 V at ss for L = 0.4 um.
+     - high
+     - Weak pfets are drawn and swept only at sizes where the model holds. The keeper sweep runs
+       L from 0.7 um to 6 um at W = 0.42 um, since from about 7 um the same model stops on a
+       negative Pclm. The head's page takes the intermediate length at W = 0.48 um.
+     - ``tests/test_pfet_models.py`` on every drawn and swept size at the sign-off and spread
+       corners, which requires W = 0.42 um at L = 0.4, 0.5 and 8 um to fail at ss; the one miss,
+       pfet_01v8 at W = 1.0 um and L = 0.15 um at ff, is listed (``plan:models:pfet_01v8_ff``)
+   * - K4
+     - Halving or doubling either device of the inverter moves its switching point by only 3 to
+       5 %, so a hand calculation of the switching point cannot catch a factor of 2.
+     - medium
+     - The switching point is compared with a second simulation, and each device's strength
+       with a hand figure on its own.
+     - not built yet, with the driver-row cells (``plan:cell:xl_inv_4``)

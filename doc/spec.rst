@@ -141,8 +141,13 @@ row is conservative for a lattice.
 The keeper length of 1.0 um is set by the contention row first (design review, R4). A keeper
 sized only to hold X would be short, and at L = 0.15 um it wins against a three-switch path. With
 the keeper's length changed in the schematic, ``signoff sim`` on the schematic gave X = 1.34 V
-(tt) and 1.30 V (ss) at L = 0.15 um, and X = 1.24 V (ss) at L = 0.4 um, all above the switching
-point.
+(tt) and 1.30 V (ss) at L = 0.15 um, above the switching point. At W = 0.42 um the kit's ss model
+of pfet_01v8_hvt breaks for L from about 0.4 to 0.6 um (see pfet model check), so the intermediate
+length is taken at W = 0.48 um and L = 0.4 um, where it holds. There the testbench on the
+schematics, run by ``python3 -m exlatt.benches.run``'s ``run`` at commit 0167446, gives X =
+0.513 V (tt) and 0.626 V (ss), below the switching point but 0.35 V and 0.19 V under it, short of
+the row's 0.4 V. The keeper's upper and lower bounds on the paper's lattice are given with the
+gate (see Keeper bounds).
 
 Precharge is measured in ``benches/precharge.sp``. X starts at 0 V from an initial condition
 (no ``uic``), KB is high so the keeper is off, the rated load is placed on X, and CLK falls from
@@ -269,6 +274,150 @@ The lattice path has neither the contacts nor the lengthened arms of the test ti
 lower than on the head's chain (0.160 V at tt), as expected. ``tests/test_contention.py`` compares
 X at tt with a resistive divider of the keeper's ``keeper_kohm`` over three times
 ``switch4_r_ns`` and ``foot_r_on`` (0.131 V, a ratio of 1.11), and requires 0.8 to 1.5.
+
+Charge sharing and noise of the paper's gate
+--------------------------------------------
+
+A lattice node that joins F in an evaluation is discharged, and it keeps that state until a
+precharge joins it to X again. A later access with f = 0 can join several such nodes to X at
+once, and X shares its charge with them. The worst sequence of accesses is found from the literal
+matrix by ``exlatt/lattice/sharing.py``. Its node-state model takes a node low when it joins F in
+evaluation and high when it joins X while CLK is low, and otherwise the node keeps its state. A
+step is a vector applied while CLK is low, or an access, in which a vector is applied while CLK
+is low and then evaluated. The search starts after a precharge that walks every address, and runs
+over every reachable set of low nodes until no new one appears. It is bounded by a count of
+states, and reaching the bound first is an error. Every state reached after a step with CLK low
+ends in each vector with f = 0, which joins its low nodes to X with no recharge, as a bound. The
+sequence that joins the largest capacitance is kept, the shortest among equals. A lattice with no
+address at f = 0 has no charge-sharing event.
+
+The capacitance of each lattice node is read from the netlist that ``signoff extract`` writes. It
+is the sum of the node's wiring capacitors and, for every device terminal on it, the junction,
+gate-edge and overlap capacitance at zero bias from the typical model card. Magic gives each of
+the four devices of a switch centre half of the centre's drawn area, so the netlist holds twice
+the centre's junction area (``plan:extraction:switch_centre``). The search takes the capacitances
+as extracted, because that is the netlist that the testbenches simulate.
+
+For the paper's lattice the search visits 921 states. Access 1100 conducts through the first
+column and discharges the arms and centres of the upper left four switches. As CLK falls the
+address moves to 0110, whose top row is off, so none of them is recharged. 1101 then turns the
+upper left switches on and the bottom row off, and joins those 14 nodes (13.71 fF) to X, whose
+own capacitance is 8.22 fF.
+
+``benches/gate_paper_sharing.sp`` (``python3 -m exlatt.benches.sharing``) drives that sequence on
+the extracted ``xl_gate_paper`` after the precharge walk, with 60 ps edges (20 % to 80 %) and
+10 fF on Y. Each address is held 1 ns while CLK is low and every evaluation lasts 3 ns. The last
+vector arrives at the least address setup for which the slice is rated, the 0.2 ns limit of
+``setup_address``, which the generator reads from the configuration. The precharge device
+therefore refills part of the joined nodes, as it would in a legal access. The testbench prints
+the lowest X after the last vector arrives, X 2 ns after CLK rises, and the switching point of a
+separate ``xl_inv_1``.
+
+``benches/gate_paper_noise.sp`` (``python3 -m exlatt.benches.noise``) holds the charge that X
+withstands in evaluation. The generator picks the address with f = 0 whose switches join the
+least lattice capacitance to X, since X then loses the most voltage for a given charge. For this
+lattice it is 0110, which joins no lattice node. CLK rises with a 60 ps edge and there is 10 fF
+on Y. 1 ns after CLK rises a current source draws a triangle of 50 ps rise and 50 ps fall out of
+X. Inside one ngspice process a bisection between 0 and 40 fC (12 halvings, 0.01 fC) finds the
+largest charge after which Y never rises through VDD/2. A Y that flips with no charge gives 0.
+
+======================  ==================================================================  ========  =====
+Row                     Figure                                                              Limit     Unit
+======================  ==================================================================  ========  =====
+gate_paper_sharing      lowest X less the switching point of xl_inv_1, last vector at the   >= 0.4    V
+                        least address setup
+gate_paper_recovery     X 2 ns after CLK rises, as a share of VDD                           >= 90     %
+gate_paper_noise        largest charge drawn from X that leaves Y below VDD/2               >= 2      fC
+======================  ==================================================================  ========  =====
+
+The sharing row keeps the same 0.4 V from the switching point as the contention rows, on the other
+side of it. The recovery time of 2 ns is the gate's evaluation limit, after which G may open, and
+90 % of VDD is the band within which signoff's logic check takes a level as settled. The 2 fC of
+the noise row is the charge that a full-swing neighbour coupled to X by 1 fF injects at 1.8 V,
+which is about 20 um of met1 at minimum spacing alongside X in a block.
+
+The figures below come from ``signoff run`` in ``make test`` on the working tree of commit
+0167446.
+
+======================  ==========  ==========  =====
+Figure                  tt          ss          Unit
+======================  ==========  ==========  =====
+gate_paper_sharing      0.648       0.419       V
+lowest X                1.511       1.231       V
+gate_paper_recovery     98.68       94.34       %
+gate_paper_noise        9.541       8.369       fC
+======================  ==========  ==========  =====
+
+Capacitive division is checked on a second testbench, ``benches/gate_paper_sharing_division.sp``,
+with the same sequence and the last vector 0.15 ns after CLK rises, when the precharge device is
+off and the literal inverters have followed. With the last vector at the edge itself, part of the
+joined nodes is still refilled (X falls to 0.935 V at tt, against 0.724 V 0.15 ns later).
+``tests/test_sharing.py`` runs it at tt and compares the droop of X with VDD times the joined
+capacitance over the sum of both, 1.076 V against 1.125 V, a ratio of 0.956. Because the droop
+saturates as the joined capacitance grows, doubling or halving either capacitance moves the hand
+droop by only 23 % to 27 %, so the test requires the ratio within 0.85 to 1.15, and shows that all
+four such errors fall outside. ``tests/test_noise.py`` runs the noise testbench at tt and compares
+its 9.54 fC with the charge that takes X from VDD to the switching point, 8.22 fF times
+(1.8 - 0.863) V = 7.71 fC, a ratio of 1.24 within the required 0.8 to 1.5. The keeper refills X
+during and after the pulse, which accounts for the excess. Without the keeper, in a scratch run on
+a copy of the netlist, the testbench gave 7.05 fC.
+
+Keeper bounds
+-------------
+
+The keeper must be weak enough for the weakest conducting path to win (contention) and strong
+enough to restore X after charge sharing and noise. Schematics carry no junction areas, so both
+bounds are found on the netlist that ``signoff extract`` writes for ``xl_gate_paper``, with only
+the keeper's length changed (``python3 -m exlatt.benches.keeper``, ``make keeper``). The sweep runs
+the testbenches of the rows gate_paper_recovery, gate_paper_noise and gate_paper_contention at both
+sign-off corners for L from 0.7 um to 6 um at W = 0.42 um. Lengths below 0.7 um and above 6 um are
+not swept, because the kit's ss model of pfet_01v8_hvt at this width breaks there (see pfet model
+check). The weakest keeper is the longest length at which the recovery and noise rows hold at both
+corners, and the strongest is the shortest at which the contention row holds. Each row must hold
+over one unbroken run of lengths from its end of the sweep, or the sweep is refused. The table
+below is written by the sweep, and the recovery figure is X 2 ns after CLK rises as a share of
+VDD.
+
+.. include:: generated/keeper_sweep.rst
+
+==================================  ==========================================================
+Keeper                              L at W = 0.42 um
+==================================  ==========================================================
+drawn in xl_head_x1                 1.0 um
+weakest meeting recovery and noise  1.0 um (1.5 um gives 87.9 % at ss against 90 %)
+strongest meeting contention        0.7 um or shorter (0.598 V at ss against 0.4 V at 0.7 um)
+==================================  ==========================================================
+
+The recovery row sets the lower bound, and the drawn keeper sits on it at the resolution of the
+sweep. The noise figure grows with L, because the longer keeper's channel adds capacitance to X,
+so the noise row bounds nothing here. ``tests/test_keeper.py`` recomputes the bound on the
+extracted gate: the stated length meets both rows at both corners and the next swept length does
+not. The fault ``keeper_shrink`` draws and writes the keeper 1.5 um long, in both the head's
+generator and its schematic, and signoff must see it fail the recovery row.
+
+pfet model check
+----------------
+
+``exlatt/pfet_models.py`` runs every pfet size of the committed schematics, and every length of
+the keeper sweep, at the sign-off corners and at the spread corners ff_025C_1v80, sf_025C_1v80,
+fs_025C_1v80, tt_n40C_1v80 and tt_125C_1v80. It measures the saturated drain current with source
+and bulk at the supply and gate and drain at 0 V. A size holds when the current falls from 0.95 L
+through L to 1.05 L and rises from 0.95 W through W to 1.05 W. A step that lies outside every bin
+of the kit's model is left out, so sizes at the least L or W are judged on one side. A size whose
+run stops on an error, or gives no finite current, fails with the error text. The check keeps
+BSIM4's parameter check on, which the characteriser's ngspice settings (``ng_nomodcheck``) turn
+off.
+
+At ss_100C_1v60, pfet_01v8_hvt at W = 0.42 um gives 19.82 uA at L = 0.35 um, 79.99 uA at
+L = 0.4 um and 7.628 uA at L = 0.7 um. At L = 0.5 um the parameter check stops the run (Dsub =
+-0.0586, Pclm = -0.145), and with the check off the run gives 51.57 uA. From about L = 7 um the
+same model stops on a negative Pclm. At W = 0.48 um it gives 14.67 uA at L = 0.4 um and 11.62 uA
+at L = 0.5 um. ``tests/test_pfet_models.py`` requires W = 0.42 um at L = 0.4, 0.5 and 8 um to fail
+at ss, and W = 0.48 um at the same lengths to hold. Every drawn and swept size holds at every
+corner but one. At ff_025C_1v80 the pfet_01v8 at W = 1.0 um and L = 0.15 um gives 194.3 uA, and
+198.8 uA at L = 0.1575 um inside the same model bin. That size is the precharge device and the
+output pfet of the inverter and the latch. It is listed as a miss (``plan:models:pfet_01v8_ff``),
+and the size stays, because the sign-off corners hold.
 
 One-bit slice of the paper's function
 -------------------------------------

@@ -9,9 +9,6 @@ CORNERS = {corner.name: corner for corner in pfet_models.SIGNOFF_CORNERS + pfet_
 SIZES = pfet_models.project_sizes()
 
 KNOWN_MISSES = {
-    ("ss_100C_1v60", (HVT, 0.42, 8.0)):
-        "the kit's ss model of pfet_01v8_hvt at W 0.42 um has Pclm below zero from L 7 um up, which BSIM4's "
-        "parameter check stops on; the keeper sweep runs L 8 um",
     ("ff_025C_1v80", (SVT, 1.0, 0.15)):
         "the kit's ff model of pfet_01v8 at W 1 um gives 198.8 uA at L 0.1575 um against 194.3 uA at L 0.15 um",
 }
@@ -42,7 +39,7 @@ def test_corners():
 
 def test_project_sizes():
     assert {(SVT, 1.0, 0.15), (SVT, 0.64, 0.15), (HVT, 0.42, 1.0)} <= set(SIZES)
-    assert {(HVT, 0.42, length) for length in (0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)} <= set(SIZES)
+    assert {(HVT, 0.42, length) for length in (0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0)} <= set(SIZES)
 
 
 @pytest.mark.parametrize("corner, size", drawn_cases())
@@ -51,11 +48,12 @@ def test_drawn_and_swept_sizes_hold(project, corner, size):
 
 
 def test_broken_ss_hvt_at_minimum_width(tmp_path):
-    sizes = [(HVT, width, length) for width in (0.42, 0.48) for length in (0.4, 0.5)]
+    sizes = [(HVT, width, length) for width in (0.42, 0.48) for length in (0.4, 0.5, 8.0)]
     found = pfet_models.failures(sizes, [CORNERS["ss_100C_1v60"]], tmp_path)["ss_100C_1v60"]
-    assert set(found) == {(HVT, 0.42, 0.4), (HVT, 0.42, 0.5)}
+    assert set(found) == {(HVT, 0.42, 0.4), (HVT, 0.42, 0.5), (HVT, 0.42, 8.0)}
     assert "L 0.38 to 0.4 um" in found[(HVT, 0.42, 0.4)]
     assert "Dsub" in found[(HVT, 0.42, 0.5)] and "negative" in found[(HVT, 0.42, 0.5)]
+    assert "Pclm" in found[(HVT, 0.42, 8.0)]
 
 
 def test_unknown_device_and_sizes_outside_the_kit(tmp_path):

@@ -46,9 +46,10 @@ installed on the machine.
 |---|---|
 | `exlatt/template.py`, `exlatt/rules.py`, `exlatt/layers.py` | template numbers, the PDK's design-rule numbers and its layer map |
 | `exlatt/pcells/` | the `switch4` and `lattice` PCells, in the KLayout library `EXLATT` |
-| `exlatt/lattice/` | lattice functions, evaluation, z3 synthesis, the weakest vector, literal matrices and the lattice schematic writer |
+| `exlatt/lattice/` | lattice functions, evaluation, z3 synthesis, the weakest vector, literal matrices, the lattice schematic writer and the charge-sharing node-state search (`sharing.py`) |
 | `exlatt/slice.py` | the slice generator: footed dynamic gates (`xl_gate_paper`) and bit slices (`xl_slice_paper`) with their schematics and Verilog models |
-| `exlatt/benches/` | generators of the gates' and slices' testbenches with their post steps: the gate's contention and evaluation (`gate.py`), the slice's capture window (`capture.py`) and address setup (`address_setup.py`) |
+| `exlatt/benches/` | generators of the gates' and slices' testbenches with their post steps: the gate's contention and evaluation (`gate.py`), charge sharing (`sharing.py`) and noise (`noise.py`), the slice's capture window (`capture.py`) and address setup (`address_setup.py`); the keeper sweep on the extracted gate (`keeper.py`, `make keeper`) and the runner that it and the tests use outside signoff (`run.py`) |
+| `exlatt/pfet_models.py` | the check that every pfet size drawn or swept lies where the kit's models hold |
 | `exlatt/study/` | studies outside CI: the minimum switch pitch (`make pitch`) and the paper's function mapped onto sky130_fd_sc_hd (`make hd-mapping`) |
 | `exlatt/cells/` | cell generators |
 | `exlatt/views/` | LEF, Verilog and datasheet writers, and the record of a slice's least clock phases from a sign-off run (`python3 -m exlatt.views.clocking COMMIT`) |
