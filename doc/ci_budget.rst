@@ -5,31 +5,40 @@ CI runs ``bash .ci/run`` on a clean clone with an empty HOME and must end within
 2-core machine. Each step of the plan has a budget, which is replaced by a timed run as its part
 lands.
 
-The times below come from ``.ci/run`` on a clean clone of commit 5eeceef (the slice issue), run
-under ``taskset -c 0,1`` to hold it to two cores, with the steps of ``make test`` then timed one by
-one in the same clone under the same two cores. The whole run took 579 s, and the steps timed one by
-one add up to 639 s.
+The times below come from ``.ci/run`` on a clean clone of commit 9d4026d (the charge-sharing
+issue), run under ``taskset -c 0,1`` to hold it to two cores. The whole run took 811 s, of which
+``make test`` took 800 s. The steps were not timed one by one in this run. Where a step prints its
+own time, that figure is given, and otherwise the figure of the run of commit 5eeceef stands,
+marked so.
 
 ========================================  ==============  ===================================
 Step                                      Budget          Timed (2 cores)
 ========================================  ==============  ===================================
-installs (Debian make, PyPI packages)     3 min           0 s (everything already present)
-layout, LEF, schematics and slice views   1 min           3 s (ten cells and four generated
-                                                          testbenches)
-extraction of every cell                  2 min           7 s (``signoff extract``)
-characterisation, tt and ss               10 min          259 s (as printed by ``.ci/run``:
-                                                          xl_inv_1 16 s, xl_foot_x1 44 s,
-                                                          xl_head_x1 77 s and xl_latq_1 235 s
-                                                          at the slower corner, two at a time)
-Verilog and datasheets                    1 min           4 s
-routed block                              6 min           68 s (222 instances)
-signoff run, library without the ROM      12 min          206 s (ten cells, the block and three
-                                                          faults)
+installs (Debian make, PyPI packages)     3 min           11 s (everything already present)
+layout, LEF, schematics and testbenches   1 min           3 s at 5eeceef (ten cells and four
+                                                          generated testbenches, now seven)
+extraction of every cell                  2 min           7 s at 5eeceef (``signoff extract``)
+characterisation, tt and ss               10 min          as printed: xl_inv_1 15 s,
+                                                          xl_foot_x1 43 s, xl_head_x1 102 s
+                                                          and xl_latq_1 252 s at the slower
+                                                          corner, two at a time
+Verilog and datasheets                    1 min           4 s at 5eeceef
+routed block                              6 min           68 s at 5eeceef (222 instances)
+signoff run, library without the ROM      12 min          not timed alone; its checks printed
+                                                          spec 200 s, arcs 107 s, logic 73 s
+                                                          and faults 38 s, partly side by side
 ROM logic check, tt and ss                12 min          not built yet
-pytest                                    3 min           92 s (532 tests)
+pytest                                    3 min           233 s (691 tests, one listed miss)
 ========================================  ==============  ===================================
 
-The signoff run extracts every cell, runs both DRC decks, LVS, the abutment rows, the Liberty and
+pytest is over its budget line. The keeper test recomputes the keeper's bound on the extracted
+gate at both corners and takes about 105 s, the noise testbench's comparison at tt about 31 s and
+the pfet model check about 20 s (``pytest --durations`` on two cores of an otherwise busy
+machine). The spec check grew from 179 s to 200 s with the charge-sharing and noise testbenches,
+and the faults from 25 s to 38 s with ``keeper_shrink``, whose build draws the library again.
+The keeper sweep itself (``make keeper``, 42 runs) took 213 s on four workers and runs outside CI.
+
+In the run of commit 5eeceef the signoff run extracts every cell, runs both DRC decks, LVS, the abutment rows, the Liberty and
 arcs checks, the logic check of ``xl_gate_paper`` with its 48 vectors and of ``xl_slice_paper``
 with its 80 at both corners (73 s for the check), the benches of the switch, the lattice, the foot,
 the head, the gate and the slice at both corners and the routed block's DRC and LVS, and plants the
@@ -41,7 +50,7 @@ goes to the flow's own make steps. pytest grew from 39 s to 92 s, and the addres
 runs on a behavioural slice take about 39 s of that.
 
 In the run of commit f44e889 the latch took 254 s, against 213 s in the run of commit 3573165,
-231 s in the run of commit 38fe763 and 235 s here, so characterisation times on this machine
+231 s in the run of commit 38fe763, 235 s in that of 5eeceef and 252 s in that of 9d4026d, so characterisation times on this machine
 spread by about 20 %. Of the latch's characterisation at tt, the 36 setup and hold searches (13 transients each, at a step of at most
 2.5 ps) took 115 s and the 50 delay runs 51 s, each part run alone on one core of this machine from
 the netlist of commit 9d86499. The head's characterisation took 21.1 s at tt and 21.9 s at ss with
