@@ -10,6 +10,16 @@ class ConfigError(Exception):
     pass
 
 
+def spec_rows(path=LIBRARY):
+    """The [[spec]] rows of one configuration file, by name, as written there."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ConfigError(f"{path}: {error}") from None
+    return {row.get("name"): row for row in data.get("spec", [])}
+
+
 def read(path=LIBRARY):
     """The configuration with its included files merged: lists add up, and the including file's keys win."""
     path = Path(path)

@@ -9,6 +9,8 @@ from exlatt.lattice import evaluate, weakest
 
 COMMAND = "python3 -m exlatt.benches.gate"
 
+SWITCHING_POINT = ["* switching point of a second inverter", "Xtrip in out vpwr 0 xl_inv_1", "Vin in 0 0"]
+
 
 def contention_deck(gate):
     """Testbench of the keeper against the lattice on its weakest vector, Y held low so the keeper stays on."""
@@ -27,9 +29,7 @@ def contention_deck(gate):
         "Vclk clk 0 {vdd}",
         "Vy y 0 0",
         "",
-        "* switching point of a second inverter",
-        "Xtrip in out vpwr 0 xl_inv_1",
-        "Vin in 0 0",
+        *SWITCHING_POINT,
         "",
         ".control",
         "op",

@@ -4,10 +4,10 @@ python3 -m exlatt.benches.keeper --run COMMIT writes doc/generated/keeper_sweep.
 import argparse
 import dataclasses
 import re
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from exlatt import config as configuration
 from exlatt.benches import run
 from exlatt.characterize import corners as corner_table
 
@@ -69,10 +69,9 @@ class Row:
 def rows(config=CONFIG, names=LOWER_ROWS + UPPER_ROWS):
     """The spec rows that bound the keeper, with their limits, as the configuration states them."""
     try:
-        entries = tomllib.loads(Path(config).read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise KeeperError(f"{config}: {error}") from None
-    by_name = {entry.get("name"): entry for entry in entries}
+        by_name = configuration.spec_rows(config)
+    except configuration.ConfigError as error:
+        raise KeeperError(str(error)) from None
     result = []
     for name in names:
         entry = by_name.get(name)
@@ -136,12 +135,10 @@ def bounds(figures, row_list, corner_names, lengths):
 
 
 def record(figures, row_list, corner_names, lengths, weakest, strongest, commit):
-    lines = [f".. written by {COMMAND} from the extracted netlist of commit {commit}", "",
-             "=========  " + "  ".join(f"{row.name[:24]:<24}" for row in row_list for _ in corner_names)]
     header = "L (um)     " + "  ".join(f"{corner[:24]:<24}" for _ in row_list for corner in corner_names)
     rule = "=========  " + "  ".join("=" * 24 for _ in row_list for _ in corner_names)
-    lines = lines[:2] + [rule, "Row        " + "  ".join(f"{row.name:<24}" for row in row_list for _ in corner_names),
-                         header, rule]
+    lines = [f".. written by {COMMAND} from the extracted netlist of commit {commit}", "", rule,
+             "Row        " + "  ".join(f"{row.name:<24}" for row in row_list for _ in corner_names), header, rule]
     for length in sorted(lengths):
         cells = [f"{figures[(row.name, corner, length)]:<24.4g}" for row in row_list for corner in corner_names]
         lines.append(f"{length:<9g}  " + "  ".join(cells))

@@ -2,10 +2,10 @@
 last vector at the least address setup. python3 -m exlatt.benches.sharing --out build writes it."""
 
 import argparse
-import tomllib
 from pathlib import Path
 
-from exlatt import slice
+from exlatt import config as configuration, slice
+from exlatt.benches import gate as gate_benches
 from exlatt.lattice import evaluate, sharing
 
 COMMAND = "python3 -m exlatt.benches.sharing"
@@ -32,15 +32,14 @@ class BenchError(Exception):
 def stated_setup(config=CONFIG):
     """The least address setup that the slice is rated for: the limit of the row setup_address."""
     try:
-        rows = tomllib.loads(Path(config).read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{config}: {error}") from None
-    for row in rows:
-        if row.get("name") == "setup_address":
-            if not isinstance(row.get("max"), (int, float)):
-                raise BenchError(f"{config}: setup_address has no max")
-            return float(row["max"])
-    raise BenchError(f"{config}: no row setup_address")
+        row = configuration.spec_rows(config).get("setup_address")
+    except configuration.ConfigError as error:
+        raise BenchError(str(error)) from None
+    if row is None:
+        raise BenchError(f"{config}: no row setup_address")
+    if not isinstance(row.get("max"), (int, float)):
+        raise BenchError(f"{config}: setup_address has no max")
+    return float(row["max"])
 
 
 def event_of(gate, netlist_path):
@@ -123,9 +122,7 @@ def deck(gate, event, setup_ns, title="charge sharing at the least address setup
         f"Vclk clk 0 {pwl(clock_levels, ramp)}",
         f"Cy y 0 {LOAD_FF}f",
         "",
-        "* switching point of a second inverter",
-        "Xtrip in out vpwr 0 xl_inv_1",
-        "Vin in 0 0",
+        *gate_benches.SWITCHING_POINT,
         "",
         ".control",
         f"tran 5p {stop:.3f}n",

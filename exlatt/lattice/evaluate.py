@@ -46,6 +46,12 @@ def _well_formed(literal):
     return len(literal) in (1, 2) and literal[0].isalpha() and literal[1:] in ("", "'")
 
 
+def assignment_of(names, address):
+    """The value of each name in an address, the first name most significant."""
+    width = len(names)
+    return {name: (address >> (width - 1 - position)) & 1 for position, name in enumerate(names)}
+
+
 def switch_on(literal, assignment):
     if literal == "1":
         return True

@@ -3,6 +3,8 @@
 from itertools import product
 from pathlib import Path
 
+from exlatt.lattice import evaluate
+
 
 class FunctionError(Exception):
     pass
@@ -37,8 +39,7 @@ class Function:
         return len(self.names)
 
     def assignment(self, address):
-        width = len(self.names)
-        return {name: (address >> (width - 1 - index)) & 1 for index, name in enumerate(self.names)}
+        return evaluate.assignment_of(self.names, address)
 
     def address(self, assignment):
         address = 0

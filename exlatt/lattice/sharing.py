@@ -15,6 +15,7 @@ from collections import deque
 from pathlib import Path
 
 from exlatt.lattice import evaluate, netlist
+from exlatt.lattice.evaluate import assignment_of
 
 TOP, BOTTOM = netlist.TOP, netlist.BOTTOM
 STATE_BOUND = 2_000_000
@@ -73,11 +74,6 @@ def components(literals, assignment):
                 for node in netlist.terminals(literals, row, column).values():
                     parent[find(node)] = centre
     return {node: find(node) for node in parent}
-
-
-def assignment_of(names, address):
-    width = len(names)
-    return {name: (address >> (width - 1 - position)) & 1 for position, name in enumerate(names)}
 
 
 def masks(literals, names):

@@ -22,11 +22,6 @@ class Vector:
         return format(self.address, f"0{len(self.names)}b") if self.names else "-"
 
 
-def _assignment(names, address):
-    width = len(names)
-    return {name: (address >> (width - 1 - position)) & 1 for position, name in enumerate(names)}
-
-
 def _augment(residual, source, sink):
     parent = {source: None}
     queue = deque([source])
@@ -100,7 +95,7 @@ def weakest_vector(lattice, names):
 
     weakest = None
     for address in range(1 << len(names)):
-        assignment = _assignment(names, address)
+        assignment = evaluate.assignment_of(names, address)
         path = evaluate.shortest_path(lattice, assignment)
         if path is None:
             continue
