@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
-CELLS := xl_switch4 xl_inv_1 xl_latq_1 xl_head_x1 xl_foot_x1 xl_tap xl_fill xl_lattice_paper xl_gate_paper xl_slice_paper
+CELLS := xl_switch4 xl_inv_1 xl_inv_4 xl_buf_4 xl_clkbuf_2 xl_and2_1 xl_tiehi xl_tielo xl_latq_1 xl_head_x1 xl_foot_x1 xl_tap xl_fill xl_lattice_paper xl_gate_paper xl_slice_paper
 
 BLOCK := build/block
 BLOCK_FLOW := $(CURDIR)/$(BLOCK)/flow
@@ -30,6 +30,7 @@ benches: extract
 
 liberty: benches
 	$(PYTHON) -m exlatt.characterize
+	$(PYTHON) -m exlatt.characterize.balance build/lib/xl12_tt_025C_1v80.lib build/lib/xl12_ss_100C_1v60.lib
 
 views: liberty
 	$(PYTHON) -m exlatt.views.verilog
@@ -42,6 +43,7 @@ block: layout
 	mkdir -p $(BLOCK_FLOW)
 	$(MAKE) -C $(BLOCK_FLOW) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BLOCK_CONFIG) WORK_HOME=$(BLOCK_FLOW) NUM_CORES=$$(nproc)
 	cp $(BLOCK_FLOW)/results/xl12/rowcells/base/6_final.odb $(BLOCK_FLOW)/results/xl12/rowcells/base/6_final.gds $(BLOCK)/
+	$(PYTHON) -m exlatt.block_marks flow/blocks/rowcells/rowcells.v $(BLOCK_FLOW)/results/xl12/rowcells/base/6_final.v
 
 # committed views are copies of the built ones; signoff's rebuilt check compares them
 refresh: views

@@ -52,7 +52,7 @@ pin capacitance        charge delivered by the input source over the window of e
                        divided by the supply, at 0.15 ns and 0.5 fF
 =====================  ===================================================================
 
-Each edge has a window of 0.3 ns, twice the input transition and 40 kohm times the load, before
+Each edge has a window of 0.5 ns, twice the input transition and 40 kohm times the load, before
 the next edge starts. The output must be within 2 % of its rail at the end of the window.
 
 Latches
@@ -154,11 +154,15 @@ and the enable energy of CLK at one grid point with decks written apart that tak
 measurements, and the capacitance of X and F with small-signal runs at both rails, between which
 the charge over the full swing must lie.
 
-The head's leakage is below what the operating point resolves. Source, drain and bulk of both
-pfets are at VPWR in every driven state, and the figures come out near the supply times 2^-57 A.
-Signoff's comparison of leakage states meets this roundoff, so it stands on ``signoff/pending`` with
-a ``tool:`` reason, and ``tests/test_head.py`` holds every state of the head below 1 fW instead.
+The leakage of the head and of the ties is below what the operating point resolves. Source,
+drain and bulk of both pfets of the head are at VPWR in every driven state, and no device of a tie
+has a bias across it once its inner node has settled, so the supply current comes out as a few
+1e-18 A of either sign (the supply times 2^-57 A for the head). A supply current under 1 fA
+(``LEAKAGE_FLOOR`` of ``exlatt/characterize/cell.py``) is therefore written as no leakage. Signoff's
+comparison of leakage states meets this roundoff where its own run gives a nonzero figure, so
+those states stand on ``signoff/pending`` with a ``tool:`` reason, and ``tests/test_head.py``
+holds every state of the head below 1 fW instead.
 
 VPWR of the foot reaches no device of its extracted netlist, only the nwell. Its supply current
 must then be exactly zero in every state, and the leakage is written as 0. For any other cell, a
-supply current that does not flow into the cell stops the characterisation.
+supply current of 1 fA or more that does not flow into the cell stops the characterisation.

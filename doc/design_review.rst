@@ -68,8 +68,12 @@ K4). Where the part that a finding concerns is not built yet, the row of
        so xl_buf_4 and xl_clkbuf_2 would vanish from the routed block.
      - high
      - Every instance and signal net of the block is marked dont_touch before floorplanning.
-     - signoff ``routed`` (``flow/blocks/rowcells/dont_touch.tcl``); the flow's repair steps are
-       off until the library has a buffer (``plan:routed:repair_steps``)
+       The clock sinks are released for ``clock_tree_synthesis`` alone, which cannot rewire a
+       dont_touch clock pin.
+     - signoff ``routed`` with the flow's repair steps and clock tree on
+       (``flow/blocks/rowcells/dont_touch.tcl``, ``clock_sinks.tcl``), and
+       ``python3 -m exlatt.block_marks`` in ``make block``: 44 of 44 instances of the netlist kept
+       with their cells, 3 xl_clkbuf_2 added by the clock tree
    * - R7
      - The flat ROM array costs about 250 CPU-s for 64 ns at ss, so stepping every vector and
        characterising CLK to Q does not fit in CI.
@@ -199,14 +203,21 @@ K4). Where the part that a finding concerns is not built yet, the row of
      - high
      - Weak pfets are drawn and swept only at sizes where the model holds. The keeper sweep runs
        L from 0.7 um to 6 um at W = 0.42 um, since from about 7 um the same model stops on a
-       negative Pclm. The head's page takes the intermediate length at W = 0.48 um.
+       negative Pclm. The head's page takes the intermediate length at W = 0.48 um. The row
+       cells draw pfet_01v8_hvt at L = 0.15 um and W = 0.48 um (tielo), 0.64 um (latch, and2),
+       1.0, 1.3 and 1.6 um, and the keeper at W = 0.42 um and L = 1.0 um.
      - ``tests/test_pfet_models.py`` on every drawn and swept size at the sign-off and spread
-       corners, which requires W = 0.42 um at L = 0.4, 0.5 and 8 um to fail at ss; the one miss,
-       pfet_01v8 at W = 1.0 um and L = 0.15 um at ff, is listed (``plan:models:pfet_01v8_ff``)
+       corners, which requires W = 0.42 um at L = 0.4, 0.5 and 8 um to fail at ss; the misses,
+       pfet_01v8 at W = 1.0 um and pfet_01v8_hvt at W = 1.0, 1.3 and 1.6 um, all at L = 0.15 um and
+       ff, are listed (``plan:models:pfet_ff``)
    * - K4
      - Halving or doubling either device of the inverter moves its switching point by only 3 to
        5 %, so a hand calculation of the switching point cannot catch a factor of 2.
      - medium
      - The switching point is compared with a second simulation, and each device's strength
        with a hand figure on its own.
-     - not built yet, with the driver-row cells (``plan:cell:xl_inv_4``)
+     - ``tests/test_inverter_switching.py``: the switching point of xl_inv_1 with its hvt pfet
+       by the benches' DC sweep (0.7972 V tt, 0.7331 V ss) against the crossing of the two drain
+       currents simulated alone, within 5 mV (they agree within 1 uV); each device's on
+       resistance against a hand figure from its own bin within 30 % (hand over simulated 0.75
+       to 0.90), which the hand figures at W/2 and 2W miss in both directions

@@ -36,37 +36,59 @@ leaves the ends of every other row a whole tap spacing from a tap. Each row gets
 Block
 -----
 
-``flow/blocks/rowcells/rowcells.v`` is a structural netlist, so synthesis is skipped. It holds
-four chains of six xl_inv_1 between its pins, the middle two crossing over at their third stage,
-two chains of two xl_latq_1 on one enable pin ``g``, with an xl_inv_1 between the latches of
-each chain, and two xl_head_x1 on one clock pin ``clk``, each with an xl_inv_1 on X whose output
-drives the head's KB and a block pin, as the output inverter of a gate does. Two xl_foot_x1 share
-a clock pin ``fclk`` of their own, and each drives a block pin from F, where a gate has the bottom
-plate of its lattice. Every cell with logic that joins the library gets a chain of its own. The
-block has no clock tree, so ``g``, ``clk`` and ``fclk`` are timed like the other inputs, against
-the virtual clock.
+``flow/blocks/rowcells/rowcells.v`` is a structural netlist, so synthesis is skipped. It uses
+every row cell with logic:
+
+=============================  ==============================================================
+Cells                          Use
+=============================  ==============================================================
+xl_inv_1                       four chains of six between pins, the middle two crossing over at
+                               their third stage
+xl_clkbuf_2, xl_latq_1         the clock pin ``clk`` through xl_clkbuf_2 enables two chains of
+                               two latches, with an xl_inv_1 between the latches of each chain
+xl_buf_4, xl_head_x1           the pin ``hclk`` through xl_buf_4 clocks two heads, each with an
+                               xl_inv_1 on X whose output drives the head's KB and a pin, as
+                               the output inverter of a gate does
+xl_foot_x1                     two feet on the pin ``fclk``, each driving a pin from F, where a
+                               gate has the bottom plate of its lattice
+xl_tiehi, xl_and2_1, xl_inv_4  an AND of a pin and xl_tiehi, then xl_inv_4 and xl_buf_4 to a
+                               pin, as in the ROM's driver row, and an AND of a pin and xl_tielo
+=============================  ==============================================================
+
+``flow/blocks/rowcells/constraint.sdc`` puts a clock of 10 ns on ``clk`` and times every other
+pin against it.
 
 Before floorplanning, every instance and every signal net is marked dont_touch, because the
 flow's timing-driven placement removes buffers and its repair steps resize, swap and buffer cells
 (design-review finding R6). The supply pins are joined first, since ``global_connect`` skips
-dont_touch instances.
+dont_touch instances. The flow's own steps then run as the platform sets them: the repair of tie
+fanout, the removal of buffers, the buffering of ports, timing-driven placement, ``repair_design``,
+clock-tree synthesis and ``repair_timing`` after it and after global routing. The buffers that
+they may insert are xl_buf_4 and xl_clkbuf_2, and the clock tree's buffer is xl_clkbuf_2
+(``flow/platform/config.mk``).
 
-The library has no buffer cell yet, and OpenROAD's resizer refuses to start without one. The
-block therefore replaces the repair steps and clock-tree synthesis with notes
-(``flow/blocks/rowcells/no_resizer.tcl``) and turns timing-driven placement off. This stays on
-``signoff/pending`` until xl_buf_4 and xl_clkbuf_2 exist. Antenna repair is off too, because the
-library has no antenna diode, and signoff does not check antennas on a cell library.
+OpenROAD's ``clock_tree_synthesis`` cannot rewire the clock pin of a dont_touch instance (it
+stops on ODB-0370), so ``flow/blocks/rowcells/clock_sinks.tcl`` releases the clock sinks (the
+four latches) and their net for that one command, and marks them again as soon as it returns.
+``make block`` then runs ``python3 -m exlatt.block_marks``, which compares the instances of the
+final netlist with those of ``rowcells.v`` and fails where one is missing or has another cell.
+Antenna repair is off, because the library has no antenna diode, and signoff does not check
+antennas on a cell library.
 
 =========================  ==============================================================
 Figure                     Value
 =========================  ==============================================================
-instances                  222 (28 xl_inv_1, 4 xl_latq_1, 2 xl_head_x1, 2 xl_foot_x1, 6 xl_tap,
-                           180 xl_fill)
-die                        41.445 x 41.445 um
-core                       24.84 x 24.48 um (6 rows of 54 sites)
-core utilisation           42.6 % with the cells of the netlist, 44.4 % with taps
+instances                  61: the 44 of the netlist (28 xl_inv_1, 4 xl_latq_1, 2 xl_head_x1,
+                           2 xl_foot_x1, 2 xl_and2_1, 2 xl_buf_4, and one each of xl_inv_4,
+                           xl_clkbuf_2, xl_tiehi and xl_tielo), 3 xl_clkbuf_2 of the clock
+                           tree and 14 xl_tap; 221 xl_fill besides
+kept by the flow           44 of 44 instances of the netlist, each with its own cell
+die                        45.14 x 45.14 um
+core                       28.52 x 28.56 um (7 rows of 62 sites), 814.5 um^2
+cell area                  399.8 um^2 with taps, a utilisation of 49.1 %
 detailed-route violations  0
 =========================  ==============================================================
 
-The figures come from ``make block`` under ``taskset -c 4-7`` on the working tree of commit
-c53baf9, read from the flow's routing log and its final database. The flow took 62 s there.
+The figures come from ``make block`` on the working tree of the driver-row change, read from the
+flow's final report (``6_report.json``), its routing log and the output of
+``python3 -m exlatt.block_marks``.

@@ -227,6 +227,62 @@ foot_r_on             0.840       1.371       kohm
 
 At ss the foot takes 4.6 % of the rated path's 30 kohm, less than half of its share.
 
+Rows with high-threshold row cells
+----------------------------------
+
+Every pfet of the row cells but the head's precharge device became pfet_01v8_hvt, and the head's
+keeper gate moved 0.17 um to the right to keep its hvtp edge on a site boundary. The switching
+point of xl_inv_1 fell from 0.863 to 0.797 V at tt and from 0.813 to 0.733 V at ss, so every row
+judged against it moved. The rows that moved are given here, from ``signoff run`` on the working
+tree of commit 44d33ac with the driver-row change; the tables of the sections above keep the runs
+that they name.
+
+======================  ==========  ==========  ==========  ==========  =====
+Row                     Before      Before      After       After       Unit
+                        tt          ss          tt          ss
+======================  ==========  ==========  ==========  ==========  =====
+contention_margin       0.702       0.663       0.637       0.584       V
+gate_paper_contention   0.716       0.676       0.651       0.596       V
+gate_paper_evaluation   0.806       1.533       0.928       1.782       ns
+gate_paper_sharing      0.648       0.419       0.677       0.476       V
+gate_paper_recovery     98.68       94.34       98.63       94.03       %
+gate_paper_noise        9.541       8.369       10.32       9.443       fC
+capture_setup           3.080       2.292       2.922       1.970       ns
+capture_hold            0.276       0.391       0.329       0.406       ns
+slice_paper_clk_high    0.920       1.708       1.078       2.029       ns
+setup_check             0           0           4           0
+slice_paper_clk_low     0.25        0.30        0.20        0.30        ns
+======================  ==========  ==========  ==========  ==========  =====
+
+X in contention is unchanged (0.160 V at tt and 0.149 V at ss on the head's chain), so the
+contention rows lose exactly the fall of the switching point, as the design review's check of the
+change found. The evaluation is slower, because Y rises through the output inverter's hvt pfet.
+``setup_check`` fails at tt: the CLK low sweep's one-bit pairs now pass at 0.2 ns, while the walk
+of every one-bit change at 0 ns of setup and 0.2 ns of CLK low reads 1 for f = 0 at four accesses.
+The walk holds at 0.25 ns, the figure before the change. The miss is listed on ``signoff/pending``
+(``exlatt:spec:setup_check``).
+
+Clock buffer
+------------
+
+``xl_clkbuf_2`` drives the clock of the ROM's slices, so the delays of its two edges are held
+within a stated ratio. ``benches/clkbuf.sp`` drives the extracted cell with ramps of 100 ps from
+rail to rail (60 ps from 20 % to 80 %) into 10 fF and prints the rise and fall delay from A to X at
+half the supply.
+
+====================  ===============================================  ========  =======
+Row                   Figure                                           Limit     Unit
+====================  ===============================================  ========  =======
+clkbuf_balance        slower over faster delay, A to X                 <= 1.2
+====================  ===============================================  ========  =======
+
+``make liberty`` runs ``python3 -m exlatt.characterize.balance`` on the libraries just written. It
+reads the row's limit and holds the A to X tables of the cell at every point with an input
+transition up to 0.15 ns (full swing, 90 ps from 20 % to 80 %) to the same ratio, and the build
+stops where one exceeds it. Past that transition the delays follow where the slow input crosses
+the first stage's switching point, as they do in sky130_fd_sc_hd__clkbuf_2 (1.67 at tt at its
+slowest ramp and least load).
+
 Footed dynamic gate of the paper's function
 -------------------------------------------
 
@@ -414,10 +470,21 @@ L = 0.4 um and 7.628 uA at L = 0.7 um. At L = 0.5 um the parameter check stops t
 same model stops on a negative Pclm. At W = 0.48 um it gives 14.67 uA at L = 0.4 um and 11.62 uA
 at L = 0.5 um. ``tests/test_pfet_models.py`` requires W = 0.42 um at L = 0.4, 0.5 and 8 um to fail
 at ss, and W = 0.48 um at the same lengths to hold. Every drawn and swept size holds at every
-corner but one. At ff_025C_1v80 the pfet_01v8 at W = 1.0 um and L = 0.15 um gives 194.3 uA, and
-198.8 uA at L = 0.1575 um inside the same model bin. That size is the precharge device and the
-output pfet of the inverter and the latch. It is listed as a miss (``plan:models:pfet_01v8_ff``),
-and the size stays, because the sign-off corners hold.
+corner but ff_025C_1v80, where four sizes at L = 0.15 um give more current at L = 0.1575 um inside
+the same model bin:
+
+=====================  ========  ====================  =====================  ==========================================
+Device                 W (um)    I at L = 0.15 (uA)    I at L = 0.1575 (uA)   Drawn in
+=====================  ========  ====================  =====================  ==========================================
+pfet_01v8              1.0       194.3                 198.8                  precharge of xl_head_x1
+pfet_01v8_hvt          1.0       142.4                 152.4                  xl_inv_1, xl_inv_4, xl_buf_4, xl_clkbuf_2,
+                                                                              xl_and2_1, xl_tiehi, output of xl_latq_1
+pfet_01v8_hvt          1.3       185.1                 196.5                  output stage of xl_clkbuf_2
+pfet_01v8_hvt          1.6       227.4                 240.6                  input stage of xl_clkbuf_2
+=====================  ========  ====================  =====================  ==========================================
+
+Every pfet_01v8_hvt at L = 0.15 um from W = 0.8 um up behaves so at ff. The four sizes are listed
+as misses (``plan:models:pfet_ff``), and they stay, because the sign-off corners hold.
 
 One-bit slice of the paper's function
 -------------------------------------

@@ -22,6 +22,8 @@ LICON_POLY_ENCLOSURE = 0.05  # licon.8
 LICON_POLY_ENCLOSURE_END = 0.08  # licon.8a
 LICON_GATE_SPACE = 0.055  # licon.11
 POLY_LICON_DIFF_SPACE = 0.19  # licon.14
+# licon.9 (0.11 to psdm) with psdm.5a, as Magic's deck checks it; the KLayout deck leaves licon.9 out
+POLY_LICON_PDIFF_SPACE = 0.235
 POLY_LICON_NPC_ENCLOSURE = 0.1  # licon.15
 
 # npc

@@ -53,7 +53,7 @@ MACRO xl_gate_paper
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 2.83 7.175 5.47 7.44 ;
+        RECT 3.29 7.175 5.47 7.44 ;
     END
   END Y
   PIN VPWR
@@ -97,12 +97,12 @@ MACRO xl_gate_paper
       RECT 2.035 4.165 2.205 5.985 ;
       RECT 2.465 0.77 2.635 3.185 ;
       RECT 2.465 4.975 2.635 6.715 ;
-      RECT 2.82 7.225 3.16 7.395 ;
+      RECT 3.28 7.225 3.62 7.395 ;
       RECT 3.365 1.64 3.625 1.97 ;
       RECT 3.415 0.085 3.585 1.44 ;
       RECT 3.415 2.175 3.585 3.995 ;
-      RECT 3.825 4.165 3.995 5.935 ;
       RECT 3.845 0.77 4.015 3.185 ;
+      RECT 3.995 4.165 4.165 5.935 ;
       RECT 4.745 1.7 5.005 2.04 ;
       RECT 4.745 6.19 5.005 6.52 ;
       RECT 4.795 0.085 4.965 1.435 ;

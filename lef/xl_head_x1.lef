@@ -22,7 +22,7 @@ MACRO xl_head_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.98 0.765 1.32 0.935 ;
+        RECT 1.44 0.765 1.78 0.935 ;
     END
   END KB
   PIN X
@@ -54,7 +54,7 @@ MACRO xl_head_x1
       RECT 0 -0.085 2.76 0.085 ;
       RECT 0 3.995 2.76 4.165 ;
       RECT 0.195 2.175 0.365 3.995 ;
-      RECT 1.985 2.225 2.155 3.995 ;
+      RECT 2.155 2.225 2.325 3.995 ;
   END
 END xl_head_x1
 

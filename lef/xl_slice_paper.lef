@@ -123,12 +123,12 @@ MACRO xl_slice_paper
       RECT 5.225 4.975 5.395 6.715 ;
       RECT 5.425 0.085 5.595 1.18 ;
       RECT 5.425 2.64 5.595 3.995 ;
-      RECT 5.58 7.225 5.92 7.395 ;
       RECT 5.855 0.85 6.025 3.31 ;
+      RECT 6.04 7.225 6.38 7.395 ;
       RECT 6.195 1.7 6.365 2.04 ;
       RECT 6.415 0.085 6.585 1.465 ;
       RECT 6.415 2.29 6.585 3.995 ;
-      RECT 6.585 4.165 6.755 5.935 ;
+      RECT 6.755 4.165 6.925 5.935 ;
       RECT 6.845 0.795 7.015 3.3 ;
       RECT 7.015 1.785 7.215 1.955 ;
       RECT 7.505 1.7 7.765 2.04 ;
@@ -167,7 +167,7 @@ MACRO xl_slice_paper
       RECT 4.67 7.18 4.99 7.44 ;
       RECT 4.835 1.755 6.425 1.985 ;
       RECT 5.15 6.18 9.13 6.44 ;
-      RECT 5.59 7.175 8.23 7.44 ;
+      RECT 6.05 7.175 8.23 7.44 ;
       RECT 7.43 1.825 7.75 2.085 ;
       RECT 7.91 1.725 9.13 1.985 ;
       RECT 9.54 6.72 13.46 7.92 ;

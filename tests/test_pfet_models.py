@@ -11,6 +11,12 @@ SIZES = pfet_models.project_sizes()
 KNOWN_MISSES = {
     ("ff_025C_1v80", (SVT, 1.0, 0.15)):
         "the kit's ff model of pfet_01v8 at W 1 um gives 198.8 uA at L 0.1575 um against 194.3 uA at L 0.15 um",
+    ("ff_025C_1v80", (HVT, 1.0, 0.15)):
+        "the kit's ff model of pfet_01v8_hvt at W 1 um gives 152.4 uA at L 0.1575 um against 142.4 uA at L 0.15 um",
+    ("ff_025C_1v80", (HVT, 1.3, 0.15)):
+        "the kit's ff model of pfet_01v8_hvt at W 1.3 um gives 196.5 uA at L 0.1575 um against 185.1 uA at L 0.15 um",
+    ("ff_025C_1v80", (HVT, 1.6, 0.15)):
+        "the kit's ff model of pfet_01v8_hvt at W 1.6 um gives 240.6 uA at L 0.1575 um against 227.4 uA at L 0.15 um",
 }
 
 
@@ -38,7 +44,7 @@ def test_corners():
 
 
 def test_project_sizes():
-    assert {(SVT, 1.0, 0.15), (SVT, 0.64, 0.15), (HVT, 0.42, 1.0)} <= set(SIZES)
+    assert {(SVT, 1.0, 0.15), (HVT, 1.0, 0.15), (HVT, 0.64, 0.15), (HVT, 0.42, 1.0)} <= set(SIZES)
     assert {(HVT, 0.42, length) for length in (0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0)} <= set(SIZES)
 
 

@@ -13,7 +13,7 @@ module xl_foot_x1 (
 
   specify
     // xl12_tt_025C_1v80 the enable arcs' delay tables at the middle input transition (0.15 ns)
-    // and at the load nearest 4 xl_inv_1 inputs (0.008 pF for 0.01 pF)
+    // and at the load nearest 4 xl_inv_1 inputs (0.008 pF for 0.00968 pF)
     // each enable delay stands for every edge of its path, as the model gives no disable delay
     (CLK => F) = 0.050;
   endspecify

@@ -14,9 +14,9 @@ module xl_head_x1 (
 
   specify
     // xl12_tt_025C_1v80 the enable arcs' delay tables at the middle input transition (0.15 ns)
-    // and at the load nearest 4 xl_inv_1 inputs (0.008 pF for 0.01 pF)
+    // and at the load nearest 4 xl_inv_1 inputs (0.008 pF for 0.00968 pF)
     // each enable delay stands for every edge of its path, as the model gives no disable delay
-    (CLK => X) = 0.087;
-    (KB => X) = 0.988;
+    (CLK => X) = 0.088;
+    (KB => X) = 0.992;
   endspecify
 endmodule

@@ -13,7 +13,7 @@ module xl_inv_1 (
 
   specify
     // xl12_tt_025C_1v80 cell_rise and cell_fall at the middle input transition (0.15 ns)
-    // and at the load nearest 4 xl_inv_1 inputs (0.008 pF for 0.01 pF)
-    (A => Y) = (0.092, 0.068);
+    // and at the load nearest 4 xl_inv_1 inputs (0.008 pF for 0.00968 pF)
+    (A => Y) = (0.117, 0.068);
   endspecify
 endmodule

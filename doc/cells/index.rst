@@ -10,6 +10,12 @@ Each page is generated from the Liberty at tt and ss, the LEF and the layout.
 
    xl_switch4
    xl_inv_1
+   xl_inv_4
+   xl_buf_4
+   xl_clkbuf_2
+   xl_and2_1
+   xl_tiehi
+   xl_tielo
    xl_latq_1
    xl_head_x1
    xl_foot_x1

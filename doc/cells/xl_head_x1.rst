@@ -17,9 +17,9 @@ Pins
 ====  =========  =====  =========  =========
 Pin   Direction  Layer  C tt (fF)  C ss (fF)
 ====  =========  =====  =========  =========
-CLK   input      li1    1.50       1.50
-KB    input      li1    2.69       2.60
-X     output     li1    0.847      0.899
+CLK   input      li1    1.49       1.48
+KB    input      li1    2.66       2.57
+X     output     li1    0.906      0.966
 VPWR  inout      met1
 VGND  inout      met1
 ====  =========  =====  =========  =========
@@ -44,23 +44,23 @@ sum of its rise and fall energy. Where an arc has several timing or power groups
 is given. The energy of an input alone is that of its edges while no output switches. Leakage is the
 mean over the input states.
 
-==========================================  ====  =========  =========
-Figure                                      Unit  tt         ss
-==========================================  ====  =========  =========
-CLK to X, rise delay                        ps    86.3       105
-CLK to X, rise transition                   ps    91.3       115
-CLK to X, internal energy, rise             fJ    4.49       3.54
-CLK to X, disable delay                     ps    -23.8      -24.1
-KB to X, rise delay                         ps    1163       1886
-KB to X, rise transition                    ps    1348       2201
-KB to X, internal energy, rise              fJ    7.87       6.00
-KB to X, disable delay                      ps    9.37       24.4
-CLK alone, internal energy, rise plus fall  fJ    -0.00844   -0.00565
-KB alone, internal energy, rise plus fall   fJ    -0.0383    -0.0541
-CLK capacitance                             fF    1.50       1.50
-KB capacitance                              fF    2.69       2.60
-Leakage, mean over input states             pW    0.0000187  0.0000583
-==========================================  ====  =========  =========
+==========================================  ====  ========  ========
+Figure                                      Unit  tt        ss
+==========================================  ====  ========  ========
+CLK to X, rise delay                        ps    86.6      106
+CLK to X, rise transition                   ps    91.7      116
+CLK to X, internal energy, rise             fJ    4.47      3.52
+CLK to X, disable delay                     ps    -23.8     -24.1
+KB to X, rise delay                         ps    1167      1893
+KB to X, rise transition                    ps    1355      2214
+KB to X, internal energy, rise              fJ    7.81      5.96
+KB to X, disable delay                      ps    8.70      22.6
+CLK alone, internal energy, rise plus fall  fJ    -0.00808  -0.00541
+KB alone, internal energy, rise plus fall   fJ    -0.0388   -0.0534
+CLK capacitance                             fF    1.49      1.48
+KB capacitance                              fF    2.66      2.57
+Leakage, mean over input states             pW    0         0
+==========================================  ====  ========  ========
 
 Specification
 -------------

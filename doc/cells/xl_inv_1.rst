@@ -17,7 +17,7 @@ Pins
 ====  =========  =====  =========  =========
 Pin   Direction  Layer  C tt (fF)  C ss (fF)
 ====  =========  =====  =========  =========
-A     input      li1    2.51       2.47
+A     input      li1    2.42       2.37
 Y     output     li1
 VPWR  inout      met1
 VGND  inout      met1
@@ -47,11 +47,11 @@ Leakage is the mean over the input states.
 =======================================  ====  ====  ====  ========  ========
 Figure                                   Unit  tt    ss    inv_1 tt  inv_1 ss
 =======================================  ====  ====  ====  ========  ========
-A to Y, rise delay                       ps    91.4  113   96.1      135
-A to Y, fall delay                       ps    63.2  88.0  65.7      109
-A to Y, rise transition                  ps    94.4  120   92.1      139
-A to Y, fall transition                  ps    51.6  75.5  51.7      96.7
-A to Y, internal energy, rise plus fall  fJ    6.18  5.30  5.75      5.25
-A capacitance                            fF    2.51  2.47  2.30      2.24
-Leakage, mean over input states          pW    256   1417  5.33      4026
+A to Y, rise delay                       ps    118   157   96.1      135
+A to Y, fall delay                       ps    63.2  87.8  65.7      109
+A to Y, rise transition                  ps    119   165   92.1      139
+A to Y, fall transition                  ps    51.7  75.7  51.7      96.7
+A to Y, internal energy, rise plus fall  fJ    6.20  5.31  5.75      5.25
+A capacitance                            fF    2.42  2.37  2.30      2.24
+Leakage, mean over input states          pW    4.70  7.84  5.33      4026
 =======================================  ====  ====  ====  ========  ========

@@ -23,8 +23,8 @@ Pins
 ====  =========  =====  =========  =========
 Pin   Direction  Layer  C tt (fF)  C ss (fF)
 ====  =========  =====  =========  =========
-D     input      li1    1.87       1.83
-G     input      li1    3.58       3.55
+D     input      li1    1.82       1.77
+G     input      li1    3.50       3.44
 Q     output     li1
 VPWR  inout      met1
 VGND  inout      met1
@@ -57,23 +57,23 @@ the inputs and of IQ.
 ========================================  ====  =====  =====  ==========  ==========
 Figure                                    Unit  tt     ss     dlxtp_1 tt  dlxtp_1 ss
 ========================================  ====  =====  =====  ==========  ==========
-D to Q, rise delay                        ps    190    299    373         739
-D to Q, fall delay                        ps    257    367    259         491
-D to Q, rise transition                   ps    105    144    106         172
-D to Q, fall transition                   ps    84.9   124    57.1        106
-D to Q, internal energy, rise plus fall   fJ    40.8   32.7   41.0        33.3
-G to Q, rise delay                        ps    178    273    356         710
-G to Q, fall delay                        ps    272    399    301         580
-G to Q, rise transition                   ps    104    144    106         172
-G to Q, fall transition                   ps    84.8   124    57.3        107
-G to Q, internal energy, rise plus fall   fJ    37.6   30.5   39.4        32.1
-D alone, internal energy, rise plus fall  fJ    0.115  0.107  9.86        8.12
-G alone, internal energy, rise plus fall  fJ    10.2   8.38   26.6        21.3
-D setup to G falling, D rising            ps    130    209    194         432
-D setup to G falling, D falling           ps    153    224    35.9        79.8
-D hold to G falling, D rising             ps    -109   -170   -182        -401
-D hold to G falling, D falling            ps    -115   -165   -24.7       -55.7
-D capacitance                             fF    1.87   1.83   1.77        1.66
-G capacitance                             fF    3.58   3.55   1.75        1.64
-Leakage, mean over input states           pW    522    3392   7.93        12663
+D to Q, rise delay                        ps    217    350    373         739
+D to Q, fall delay                        ps    314    474    259         491
+D to Q, rise transition                   ps    130    186    106         172
+D to Q, fall transition                   ps    93.2   139    57.1        106
+D to Q, internal energy, rise plus fall   fJ    40.0   31.8   41.0        33.3
+G to Q, rise delay                        ps    206    327    356         710
+G to Q, fall delay                        ps    321    497    301         580
+G to Q, rise transition                   ps    130    186    106         172
+G to Q, fall transition                   ps    93.1   139    57.3        107
+G to Q, internal energy, rise plus fall   fJ    37.3   30.2   39.4        32.1
+D alone, internal energy, rise plus fall  fJ    0.113  0.110  9.86        8.12
+G alone, internal energy, rise plus fall  fJ    10.0   8.28   26.6        21.3
+D setup to G falling, D rising            ps    132    214    194         432
+D setup to G falling, D falling           ps    192    305    35.9        79.8
+D hold to G falling, D rising             ps    -113   -182   -182        -401
+D hold to G falling, D falling            ps    -145   -227   -24.7       -55.7
+D capacitance                             fF    1.82   1.77   1.77        1.66
+G capacitance                             fF    3.50   3.44   1.75        1.64
+Leakage, mean over input states           pW    26.1   29.6   7.93        12663
 ========================================  ====  =====  =====  ==========  ==========

@@ -22,9 +22,12 @@ def head_x1(layout):
     clock_gate = template.snap(supply_left + HALF + rules.LICON_GATE_SPACE)
     x_column = template.snap(clock_gate + GATE_LENGTH + rules.LICON_GATE_SPACE + HALF)
 
-    # hvtp keeps its spacing to the plain precharge gate as well as its enclosure of the keeper gate
-    keeper_gate = template.snap(max(x_column + HALF + rules.LICON_GATE_SPACE,
-                                    clock_gate + GATE_LENGTH + rules.HVTP_GATE_SPACE + rules.HVTP_GATE_ENCLOSURE))
+    # hvtp keeps its spacing to the plain precharge gate as well as its enclosure of the keeper gate. Its left
+    # edge sits on a site boundary, since the rows above and below put theirs on every boundary, and an edge
+    # between them would come under the hvtp spacing there
+    clear = (clock_gate + GATE_LENGTH + rules.HVTP_GATE_SPACE) / template.SITE_WIDTH
+    hvtp_left = template.snap(template.SITE_WIDTH * math.ceil(clear - 1e-6))
+    keeper_gate = template.snap(max(x_column + HALF + rules.LICON_GATE_SPACE, hvtp_left + rules.HVTP_GATE_ENCLOSURE))
     keeper_end = template.snap(keeper_gate + KEEPER_LENGTH)
     supply_right = template.snap(keeper_end + rules.LICON_GATE_SPACE + HALF)
     diff_right = template.snap(supply_right + HALF + rules.LICON_DIFF_ENCLOSURE_END)
@@ -44,9 +47,8 @@ def head_x1(layout):
     draw.box(cell, layers.DIFF, template.DIFF_SIDE_MARGIN, bottom, step, precharge_top)
     draw.box(cell, layers.DIFF, step, bottom, diff_right, keeper_top)
 
-    # keeper threshold implant
-    draw.box(cell, layers.HVTP, keeper_gate - rules.HVTP_GATE_ENCLOSURE, template.snap(bottom - rules.HVTP_GATE_ENCLOSURE),
-             keeper_end + rules.HVTP_GATE_ENCLOSURE, template.snap(keeper_top + rules.HVTP_GATE_ENCLOSURE))
+    # the keeper's hvtp runs on to the right edge, where a neighbour's would otherwise start under the hvtp spacing
+    draw.hvtp(cell, template.snap(keeper_gate - rules.HVTP_GATE_ENCLOSURE), width)
 
     # supplies up to the rail
     for x, top in ((supply_left, precharge_top), (supply_right, keeper_top)):

@@ -53,6 +53,7 @@ def latq_1(layout):
     width = template.SITE_WIDTH * math.ceil((right_end + template.DIFF_SIDE_MARGIN) / template.SITE_WIDTH - 1e-6)
     width = template.snap(width)
     draw.row_frame(cell, width)
+    draw.hvtp(cell, 0, width)
 
     # G contact below the nmos, clear of a neighbour's npc
     g_x = template.snap(draw.NPC_SIDE_MARGIN + rules.POLY_LICON_NPC_ENCLOSURE + HALF)

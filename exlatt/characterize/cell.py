@@ -22,11 +22,16 @@ SLEW_DERATE = SLEW_HIGH - SLEW_LOW
 CAPACITANCE_POINT = (2, 0)
 
 # window after each input edge, before the next one: time for a weak pull-up to charge the load
-SETTLE_BASE = 0.3e-9
+SETTLE_BASE = 0.5e-9
 SETTLE_OHMS = 40e3
 SETTLED_SHARE = 0.02
 
 SPICE_OPTIONS = "method=gear reltol=1e-4"
+
+# A supply current under this is the operating point's roundoff, not leakage: where no device has a bias across
+# it, as in a tie or a head with every terminal at VPWR, the solution gives a few 1e-18 A of either sign. It is
+# written as no leakage at all; any larger current must flow into the cell.
+LEAKAGE_FLOOR = 1e-15
 
 
 class CharacterizeError(Exception):
@@ -54,6 +59,16 @@ class Result:
     devices: int
     constraints: list = dataclasses.field(default_factory=list)
     pin_power: dict = dataclasses.field(default_factory=dict)     # pin -> (rise, fall) energy by transition, pJ
+
+
+def supply_leakage(current, vdd):
+    """Leakage power from the current in the supply source, which is negative while the cell draws it."""
+    if abs(current) < LEAKAGE_FLOOR:
+        return 0.0
+    power = -current * vdd
+    if not power > 0:
+        raise measure.MeasureError(f"supply current {current:.4g} A does not flow into the cell")
+    return power
 
 
 def settle_time(slew, load):
@@ -211,9 +226,10 @@ def characterize(spec, cell, corner, netlist, folder):
             continue
         if label not in echoed:
             raise fail(f"leakage {logic.when(key) or 'state'}", "no figure in the log")
-        power = -echoed[label] * corner.vdd
-        if not power > 0:
-            raise fail(f"leakage {logic.when(key)}", f"supply current {echoed[label]:.4g} A does not flow into the cell")
+        try:
+            power = supply_leakage(echoed[label], corner.vdd)
+        except measure.MeasureError as error:
+            raise fail(f"leakage {logic.when(key)}", error) from None
         leak_power[key] = power
         leakage.append((logic.when(key), power * 1e9))
 

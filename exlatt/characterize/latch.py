@@ -318,9 +318,10 @@ def characterize(spec, cell, corner, netlist, folder, slews, loads):
         label = f"leak{index}"
         if label not in echoed:
             raise fail(f"leakage {condition}", "no figure in the log")
-        power = -echoed[label] * corner.vdd
-        if not power > 0:
-            raise fail(f"leakage {condition}", f"supply current {echoed[label]:.4g} A does not flow into the cell")
+        try:
+            power = characterised.supply_leakage(echoed[label], corner.vdd)
+        except measure.MeasureError as error:
+            raise fail(f"leakage {condition}", error) from None
         try:
             held(echoed.get(f"{label}_{output.lower()}"), state[2], corner.vdd)
         except measure.MeasureError as error:

@@ -282,8 +282,11 @@ def characterize(spec, cell, corner, netlist, folder, slews, loads):
             if power != 0:
                 raise fail(f"leakage {condition}", f"supply current {echoed[label]:.4g} A flows, where VPWR reaches no device")
             power = 0.0
-        elif not power > 0:
-            raise fail(f"leakage {condition}", f"supply current {echoed[label]:.4g} A does not flow into the cell")
+        else:
+            try:
+                power = characterised.supply_leakage(echoed[label], corner.vdd)
+            except measure.MeasureError as error:
+                raise fail(f"leakage {condition}", error) from None
         for output in outputs:
             if logic.evaluate(logic.parse(spec.three_state[output]), dict(state)):
                 continue

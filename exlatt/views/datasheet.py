@@ -30,6 +30,12 @@ LOAD = 0.01
 # nearest sky130_fd_sc_hd cell, and its names of pins that differ from ours
 KIT_CELLS = {
     "xl_inv_1": ("sky130_fd_sc_hd__inv_1", {}),
+    "xl_inv_4": ("sky130_fd_sc_hd__inv_4", {}),
+    "xl_buf_4": ("sky130_fd_sc_hd__buf_4", {}),
+    "xl_clkbuf_2": ("sky130_fd_sc_hd__clkbuf_2", {}),
+    "xl_and2_1": ("sky130_fd_sc_hd__and2_1", {}),
+    "xl_tiehi": ("sky130_fd_sc_hd__conb_1", {}),
+    "xl_tielo": ("sky130_fd_sc_hd__conb_1", {}),
     "xl_latq_1": ("sky130_fd_sc_hd__dlxtp_1", {"G": "GATE"}),
 }
 

@@ -33,6 +33,12 @@ export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 export FILL_CELLS ?= xl_fill
 export DONT_USE_CELLS ?= xl_tap
 
+# buffers, ties and the clock tree's buffer for the flow's own steps
+export MIN_BUF_CELL_AND_PORTS = xl_buf_4 A X
+export TIEHI_CELL_AND_PORT = xl_tiehi HI
+export TIELO_CELL_AND_PORT = xl_tielo LO
+export CTS_BUF_LIST ?= xl_clkbuf_2
+
 # place and route
 export PLACE_DENSITY ?= 0.60
 export MIN_ROUTING_LAYER ?= met1

@@ -1,4 +1,5 @@
-# the block has no clock of its own; a virtual one times the paths from pin to pin
-create_clock -name vclk -period 10
-set_input_delay 0 -clock vclk [all_inputs]
-set_output_delay 0 -clock vclk [all_outputs]
+# the latches' enable comes from clk through xl_clkbuf_2; every other pin is timed against the same clock
+create_clock -name clk -period 10 [get_ports clk]
+set inputs [delete_from_list [all_inputs] [get_ports clk]]
+set_input_delay 0 -clock clk $inputs
+set_output_delay 0 -clock clk [all_outputs]

@@ -10,5 +10,3 @@ foreach net [[ord::get_db_block] getNets] {
     $net setDoNotTouch 1
   }
 }
-
-source [file join [file dirname [info script]] no_resizer.tcl]

@@ -7,8 +7,10 @@ module rowcells (
     input  a3,
     input  d0,
     input  d1,
-    input  g,
+    input  a4,
+    input  a5,
     input  clk,
+    input  hclk,
     input  fclk,
     output y0,
     output y1,
@@ -19,7 +21,9 @@ module rowcells (
     output h0,
     output h1,
     output f0,
-    output f1
+    output f1,
+    output y4,
+    output y5
 );
 
   // xl_inv_1: four chains of six, the middle two crossing over at their third stage
@@ -56,8 +60,11 @@ module rowcells (
   xl_inv_1 inv3_5 (.A(n3_4), .Y(n3_5));
   xl_inv_1 inv3_6 (.A(n3_5), .Y(y3));
 
-  // xl_latq_1: two chains of two latches on one enable, with an inverter between them
-  wire l0_1, l0_2, l1_1, l1_2;
+  // xl_latq_1: two chains of two latches, with an inverter between them, enabled by the clock through
+  // xl_clkbuf_2
+  wire g, l0_1, l0_2, l1_1, l1_2;
+
+  xl_clkbuf_2 gbuf (.A(clk), .X(g));
 
   xl_latq_1 lat0_1 (.D(d0),   .G(g), .Q(l0_1));
   xl_inv_1  lnv0   (.A(l0_1), .Y(l0_2));
@@ -67,17 +74,32 @@ module rowcells (
   xl_inv_1  lnv1   (.A(l1_1), .Y(l1_2));
   xl_latq_1 lat1_2 (.D(l1_2), .G(g), .Q(q1));
 
-  // xl_head_x1: two heads on one clock, each with the output inverter that drives its keeper, as in a gate
-  wire x0, x1;
+  // xl_head_x1: two heads on one clock through xl_buf_4, each with the output inverter that drives its
+  // keeper, as in a gate
+  wire hclk_b, x0, x1;
 
-  xl_head_x1 head0 (.CLK(clk), .KB(h0), .X(x0));
+  xl_buf_4   hbuf  (.A(hclk), .X(hclk_b));
+
+  xl_head_x1 head0 (.CLK(hclk_b), .KB(h0), .X(x0));
   xl_inv_1   hnv0  (.A(x0),  .Y(h0));
 
-  xl_head_x1 head1 (.CLK(clk), .KB(h1), .X(x1));
+  xl_head_x1 head1 (.CLK(hclk_b), .KB(h1), .X(x1));
   xl_inv_1   hnv1  (.A(x1),  .Y(h1));
 
   // xl_foot_x1: two feet on one clock, each F on a pin of its own, where a gate has its lattice's bottom plate
   xl_foot_x1 foot0 (.CLK(fclk), .F(f0));
   xl_foot_x1 foot1 (.CLK(fclk), .F(f1));
+
+  // xl_and2_1 with one input on each tie, then xl_inv_4 and xl_buf_4, as the ROM's driver row has them
+  wire hi, lo, n4_1, n4_2;
+
+  xl_tiehi    tie0  (.HI(hi));
+  xl_tielo    tie1  (.LO(lo));
+
+  xl_and2_1   and0  (.A(a4),   .B(hi), .X(n4_1));
+  xl_inv_4    inv4  (.A(n4_1), .Y(n4_2));
+  xl_buf_4    buf4  (.A(n4_2), .X(y4));
+
+  xl_and2_1   and1  (.A(a5),   .B(lo), .X(y5));
 
 endmodule

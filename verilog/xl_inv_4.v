@@ -1,0 +1,19 @@
+// written by python3 -m exlatt.views.verilog
+`timescale 1ns / 1ps
+
+module xl_inv_4 (
+  input A,
+  output Y
+`ifdef USE_POWER_PINS
+  , inout VPWR
+  , inout VGND
+`endif
+);
+  assign Y = ~A;
+
+  specify
+    // xl12_tt_025C_1v80 cell_rise and cell_fall at the middle input transition (0.15 ns)
+    // and at the load nearest 4 xl_inv_1 inputs (0.008 pF for 0.00968 pF)
+    (A => Y) = (0.068, 0.037);
+  endspecify
+endmodule
