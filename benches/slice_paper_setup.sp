@@ -102,6 +102,8 @@ let low = 0
 let period = 0
 let access = 0
 let wanted = 0
+let raise = 0
+let clk_low_pairs = 0
 let setup_least = missed
 let clk_low_least = missed
 let errors = 65
@@ -186,43 +188,55 @@ if (point eq 0) | (point eq 5)
   let clk_low_least = missed
 end
 
-* walk at both figures
+* walk at both figures, CLK low raised until it passes
+let clk_low_pairs = clk_low_least
 if (setup_least lt missed) & (clk_low_least lt missed)
-  let low = clk_low_least
+  let low = clk_low_pairs
   if setup_least gt low
     let low = setup_least
   end
-  let period = low + 2.5e-9
-  let q_first = 1 - table[0]
-  alterparam walk = 1
-  alterparam clk_first = 0
-  alterparam rise = 0.5n
-  alterparam y_first = 0
-  alterparam q_first = $&q_first
-  alterparam lead = $&setup_least
-  alterparam clk_low = $&low
-  reset
-  let stop = 3.25e-9 + 64 * period
-  tran 10p $&stop
-  let half = v(vpwr)[0] / 2
-  let errors = 0
-  let access = 0
-  while access lt length(addresses)
-    let at = 3.2e-9 + access * period
-    let q_read = -2 * half
-    meas tran q_read find v(q) at=$&at
-    let wanted = table[addresses[access]]
-    if abs(q_read - 2 * half * wanted) ge half
-      let errors = errors + 1
+  let raise = 0
+  while raise le 4
+    let clk_low_least = low + raise * 0.05e-9
+    let period = clk_low_least + 2.5e-9
+    let q_first = 1 - table[0]
+    alterparam walk = 1
+    alterparam clk_first = 0
+    alterparam rise = 0.5n
+    alterparam y_first = 0
+    alterparam q_first = $&q_first
+    alterparam lead = $&setup_least
+    alterparam clk_low = $&clk_low_least
+    reset
+    let stop = 3.25e-9 + 64 * period
+    tran 10p $&stop
+    let half = v(vpwr)[0] / 2
+    let errors = 0
+    let access = 0
+    while access lt length(addresses)
+      let at = 3.2e-9 + access * period
+      let q_read = -2 * half
+      meas tran q_read find v(q) at=$&at
+      let wanted = table[addresses[access]]
+      if abs(q_read - 2 * half * wanted) ge half
+        let errors = errors + 1
+      end
+      let access = access + 1
     end
-    let access = access + 1
+    destroy all
+    if errors eq 0
+      break
+    end
+    let raise = raise + 1
   end
 end
 
 let setup_ns = setup_least * 1e9
 let clk_low_ns = clk_low_least * 1e9
+let pairs_clk_low_ns = clk_low_pairs * 1e9
 echo "setup_address_ns = $&setup_ns"
 echo "least_clk_low_ns = $&clk_low_ns"
+echo "pairs_clk_low_ns = $&pairs_clk_low_ns"
 echo "setup_check_errors = $&errors"
 .endc
 .end

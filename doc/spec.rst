@@ -252,15 +252,18 @@ capture_hold            0.276       0.391       0.329       0.406       ns
 slice_paper_clk_high    0.920       1.708       1.078       2.029       ns
 setup_check             0           0           4           0
 slice_paper_clk_low     0.25        0.30        0.20        0.30        ns
+(after the raise)       0.25        0.30        0.25        0.30        ns
 ======================  ==========  ==========  ==========  ==========  =====
 
 X in contention is unchanged (0.160 V at tt and 0.149 V at ss on the head's chain), so the
 contention rows lose exactly the fall of the switching point, as the design review's check of the
 change found. The evaluation is slower, because Y rises through the output inverter's hvt pfet.
-``setup_check`` fails at tt: the CLK low sweep's one-bit pairs now pass at 0.2 ns, while the walk
-of every one-bit change at 0 ns of setup and 0.2 ns of CLK low reads 1 for f = 0 at four accesses.
-The walk holds at 0.25 ns, the figure before the change. The miss is listed on ``signoff/pending``
-(``exlatt:spec:setup_check``).
+In that run ``setup_check`` failed at tt. The CLK low sweep's one-bit changes pass at 0.2 ns since
+the change, while the walk of every one-bit change at 0 ns of setup and 0.2 ns of CLK low reads 1
+for f = 0 at four accesses (0000 to 0001, 1000 to 1010, 1000 to 1001 and 1100 to 1101, each after
+an evaluation with f = 1). The walk now raises the CLK low until it passes (see One-bit slice of
+the paper's function), and ``signoff sim`` of the testbench gives 0.25 ns at tt after one raise and
+0.30 ns at ss with none, both with no wrong read, the figures of before the change.
 
 Clock buffer
 ------------
@@ -534,6 +537,11 @@ evaluation at the old address, moves the address as CLK falls, and shortens the 
 point of the CLK low sweep, gives 1e9 ns, so that its row fails. The figures found are then checked
 together by a walk of 65 accesses that makes every ordered one-bit change of the address once, with
 CLK low for the larger of the two figures and the address moving the least setup before CLK rises.
+Each figure can hold alone while the pair does not, because an address that moves as CLK rises
+finds X short of full after the least CLK low. Where the walk reads an access wrong, the CLK low
+is raised by 0.05 ns and the walk run again, at most four times. The row slice_paper_clk_low takes
+the CLK low of the last walk, and setup_check counts that walk's wrong reads. The CLK low that the
+one-bit changes alone give is printed as ``pairs_clk_low_ns``.
 Changes of two or more bits at once are neither swept nor walked. While several bits move, more
 literals can be on together than in any one-bit change, so the least setup for them is not
 measured.

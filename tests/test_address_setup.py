@@ -12,7 +12,7 @@ from exlatt.lattice import evaluate
 ROOT = Path(__file__).resolve().parents[1]
 GATE = slice.GATES["xl_slice_paper"]
 TABLE = evaluate.truth_table(GATE.matrix, GATE.names)
-FIGURES = ("setup_address_ns", "least_clk_low_ns", "setup_check_errors")
+FIGURES = ("setup_address_ns", "least_clk_low_ns", "pairs_clk_low_ns", "setup_check_errors")
 MISSED = address_setup.MISSED_NS
 
 # f = 0 at the end; f = 1 at the start but for 0101 and 0111, where both literals of c make a path
@@ -115,6 +115,9 @@ def test_sweeps_that_leave_no_room_are_refused():
         address_setup.deck(GATE, clk_low=(0.3, 0.05, 5))
     with pytest.raises(ValueError, match="not at CLK's rising edge"):
         address_setup.deck(GATE, setup=(0.3, 0.05, 8))
+    for raises in (-1, 1.5):
+        with pytest.raises(ValueError, match="not a count"):
+            address_setup.deck(GATE, raises=raises)
     with pytest.raises(slice.SliceError, match="no latch"):
         address_setup.deck(slice.GATES["xl_gate_paper"])
 
@@ -141,6 +144,7 @@ def test_a_sweep_without_an_edge_fails(tmp_path, sweep, settings):
     found = run(tmp_path, **sweeps)
     name = "setup_address_ns" if sweep == "setup" else "least_clk_low_ns"
     assert found[name] == MISSED
+    assert found["pairs_clk_low_ns"] == found["least_clk_low_ns"]
     assert found["setup_check_errors"] == len(address_setup.walk(4))
 
 
@@ -154,7 +158,7 @@ def test_a_setup_sweep_that_passes_at_the_clock_edge_gives_0(tmp_path):
 def test_a_read_past_the_end_of_the_run_fails(tmp_path):
     shorter = lambda deck: re.sub(r"(?m)^(    tran \S+ )\S+$", r"\g<1>2n", deck)
     found = run(tmp_path, edit=shorter, setup=(0.4, 0.04, 11), clk_low=(0.4, 0.04, 6))
-    assert found == {"setup_address_ns": MISSED, "least_clk_low_ns": MISSED,
+    assert found == {"setup_address_ns": MISSED, "least_clk_low_ns": MISSED, "pairs_clk_low_ns": MISSED,
                      "setup_check_errors": len(address_setup.walk(4))}
 
 
@@ -176,10 +180,30 @@ def test_the_walk_counts_every_wrong_read(tmp_path):
     assert found["setup_check_errors"] == address_setup.walk(4).count(15)
 
 
-def test_the_walk_catches_figures_that_fail_together(tmp_path):
+@pytest.mark.parametrize("late, raised", [(0.05, 0.3), (0.125, 0.35)])
+def test_the_walk_raises_clk_low_until_the_figures_hold_together(tmp_path, late, raised):
     # X needs most of the CLK low time to recharge, and an address that moves after CLK rises then finds it
     # short of full, so each figure holds alone and the pair does not
-    found = run(tmp_path, late=0.05, hold=0.38, precharge=0.23)
+    found = run(tmp_path, late=late, hold=0.38, precharge=0.23)
     assert found["setup_address_ns"] == pytest.approx(0)
-    assert found["least_clk_low_ns"] == pytest.approx(0.25)
-    assert found["setup_check_errors"] > 0
+    assert found["pairs_clk_low_ns"] == pytest.approx(0.25)
+    assert found["least_clk_low_ns"] == pytest.approx(raised)
+    assert found["setup_check_errors"] == 0
+
+
+@pytest.mark.parametrize("raises, least, passes", [(1, 0.3, False), (2, 0.35, True)])
+def test_a_walk_that_passes_one_step_past_the_last_raise_fails(tmp_path, raises, least, passes):
+    found = run(tmp_path, late=0.125, hold=0.38, precharge=0.23, raises=raises)
+    assert found["pairs_clk_low_ns"] == pytest.approx(0.25)
+    assert found["least_clk_low_ns"] == pytest.approx(least)
+    assert (found["setup_check_errors"] == 0) == passes
+
+
+def test_a_walk_that_no_raise_mends_gives_its_errors_at_the_last_clk_low(tmp_path):
+    # 0011 reads 0 on the stand-in, which no pair ends at, so the sweeps pass and every walk misreads it
+    wrong = list(TABLE)
+    wrong[3] = 0
+    found = run(tmp_path, table=wrong, setup=(0.4, 0.04, 11), clk_low=(0.4, 0.04, 6))
+    assert found["setup_check_errors"] == address_setup.walk(4).count(3) > 0
+    assert found["least_clk_low_ns"] == pytest.approx(
+        found["pairs_clk_low_ns"] + address_setup.CLK_LOW_RAISES * 0.04)

@@ -30,6 +30,10 @@ CLK_LOW_START_NS = 0.35
 CLK_LOW_STEP_NS = 0.05
 CLK_LOW_POINTS = 5
 
+# Each least figure may hold alone while the pair does not: an address that moves as CLK rises finds X short of
+# full after the least CLK low. The walk raises CLK low by a step until it passes, at most this many times.
+CLK_LOW_RAISES = 4
+
 # figure of a sweep that brackets no edge, so that the row fails
 MISSED_NS = 1e9
 
@@ -156,7 +160,7 @@ def sweep(name, mode, settings, rise_ns, stop_ns, read_ns, floor=False):
 
 
 def deck(gate, setup=(SETUP_START_NS, SETUP_STEP_NS, SETUP_POINTS),
-         clk_low=(CLK_LOW_START_NS, CLK_LOW_STEP_NS, CLK_LOW_POINTS)):
+         clk_low=(CLK_LOW_START_NS, CLK_LOW_STEP_NS, CLK_LOW_POINTS), raises=CLK_LOW_RAISES):
     if not gate.latch:
         raise slice.SliceError(f"{gate.name} has no latch, so no Q to read")
     width = len(gate.names)
@@ -170,6 +174,8 @@ def deck(gate, setup=(SETUP_START_NS, SETUP_STEP_NS, SETUP_POINTS),
     if clk_low_last <= EDGE_NS:
         raise ValueError(f"the CLK low sweep ends at {clk_low_last:g} ns, which leaves no room for the "
                          f"{EDGE_NS:g} ns edges")
+    if not isinstance(raises, int) or raises < 0:
+        raise ValueError(f"the walk's CLK low raises, {raises}, are not a count")
     if abs(setup_last) > 1e-9:
         raise ValueError(f"the setup sweep ends at {setup_last:g} ns, not at CLK's rising edge, after which the "
                          "address must hold")
@@ -236,7 +242,7 @@ def deck(gate, setup=(SETUP_START_NS, SETUP_STEP_NS, SETUP_POINTS),
         "let missed = " + f"{MISSED_NS * 1e-9:g}",
         "* vectors made after a tran go with its plot, so every one that outlives a run is made here",
         *(f"let {name} = 0" for name in ("point", "trial", "failed", "pair", "from", "to", "y_first", "half",
-                                         "q_read", "low", "period", "access", "wanted")),
+                                         "q_read", "low", "period", "access", "wanted", "raise", "clk_low_pairs")),
         "let setup_least = missed",
         "let clk_low_least = missed",
         f"let errors = {len(addresses)}",
@@ -247,43 +253,55 @@ def deck(gate, setup=(SETUP_START_NS, SETUP_STEP_NS, SETUP_POINTS),
         "* clk low sweep",
         *sweep("clk_low_least", 1, clk_low, clk_low_rise, read(clk_low_rise) + tail, read(clk_low_rise)),
         "",
-        "* walk at both figures",
+        "* walk at both figures, CLK low raised until it passes",
+        "let clk_low_pairs = clk_low_least",
         "if (setup_least lt missed) & (clk_low_least lt missed)",
-        "  let low = clk_low_least",
+        "  let low = clk_low_pairs",
         "  if setup_least gt low",
         "    let low = setup_least",
         "  end",
-        f"  let period = low + {high_ns:g}e-9",
-        f"  let q_first = 1 - table[{addresses[0]}]",
-        "  alterparam walk = 1",
-        "  alterparam clk_first = 0",
-        f"  alterparam rise = {clk_low_rise:g}n",
-        "  alterparam y_first = 0",
-        "  alterparam q_first = $&q_first",
-        "  alterparam lead = $&setup_least",
-        "  alterparam clk_low = $&low",
-        "  reset",
-        f"  let stop = {read(clk_low_rise) + tail:g}e-9 + {len(addresses) - 1} * period",
-        f"  tran {STEP_PS}p $&stop",
-        "  let half = v(vpwr)[0] / 2",
-        "  let errors = 0",
-        "  let access = 0",
-        "  while access lt length(addresses)",
-        f"    let at = {read(clk_low_rise):g}e-9 + access * period",
-        "    let q_read = -2 * half",
-        "    meas tran q_read find v(q) at=$&at",
-        "    let wanted = table[addresses[access]]",
-        "    if abs(q_read - 2 * half * wanted) ge half",
-        "      let errors = errors + 1",
+        "  let raise = 0",
+        f"  while raise le {raises}",
+        f"    let clk_low_least = low + raise * {clk_low[1]:g}e-9",
+        f"    let period = clk_low_least + {high_ns:g}e-9",
+        f"    let q_first = 1 - table[{addresses[0]}]",
+        "    alterparam walk = 1",
+        "    alterparam clk_first = 0",
+        f"    alterparam rise = {clk_low_rise:g}n",
+        "    alterparam y_first = 0",
+        "    alterparam q_first = $&q_first",
+        "    alterparam lead = $&setup_least",
+        "    alterparam clk_low = $&clk_low_least",
+        "    reset",
+        f"    let stop = {read(clk_low_rise) + tail:g}e-9 + {len(addresses) - 1} * period",
+        f"    tran {STEP_PS}p $&stop",
+        "    let half = v(vpwr)[0] / 2",
+        "    let errors = 0",
+        "    let access = 0",
+        "    while access lt length(addresses)",
+        f"      let at = {read(clk_low_rise):g}e-9 + access * period",
+        "      let q_read = -2 * half",
+        "      meas tran q_read find v(q) at=$&at",
+        "      let wanted = table[addresses[access]]",
+        "      if abs(q_read - 2 * half * wanted) ge half",
+        "        let errors = errors + 1",
+        "      end",
+        "      let access = access + 1",
         "    end",
-        "    let access = access + 1",
+        "    destroy all",
+        "    if errors eq 0",
+        "      break",
+        "    end",
+        "    let raise = raise + 1",
         "  end",
         "end",
         "",
         "let setup_ns = setup_least * 1e9",
         "let clk_low_ns = clk_low_least * 1e9",
+        "let pairs_clk_low_ns = clk_low_pairs * 1e9",
         'echo "setup_address_ns = $&setup_ns"',
         'echo "least_clk_low_ns = $&clk_low_ns"',
+        'echo "pairs_clk_low_ns = $&pairs_clk_low_ns"',
         'echo "setup_check_errors = $&errors"',
         ".endc",
         ".end",
