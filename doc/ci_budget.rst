@@ -5,38 +5,42 @@ CI runs ``bash .ci/run`` on a clean clone with an empty HOME and must end within
 2-core machine. Each step of the plan has a budget, which is replaced by a timed run as its part
 lands.
 
-The times below come from ``.ci/run`` on a clean clone of commit 9d4026d (the charge-sharing
-issue), run under ``taskset -c 0,1`` to hold it to two cores. The whole run took 811 s, of which
-``make test`` took 800 s. The steps were not timed one by one in this run. Where a step prints its
-own time, that figure is given, and otherwise the figure of the run of commit 5eeceef stands,
-marked so.
+The times below come from ``.ci/run`` on a clean clone of commit 3b330a7 (the driver-row issue),
+run under ``taskset -c 0,1`` to hold it to two cores. The whole run took 872 s, nearly all of it
+``make test``. The steps were not timed one by one in this run. Where a step prints its own time,
+that figure is given. The routed block was timed alone afterwards (``taskset -c 0,1 make block`` in
+the same clone), and otherwise the figure of the run of commit 5eeceef stands, marked so.
 
 ========================================  ==============  ===================================
 Step                                      Budget          Timed (2 cores)
 ========================================  ==============  ===================================
-installs (Debian make, PyPI packages)     3 min           11 s (everything already present)
+installs (Debian make, PyPI packages)     3 min           0 s (everything already present)
 layout, LEF, schematics and testbenches   1 min           3 s at 5eeceef (ten cells and four
-                                                          generated testbenches, now seven)
+                                                          generated testbenches, now sixteen
+                                                          cells and seven)
 extraction of every cell                  2 min           7 s at 5eeceef (``signoff extract``)
-characterisation, tt and ss               10 min          as printed: xl_inv_1 15 s,
-                                                          xl_foot_x1 43 s, xl_head_x1 102 s
-                                                          and xl_latq_1 252 s at the slower
-                                                          corner, two at a time
+characterisation, tt and ss               10 min          305 s for 24 cell corners, two at a
+                                                          time; as printed at the slower
+                                                          corner: xl_latq_1 265 s, xl_head_x1
+                                                          106 s, xl_and2_1 60 s, xl_foot_x1
+                                                          51 s, xl_buf_4 42 s, the others less
 Verilog and datasheets                    1 min           4 s at 5eeceef
-routed block                              6 min           68 s at 5eeceef (222 instances)
+routed block                              6 min           90 s (44 instances of the netlist,
+                                                          with the repair steps and clock tree)
 signoff run, library without the ROM      12 min          not timed alone; its checks printed
-                                                          spec 200 s, arcs 107 s, logic 73 s
-                                                          and faults 38 s, partly side by side
+                                                          arcs 173 s, spec 171 s, logic 99 s
+                                                          and faults 32 s, partly side by side
 ROM logic check, tt and ss                12 min          not built yet
-pytest                                    3 min           233 s (691 tests, one listed miss)
+pytest                                    3 min           268 s (923 tests, four listed misses)
 ========================================  ==============  ===================================
 
-pytest is over its budget line. The keeper test recomputes the keeper's bound on the extracted
-gate at both corners and takes about 105 s, the noise testbench's comparison at tt about 31 s and
-the pfet model check about 20 s (``pytest --durations`` on two cores of an otherwise busy
-machine). The spec check grew from 179 s to 200 s with the charge-sharing and noise testbenches,
-and the faults from 25 s to 38 s with ``keeper_shrink``, whose build draws the library again.
-The keeper sweep itself (``make keeper``, 42 runs) took 213 s on four workers and runs outside CI.
+pytest is over its budget line, as in the run of commit 9d4026d (233 s). There the keeper test,
+which recomputes the keeper's bound on the extracted gate at both corners, took about 105 s, the
+noise testbench's comparison at tt about 31 s and the pfet model check about 20 s (``pytest
+--durations``). ``tests/test_address_setup.py`` alone took 83 s on this change, because the walk now
+raises the CLK low on some of its behavioural slices. The arcs
+check grew from 107 s to 173 s with the six driver-row cells. The keeper sweep itself (``make
+keeper``, 42 runs) runs outside CI.
 
 In the run of commit 5eeceef the signoff run extracts every cell, runs both DRC decks, LVS, the abutment rows, the Liberty and
 arcs checks, the logic check of ``xl_gate_paper`` with its 48 vectors and of ``xl_slice_paper``

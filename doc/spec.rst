@@ -443,8 +443,8 @@ VDD.
 Keeper                              L at W = 0.42 um
 ==================================  ==========================================================
 drawn in xl_head_x1                 1.0 um
-weakest meeting recovery and noise  1.0 um (1.5 um gives 87.9 % at ss against 90 %)
-strongest meeting contention        0.7 um or shorter (0.598 V at ss against 0.4 V at 0.7 um)
+weakest meeting recovery and noise  1.0 um (1.5 um gives 87.3 % at ss against 90 %)
+strongest meeting contention        0.7 um or shorter (0.518 V at ss against 0.4 V at 0.7 um)
 ==================================  ==========================================================
 
 The recovery row sets the lower bound, and the drawn keeper sits on it at the resolution of the
