@@ -161,7 +161,10 @@ has a bias across it once its inner node has settled, so the supply current come
 (``LEAKAGE_FLOOR`` of ``exlatt/characterize/cell.py``) is therefore written as no leakage. Signoff's
 comparison of leakage states meets this roundoff where its own run gives a nonzero figure, so
 those states stand on ``signoff/pending`` with a ``tool:`` reason, and ``tests/test_head.py``
-holds every state of the head below 1 fW instead.
+holds every state of the head below 1 fW instead. Signoff's ``arcs`` check does not run the ties,
+which have no arc, so ``tests/test_and2_tie.py`` simulates the operating point of each tie's
+extracted netlist apart from the characteriser and holds its supply current under the floor; it
+gave 4.3e-17 A (xl_tiehi) and 1.1e-17 A (xl_tielo) at tt, and 5.9e-17 A and 2.1e-17 A at ss.
 
 VPWR of the foot reaches no device of its extracted netlist, only the nwell. Its supply current
 must then be exactly zero in every state, and the leakage is written as 0. For any other cell, a

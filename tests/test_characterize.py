@@ -281,3 +281,15 @@ def test_netlist_without_devices_fails(tmp_path):
     empty.write_text(".subckt xl_inv_1 A Y VPWR VGND\n.ends\n")
     with pytest.raises(cell.CharacterizeError, match="holds no device"):
         cell.characterize(cells.CELLS["xl_inv_1"], "xl_inv_1", TT, empty, tmp_path / "run")
+
+
+# leakage floor
+
+@pytest.mark.parametrize("current, power", [(-0.999e-15, 0.0), (0.999e-15, 0.0), (-1.001e-15, 1.001e-15 * 1.8)])
+def test_a_supply_current_under_the_floor_is_no_leakage(current, power):
+    assert cell.supply_leakage(current, 1.8) == pytest.approx(power)
+
+
+def test_a_reverse_current_past_the_floor_fails():
+    with pytest.raises(measure.MeasureError, match="does not flow into the cell"):
+        cell.supply_leakage(1.001e-15, 1.8)
