@@ -161,7 +161,10 @@ has a bias across it once its inner node has settled, so the supply current come
 (``LEAKAGE_FLOOR`` of ``exlatt/characterize/cell.py``) is therefore written as no leakage. Signoff's
 comparison of leakage states meets this roundoff where its own run gives a nonzero figure, so
 those states stand on ``signoff/pending`` with a ``tool:`` reason, and ``tests/test_head.py``
-holds every state of the head below 1 fW instead. Signoff's ``arcs`` check does not run the ties,
+holds every state of the head below 1 fW instead. Because the floor writes those states as 0, the
+same test also simulates the head's operating point in each state of CLK and KB apart from the
+characteriser, and holds its supply current under the floor (7e-18 to 7.6e-17 A, of either sign,
+at tt and ss). Signoff's ``arcs`` check does not run the ties,
 which have no arc, so ``tests/test_and2_tie.py`` simulates the operating point of each tie's
 extracted netlist apart from the characteriser and holds its supply current under the floor; it
 gave 4.3e-17 A (xl_tiehi) and 1.1e-17 A (xl_tielo) at tt, and 5.9e-17 A and 2.1e-17 A at ss.
