@@ -89,6 +89,6 @@ cell area                  399.8 um^2 with taps, a utilisation of 49.1 %
 detailed-route violations  0
 =========================  ==============================================================
 
-The figures come from ``make block`` on the working tree of the driver-row change, read from the
+The figures come from ``make block`` on the working tree that became commit 3b330a7, read from the
 flow's final report (``6_report.json``), its routing log and the output of
 ``python3 -m exlatt.block_marks``.

@@ -233,9 +233,9 @@ Rows with high-threshold row cells
 Every pfet of the row cells but the head's precharge device became pfet_01v8_hvt, and the head's
 keeper gate moved 0.17 um to the right to keep its hvtp edge on a site boundary. The switching
 point of xl_inv_1 fell from 0.863 to 0.797 V at tt and from 0.813 to 0.733 V at ss, so every row
-judged against it moved. The rows that moved are given here, from ``signoff run`` on the working
-tree of commit 44d33ac with the driver-row change; the tables of the sections above keep the runs
-that they name.
+judged against it moved. The rows that moved are given here, from ``signoff run`` in ``.ci/run``
+on a clean clone of commit 3b330a7, and the last row from that of commit ea47974; the tables of the
+sections above keep the runs that they name.
 
 ======================  ==========  ==========  ==========  ==========  =====
 Row                     Before      Before      After       After       Unit
@@ -262,7 +262,7 @@ In that run ``setup_check`` failed at tt. The CLK low sweep's one-bit changes pa
 the change, while the walk of every one-bit change at 0 ns of setup and 0.2 ns of CLK low reads 1
 for f = 0 at four accesses (0000 to 0001, 1000 to 1010, 1000 to 1001 and 1100 to 1101, each after
 an evaluation with f = 1). The walk now raises the CLK low until it passes (see One-bit slice of
-the paper's function), and ``signoff sim`` of the testbench gives 0.25 ns at tt after one raise and
+the paper's function), and the run of commit ea47974 gives 0.25 ns at tt after one raise and
 0.30 ns at ss with none, both with no wrong read, the figures of before the change.
 
 Clock buffer
