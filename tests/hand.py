@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from exlatt.benches import run as bench_run
+
 ROOT = Path(__file__).resolve().parents[1]
 VALUES = ROOT / "build/signoff/exlatt/spec/values.csv"
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
@@ -120,3 +122,19 @@ def fet_resistance(bin_values, sheet, width_um, length_um, vgs, temp, shifts):
     per_width, fixed = sheet
     contacts = 2 * (0.14 / width_um) * (per_width / width_um + fixed)
     return channel + internal + contacts
+
+
+SUPPLY_CURRENT = """.control
+option gmin=1e-15
+op
+let current = i(vpwr)
+echo "current_a = $&current"
+.endc
+.end
+"""
+
+
+def supply_current(title, lines, corner, netlists, folder):
+    """Current in the supply source Vpwr at the operating point of the given instance and source lines, A."""
+    deck = "\n".join([f"* {title}", *lines, "Vpwr vpwr 0 {vdd}", "", SUPPLY_CURRENT])
+    return bench_run.run(deck, corner, netlists, folder, expected=("current_a",))["current_a"]

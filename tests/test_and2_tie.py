@@ -5,10 +5,9 @@ import klayout.db as db
 import pytest
 
 from exlatt import cells, draw, layers, template
-from exlatt.benches import run as bench_run
 from exlatt.cells import and2, tie
 from exlatt.characterize import cell as characterizer, corners
-from tests import geometry
+from tests import geometry, hand
 from tests.geometry import NFET, PFET, PFET_HVT, region
 from tests.test_driver_cells import SchematicError, mismatch, schematic_devices
 
@@ -251,24 +250,10 @@ def test_tie_device_limits(widths, fits):
 
 # leakage of the ties, simulated apart from the characteriser
 
-TIE_LEAKAGE = """* {name} supply current at its operating point
-Xtie out vpwr 0 {name}
-Vpwr vpwr 0 {{vdd}}
-
-.control
-option gmin=1e-15
-op
-let current = i(vpwr)
-echo "current_a = $&current"
-.endc
-.end
-"""
-
-
 @pytest.mark.parametrize("corner", corners.corners(ROOT / "signoff" / "exlatt.limits.toml"), ids=lambda corner: corner.name)
 @pytest.mark.parametrize("name", ["xl_tiehi", "xl_tielo"])
 def test_tie_leakage_is_under_the_characteriser_floor(tmp_path, name, corner):
     netlist = ROOT / "build" / "extracted" / f"{name}.spice"
-    deck = TIE_LEAKAGE.format(name=name)
-    found = bench_run.run(deck, corner, [netlist], tmp_path, expected=("current_a",))
-    assert abs(found["current_a"]) < characterizer.LEAKAGE_FLOOR
+    current = hand.supply_current(f"{name} supply current at its operating point", [f"Xtie out vpwr 0 {name}"],
+                                  corner, [netlist], tmp_path)
+    assert abs(current) < characterizer.LEAKAGE_FLOOR

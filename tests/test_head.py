@@ -9,11 +9,11 @@ import pytest
 
 from exlatt import cells, draw, layers, liberty, rules, template
 from exlatt.characterize import cell as characterised, deck, three_state, writer
-from exlatt.benches import run as bench_run
 from exlatt.characterize.corners import Corner, corners
 from exlatt.views import datasheet, verilog
 from exlatt.views.verilog import VerilogError
 from tests.samples import HEAD_SAMPLE as HEAD, edited
+from tests import hand
 from tests.geometry import region
 
 UM = 1000
@@ -444,25 +444,11 @@ def test_leakage_bound_needs_states(tmp_path):
 
 # the head's supply current simulated apart from the characteriser, whose Liberty writes it as no leakage
 
-HEAD_LEAKAGE = """* xl_head_x1 supply current at its operating point, CLK = {clk} and KB = {kb}
-Xhead clk kb x vpwr 0 xl_head_x1
-Vpwr vpwr 0 {{vdd}}
-Vclk clk 0 {{{clk} * vdd}}
-Vkb kb 0 {{{kb} * vdd}}
-
-.control
-option gmin=1e-15
-op
-let current = i(vpwr)
-echo "current_a = $&current"
-.endc
-.end
-"""
-
-
 @pytest.mark.parametrize("corner", corners(ROOT / "signoff" / "exlatt.limits.toml"), ids=lambda corner: corner.name)
 @pytest.mark.parametrize("clk, kb", [(0, 0), (0, 1), (1, 0), (1, 1)])
 def test_head_supply_current_is_under_the_characteriser_floor(tmp_path, corner, clk, kb):
     netlist = ROOT / "build" / "extracted" / "xl_head_x1.spice"
-    found = bench_run.run(HEAD_LEAKAGE.format(clk=clk, kb=kb), corner, [netlist], tmp_path, expected=("current_a",))
-    assert abs(found["current_a"]) < characterised.LEAKAGE_FLOOR
+    current = hand.supply_current(f"xl_head_x1 supply current at its operating point, CLK = {clk} and KB = {kb}",
+                                  ["Xhead clk kb x vpwr 0 xl_head_x1", f"Vclk clk 0 {{{clk} * vdd}}",
+                                   f"Vkb kb 0 {{{kb} * vdd}}"], corner, [netlist], tmp_path)
+    assert abs(current) < characterised.LEAKAGE_FLOOR
