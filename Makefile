@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
-CELLS := xl_switch4 xl_inv_1 xl_inv_4 xl_buf_4 xl_clkbuf_2 xl_and2_1 xl_tiehi xl_tielo xl_latq_1 xl_head_x1 xl_foot_x1 xl_tap xl_fill xl_lattice_paper xl_gate_paper xl_slice_paper
+CELLS := xl_switch4 xl_inv_1 xl_inv_4 xl_buf_4 xl_clkbuf_2 xl_and2_1 xl_tiehi xl_tielo xl_latq_1 xl_head_x1 xl_head_x2 xl_pload_1 xl_foot_x1 xl_tap xl_fill xl_lattice_paper xl_gate_paper xl_slice_paper
 
 BLOCK := build/block
 BLOCK_FLOW := $(CURDIR)/$(BLOCK)/flow
@@ -18,6 +18,8 @@ layout:
 	$(PYTHON) -m exlatt.benches.gate --out build
 	$(PYTHON) -m exlatt.benches.capture --out build
 	$(PYTHON) -m exlatt.benches.address_setup --out build
+	$(PYTHON) -m exlatt.benches.head --out build
+	$(PYTHON) -m exlatt.benches.vol --out build
 
 # the characteriser reads the netlists that signoff extracts, as signoff's own simulations do
 extract: layout
@@ -79,6 +81,11 @@ pitch:
 .PHONY: hd-mapping
 hd-mapping:
 	$(PYTHON) -m exlatt.study.hd_mapping tests/cases/paper_function.txt --out build/hd_mapping
+
+# the VOL derivation of the pseudo-NMOS load from the worst-case lattice resistance, recorded with its commit
+.PHONY: vol
+vol: benches
+	$(PYTHON) -m exlatt.benches.vol --derive --run $$(git rev-parse --short HEAD)
 
 # keeper bounds by a sweep of its length on the extracted gate; minutes, so in neither all nor test
 .PHONY: keeper

@@ -1,4 +1,4 @@
-* xl_head_x1 keeper against a three-switch path
+* xl_head_x1 keeper against a three-switch path, written by python3 -m exlatt.benches.head
 
 Vpwr vpwr 0 {vdd}
 

@@ -1,8 +1,8 @@
-* xl_head_x1 keeper holding X against an off path
+* xl_head_x1 keeper holding X against an off path, written by python3 -m exlatt.benches.head
 
 Vpwr vpwr 0 {vdd}
 
-* evaluation with every switch off, the foot on
+* evaluation with all three switches off, the foot on
 Xhead vpwr 0 x vpwr 0 xl_head_x1
 Xout x y vpwr 0 xl_inv_1
 Xt1 x e1 s1 w1 0 0 xl_switch4

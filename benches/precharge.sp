@@ -1,4 +1,4 @@
-* xl_head_x1 precharge of the rated load
+* xl_head_x1 precharge of the rated load, written by python3 -m exlatt.benches.head
 
 Vpwr vpwr 0 {vdd}
 Vkb kb 0 {vdd}

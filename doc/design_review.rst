@@ -6,7 +6,8 @@ the requirements and the plan at hand, and the plan was fixed for each (R1 to R1
 of cases, found by reading the plan and the specification without simulation, was added later
 (S1 to S4), two more came from a review of a later change to the plan (C1 and C2), and four from a
 review of the change to high-threshold pfets and the charge-sharing, noise and keeper work (K1 to
-K4). Where the part that a finding concerns is not built yet, the row of
+K4), and five from a review of the plan of the ROM table, its slices, the heads' ratings, the strap
+order and the pseudo-NMOS load (M1 to M5). Where the part that a finding concerns is not built yet, the row of
 ``signoff/pending`` that stands for it is named, and the finding's fix is part of that row.
 
 .. list-table::
@@ -221,3 +222,46 @@ K4). Where the part that a finding concerns is not built yet, the row of
        currents simulated alone, within 5 mV (they agree within 1 uV); each device's on
        resistance against a hand figure from its own bin within 30 % (hand over simulated 0.75
        to 0.90), which the hand figures at W/2 and 2W miss in both directions
+   * - M1
+     - The slice generator runs each plate of the lattice on one horizontal line to the row cells'
+       pins, so only lattices three rows tall could be drawn as slices (the 1 x 1, 2 x 2 and
+       4 x 2 lattices stop with a pin that does not reach the plate line).
+     - high
+     - The plate lines of a lattice of one to four rows reach the row cells' pins by a vertical
+       met1 jog in the gap, so every slice has its row cells in the same place.
+     - not built yet (``plan:cell:xl_rom16x8``)
+   * - M2
+     - The plan bounded a bit's weakest path by the degree of its shortest prime implicant. For
+       f = ab + a'b'c'd' that gives 2, but address 0000 lies only in a'b'c'd', so every lattice of
+       it needs four switches in series, and synthesis at rating 3 finds nothing.
+     - high
+     - A bit's bound is, over the addresses where it is 1, the largest of the fewest literals of a
+       product that contains the address and implies the bit. 3 or less takes ``xl_head_x1`` and
+       4 takes ``xl_head_x2``.
+     - ``xl_head_x2`` and its rows; the bound itself is not built yet (``plan:cell:xl_rom16x8``)
+   * - M3
+     - The plan gave 4-input parity 4 x 8 switches at four in series, where synthesis finds a 3 x 5
+       lattice whose weakest path is four switches.
+     - medium
+     - ``xl_head_x2`` is rated for four switches in series. A lattice never has more rows than its
+       rating, so every ROM lattice fits a slice of two 12-track rows.
+     - the contention row of ``xl_head_x2`` against four test tiles over ``xl_foot_x1``
+       (``contention_margin_x2``, 0.538 V at tt and 0.480 V at ss against 0.4 V); the synthesis
+       table of the ROM is not built yet (``plan:cell:xl_rom16x8``)
+   * - M4
+     - The ROM's margin rows on every lattice, run on the flat array, would take about 22 minutes
+       on two cores, against 11 minutes left in the CI budget.
+     - medium
+     - Each ROM slice is a cell of its own and its margins run on its own netlist. Only the capture
+       window, which needs the real G, runs on the array.
+     - not built yet (``plan:margin:contention``, ``plan:margin:charge_sharing``,
+       ``plan:margin:noise`` and ``plan:margin:capture_window``)
+   * - M5
+     - A bit that is constant over the table synthesises to the lattice 0 or 1, which the slice
+       generator refuses, and a bit at 1 everywhere has no f = 0 vector for the charge-sharing
+       search.
+     - medium
+     - A constant-0 bit gets one switch tied to VGND and a constant-1 bit one tied to VPWR. The rows
+       that need a conducting or an f = 0 vector are not defined for such a slice, and its page
+       says so.
+     - not built yet (``plan:cell:xl_rom16x8``)

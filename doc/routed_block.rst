@@ -46,9 +46,11 @@ xl_inv_1                       four chains of six between pins, the middle two c
                                their third stage
 xl_clkbuf_2, xl_latq_1         the clock pin ``clk`` through xl_clkbuf_2 enables two chains of
                                two latches, with an xl_inv_1 between the latches of each chain
-xl_buf_4, xl_head_x1           the pin ``hclk`` through xl_buf_4 clocks two heads, each with an
-                               xl_inv_1 on X whose output drives the head's KB and a pin, as
-                               the output inverter of a gate does
+xl_buf_4, xl_head_x1,          the pin ``hclk`` through xl_buf_4 clocks two xl_head_x1 and one
+xl_head_x2                     xl_head_x2, each with an xl_inv_1 on X whose output drives the
+                               head's KB and a pin, as the output inverter of a gate does
+xl_pload_1                     on the input of an xl_inv_1 that drives a pin, where a
+                               pseudo-NMOS gate has the top plate of its lattice
 xl_foot_x1                     two feet on the pin ``fclk``, each driving a pin from F, where a
                                gate has the bottom plate of its lattice
 xl_tiehi, xl_and2_1, xl_inv_4  an AND of a pin and xl_tiehi, then xl_inv_4 and xl_buf_4 to a
@@ -65,7 +67,8 @@ dont_touch instances. The flow's own steps then run as the platform sets them: t
 fanout, the removal of buffers, the buffering of ports, timing-driven placement, ``repair_design``,
 clock-tree synthesis and ``repair_timing`` after it and after global routing. The buffers that
 they may insert are xl_buf_4 and xl_clkbuf_2, and the clock tree's buffer is xl_clkbuf_2
-(``flow/platform/config.mk``).
+(``flow/platform/config.mk``). xl_tap and xl_pload_1 are don't-use, the latter because its
+Liberty function is a constant 1, which the repair of tie fanout must not take for a tie.
 
 OpenROAD's ``clock_tree_synthesis`` cannot rewire the clock pin of a dont_touch instance (it
 stops on ODB-0370), so ``flow/blocks/rowcells/clock_sinks.tcl`` releases the clock sinks (the
@@ -78,17 +81,17 @@ antennas on a cell library.
 =========================  ==============================================================
 Figure                     Value
 =========================  ==============================================================
-instances                  61: the 44 of the netlist (28 xl_inv_1, 4 xl_latq_1, 2 xl_head_x1,
-                           2 xl_foot_x1, 2 xl_and2_1, 2 xl_buf_4, and one each of xl_inv_4,
-                           xl_clkbuf_2, xl_tiehi and xl_tielo), 3 xl_clkbuf_2 of the clock
-                           tree and 14 xl_tap; 221 xl_fill besides
-kept by the flow           44 of 44 instances of the netlist, each with its own cell
-die                        45.14 x 45.14 um
-core                       28.52 x 28.56 um (7 rows of 62 sites), 814.5 um^2
-cell area                  399.8 um^2 with taps, a utilisation of 49.1 %
+instances                  65: the 48 of the netlist (30 xl_inv_1, 4 xl_latq_1, 2 xl_head_x1,
+                           2 xl_foot_x1, 2 xl_and2_1, 2 xl_buf_4, and one each of xl_head_x2,
+                           xl_pload_1, xl_inv_4, xl_clkbuf_2, xl_tiehi and xl_tielo),
+                           3 xl_clkbuf_2 of the clock tree and 14 xl_tap; 228 xl_fill besides
+kept by the flow           48 of 48 instances of the netlist, each with its own cell
+die                        46.245 x 46.245 um
+core                       29.90 x 28.56 um (7 rows of 65 sites), 853.9 um^2
+cell area                  426.0 um^2 with taps, a utilisation of 49.9 %
 detailed-route violations  0
 =========================  ==============================================================
 
-The figures come from ``make block`` on the working tree that became commit 3b330a7, read from the
-flow's final report (``6_report.json``), its routing log and the output of
-``python3 -m exlatt.block_marks``.
+The figures come from ``make block`` on the working tree of the commit that added xl_head_x2 and
+xl_pload_1, read from the flow's final report (``6_report.json``), its floorplan and routing logs,
+its final DEF and the output of ``python3 -m exlatt.block_marks``.

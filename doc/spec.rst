@@ -191,6 +191,64 @@ The hold drop lies far below the simulator's voltage tolerance, so it shows only
 VPWR. The margin against leakage is carried by ``hold_budget``. At tt the divider gives X =
 0.142 V against 0.160 V from the testbench, a ratio of 1.13.
 
+Precharge head of four switches
+-------------------------------
+
+``xl_head_x2`` is the head of the ROM's lattices whose weakest conducting path is four switches in
+series (design review, M2 and M3). Its precharge has twice the width of ``xl_head_x1``'s and its
+keeper is pfet_01v8_hvt at W = 0.42 um and L = 0.85 um. It is rated as follows.
+
+==============  =========================================
+Rating          Value
+==============  =========================================
+Rated path      4 switches in series, N to S
+Rated load      20 fF on X
+==============  =========================================
+
+====================  ======================================================  ========  =======
+Row                   Figure                                                  Limit     Unit
+====================  ======================================================  ========  =======
+contention_margin_x2  switching point of xl_inv_1 less X, keeper on against   >= 0.4    V
+                      the rated path
+precharge_time_x2     CLK falling through VDD/2 to X at 90 % of VDD           <= 0.3    ns
+hold_drop_x2          VPWR less X, keeper on, path off                        <= 100    mV
+hold_budget_x2        keeper current into X held 100 mV below VPWR            >= 1      nA
+====================  ======================================================  ========  =======
+
+The limits and their bases are those of ``xl_head_x1``, and the testbenches ``contention_x2.sp``,
+``precharge_x2.sp`` and ``hold_x2.sp`` are those of ``xl_head_x1`` with a chain of four test tiles
+and the rated load of 20 fF. All six are written by ``python3 -m exlatt.benches.head`` from the
+head's rating. The keeper is sized by the same bounds as ``xl_head_x1``'s. Its upper bound is the
+contention row against four switches. Sizing runs made while the cell was designed, of a bare
+keeper in the contention testbench's circuit over the extracted tiles (a scratch deck, not kept in
+the project), gave a margin at ss of 0.403 V at L = 0.7 um, 0.480 V at 0.85 um and 0.531 V at
+1.0 um, so L = 0.85 um is the strongest keeper that keeps about 80 mV beyond the row. Its lower
+bound is set by charge sharing and noise on the ROM's own lattices, which have more capacitance on
+X than the paper's lattice. No gate takes ``xl_head_x2`` before the ROM, so those rows and the
+keeper minimum come with the ROM's slices (``plan:margin:head_x2``).
+
+The figures below come from ``signoff sim signoff/exlatt.toml`` with each testbench on the working
+tree of the commit that added the cell, beside those of ``xl_head_x1`` from the same runs.
+
+=====================  ==========  ==========  ==========  ==========  =====
+Figure                 xl_head_x1  xl_head_x1  xl_head_x2  xl_head_x2  Unit
+                       tt          ss          tt          ss
+=====================  ==========  ==========  ==========  ==========  =====
+contention margin      0.637       0.584       0.538       0.480       V
+X in contention        0.160       0.149       0.259       0.253       V
+keeper_kohm            190         312         161         259         kohm
+precharge time         0.172       0.216       0.169       0.212       ns
+hold budget            2285        1430        2644        1686        nA
+=====================  ==========  ==========  ==========  ==========  =====
+
+Rows are against three switches and 10 fF for ``xl_head_x1`` and against four switches and 20 fF
+for ``xl_head_x2``. ``tests/test_head_x2_rows.py`` runs both precharge testbenches at tt and ss
+and requires the time of ``xl_head_x2`` into 20 fF to lie within 0.8 to 1.25 times that of
+``xl_head_x1`` into 10 fF (0.98 at both corners). The same test with the precharge fingers of
+``xl_head_x2`` at half their width in its extracted netlist, the precharge of ``xl_head_x1``, must
+fall outside the band. It also requires the keeper of ``xl_head_x2`` to be the stronger of the two
+and its X in contention the higher.
+
 Foot
 ----
 
@@ -226,6 +284,69 @@ foot_r_on             0.840       1.371       kohm
 ====================  ==========  ==========  =====
 
 At ss the foot takes 4.6 % of the rated path's 30 kohm, less than half of its share.
+
+Pseudo-NMOS load
+----------------
+
+``xl_pload_1`` is the always-on pull-up of a pseudo-NMOS gate (the paper's Fig. 4a). Its pfet is
+pfet_01v8_hvt at W = 0.42 um and L = 0.85 um, a size at which the kit's models hold at every
+sign-off and spread corner (see pfet model check). A lattice that conducts pulls X low against it,
+so X never reaches ground, and its low level VOL is the figure of the circuit. The load is rated
+for three switches in series.
+
+====================  ======================================================  ========  =======
+Row                   Figure                                                  Limit     Unit
+====================  ======================================================  ========  =======
+pload_vol             X with the load over the rated path, no foot            <= 0.3    V
+lattice_paper_vol     X with the load over xl_lattice_paper at its weakest    <= 0.3    V
+                      vector, F at ground
+====================  ======================================================  ========  =======
+
+The stated VOL comes from the output inverter and the worst-case lattice resistance. X must stay
+below the switching point of ``xl_inv_1`` at ss (0.733 V) by the contention margin of 0.4 V, as
+the dynamic heads must, which gives 0.333 V, stated as 0.3 V. The worst-case lattice resistance
+R_w is the highest plate-to-plate resistance over the on vectors of every library lattice and of
+the chain of test tiles as long as the rated path, at the slowest corner. At ss it is 26.2 kohm,
+the chain's (``xl_lattice_paper`` reaches 24.0 kohm). Against R_w the load may draw at most
+VOL / R_w = 11.5 uA with X low at ss, and the drawn load draws 6.17 uA. The derivation is recorded
+by ``make vol`` (``python3 -m exlatt.benches.vol --derive``) in ``doc/generated/pload_vol.rst``
+with the commit of its run. The spread corners are not run yet (``plan:spread:corners``). The
+sizing runs made while the cell was designed, of the schematic's pfet over the extracted tiles in a
+scratch deck, gave X = 0.137 V at sf and 0.184 V at ff, both at 25 C.
+
+``benches/pload.sp`` places the load over a chain of three ``xl_switch4`` tiles with the contact
+and arm resistance between them, as the heads' contention testbenches do, with the last S at
+ground and no foot. It prints X from the operating point, the supply current of the load in that
+state, the chain alone with 50 mV across, the load alone as VDD over its current with X at 0 V,
+and the rise of X into 10 fF once the chain's gates fall (from the gates through VDD/2 to X at
+90 % of VDD). ``benches/lattice_paper_vol.sp`` is written by ``python3 -m exlatt.benches.vol``
+from the literal matrix: the load over ``xl_lattice_paper`` with F at ground at the lattice's
+weakest vector (0000, a column of three switches), and the lattice alone at that vector.
+
+The figures below come from ``signoff sim signoff/exlatt.toml`` on the working tree of the commit
+that added the cell, and the static current and rise time from the cell's datasheet page, which
+runs the same testbench.
+
+====================================  ==========  ==========  =====
+Figure                                tt          ss          Unit
+====================================  ==========  ==========  =====
+pload_vol                             0.182       0.174       V
+lattice_paper_vol                     0.165       0.159       V
+chain alone                           15.4        26.2        kohm
+load alone                            161         259         kohm
+static supply current, X low          11.2        6.17        uA
+X rise into 10 fF                     1.81        2.76        ns
+====================================  ==========  ==========  =====
+
+``tests/test_pload_vol.py`` divides the supply between the chain and the load, each simulated
+alone, and requires the result to lie within 25 % of the testbench's X at tt and ss (0.158 V and
+0.147 V by division, ratios of 0.87 and 0.85), while a chain or a load of twice or half its
+resistance must fall outside. The division reads low because both resistances are taken at small
+drops, while on the testbench the upper switches carry body bias. The static current is compared
+with X over the chain's resistance within 25 %, and the rise time with the 10 fF charged from the
+low level to 90 % of VDD at the load's current with X at 0 V, which must lie between one and two
+times the hand figure (ratios of about 1.35), since the current falls as X rises and the cell's
+own capacitance adds to the 10 fF.
 
 Rows with high-threshold row cells
 ----------------------------------

@@ -240,3 +240,64 @@ def write(cell, path):
     options.clear_cells()
     options.add_cell(cell.cell_index())
     cell.layout().write(str(path), options)
+
+
+# poly keeps half of its spacing from the side edges, as npc does
+POLY_SIDE_MARGIN = rules.POLY_SPACE / 2
+
+
+@dataclasses.dataclass
+class CrossDevice:
+    x: float
+    drain_top: float
+    pad: tuple
+    diff_right: float
+    poly_right: float
+
+
+def pfet_across(cell, left, width, length, contact, flat=True):
+    """A pfet whose gate lies across the row: diffusion from left, width wide, from the pmos floor up, with the
+    drain contact at the bottom and the source contact at the top, which runs on li1 to VPWR. The gate poly turns
+    down on the left, clear of the diffusion, to the poly contact at contact (below the nwell). The caller runs
+    the drain's li1 down from drain_top."""
+    if width < rules.LICON_SIZE + 2 * rules.LICON_DIFF_ENCLOSURE:
+        raise ValueError(f"no contact fits across a pfet {width} um wide")
+    bottom = PMOS_FLOOR
+    drain_y = template.snap(bottom + rules.LICON_DIFF_ENCLOSURE_END + HALF)
+    gate_bottom = template.snap(drain_y + HALF + rules.LICON_GATE_SPACE)
+    gate_top = template.snap(gate_bottom + length)
+    source_y = template.snap(gate_top + rules.LICON_GATE_SPACE + HALF)
+    top = template.snap(source_y + HALF + rules.LICON_DIFF_ENCLOSURE_END)
+    if top > template.HEIGHT - template.DIFF_SIDE_MARGIN:
+        raise ValueError(f"a pfet of L {length} um across the row does not fit it")
+    if gate_bottom - bottom < rules.DIFF_POLY_EXTENSION:
+        raise ValueError("the drain is shorter than poly.7")
+    right = template.snap(left + width)
+    x = template.snap(left + width / 2)
+    box(cell, layers.DIFF, left, bottom, right, top)
+
+    # gate, and its tail down the left side to the contact
+    tail_right = template.snap(left - rules.POLY_DIFF_SPACE)
+    tail_left = template.snap(tail_right - GATE_LENGTH)
+    poly_right = template.snap(right + rules.POLY_ENDCAP)
+    contact_x, contact_y = contact
+    if contact_y + HALF + rules.POLY_LICON_PDIFF_SPACE > bottom:
+        raise ValueError("the gate contact is nearer the pfet's diffusion than licon.9")
+
+    # the tail runs to the bottom of the contact's poly, since a corner of the poly pad beside the tail's end
+    # would leave a diagonal neck under poly.1a
+    across = HALF + (rules.LICON_POLY_ENCLOSURE_END if flat else rules.LICON_POLY_ENCLOSURE)
+    down = HALF + (rules.LICON_POLY_ENCLOSURE if flat else rules.LICON_POLY_ENCLOSURE_END)
+    if contact_x - across > tail_right or contact_x + across < tail_left:
+        raise ValueError("the gate contact's poly misses the gate's tail")
+    box(cell, layers.POLY, tail_left, gate_bottom, poly_right, gate_top)
+    box(cell, layers.POLY, tail_left, template.snap(contact_y - down), tail_right, gate_bottom)
+    pad = poly_contact(cell, contact_x, contact_y, flat)
+
+    # source up to VPWR
+    for y in (drain_y, source_y):
+        square(cell, layers.LICON, x, y, rules.LICON_SIZE)
+    box(cell, layers.LI1, x - HALF, template.snap(source_y - HALF - rules.LICON_LI_ENCLOSURE_END), x + HALF,
+        template.VPWR_Y)
+    drain_top = template.snap(drain_y + HALF + rules.LICON_LI_ENCLOSURE_END)
+    return CrossDevice(x, drain_top, pad, right, poly_right)

@@ -9,7 +9,7 @@ from exlatt.cells import and2, tie
 from exlatt.characterize import cell as characterizer, corners
 from tests import geometry, hand
 from tests.geometry import NFET, PFET, PFET_HVT, region
-from tests.test_driver_cells import SchematicError, mismatch, schematic_devices
+from tests.devices import SchematicError, mismatch, schematic_devices
 
 ROOT = Path(__file__).resolve().parents[1]
 UM = 1000

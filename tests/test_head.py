@@ -416,10 +416,11 @@ def leaking_states(path, name, bound_pw):
     return [group.text("when") for group in states if group.number("value") * scale > bound_pw], len(states)
 
 
-def test_head_leakage_is_below_the_bound():
+@pytest.mark.parametrize("name", ["xl_head_x1", "xl_head_x2"])
+def test_head_leakage_is_below_the_bound(name):
     assert BUILT_TT.is_file(), f"no {BUILT_TT.relative_to(ROOT)}: run make liberty first"
     for path in (BUILT_TT, BUILT_TT.with_name("xl12_ss_100C_1v60.lib")):
-        above, count = leaking_states(path, "xl_head_x1", LEAKAGE_BOUND_PW)
+        above, count = leaking_states(path, name, LEAKAGE_BOUND_PW)
         assert count == 4 and above == [], path
 
 
@@ -446,9 +447,10 @@ def test_leakage_bound_needs_states(tmp_path):
 
 @pytest.mark.parametrize("corner", corners(ROOT / "signoff" / "exlatt.limits.toml"), ids=lambda corner: corner.name)
 @pytest.mark.parametrize("clk, kb", [(0, 0), (0, 1), (1, 0), (1, 1)])
-def test_head_supply_current_is_under_the_characteriser_floor(tmp_path, corner, clk, kb):
-    netlist = ROOT / "build" / "extracted" / "xl_head_x1.spice"
-    current = hand.supply_current(f"xl_head_x1 supply current at its operating point, CLK = {clk} and KB = {kb}",
-                                  ["Xhead clk kb x vpwr 0 xl_head_x1", f"Vclk clk 0 {{{clk} * vdd}}",
+@pytest.mark.parametrize("name", ["xl_head_x1", "xl_head_x2"])
+def test_head_supply_current_is_under_the_characteriser_floor(tmp_path, name, corner, clk, kb):
+    netlist = ROOT / "build" / "extracted" / f"{name}.spice"
+    current = hand.supply_current(f"{name} supply current at its operating point, CLK = {clk} and KB = {kb}",
+                                  [f"Xhead clk kb x vpwr 0 {name}", f"Vclk clk 0 {{{clk} * vdd}}",
                                    f"Vkb kb 0 {{{kb} * vdd}}"], corner, [netlist], tmp_path)
     assert abs(current) < characterised.LEAKAGE_FLOOR

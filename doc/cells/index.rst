@@ -18,6 +18,8 @@ Each page is generated from the Liberty at tt and ss, the LEF and the layout.
    xl_tielo
    xl_latq_1
    xl_head_x1
+   xl_head_x2
+   xl_pload_1
    xl_foot_x1
    xl_lattice_paper
    xl_gate_paper

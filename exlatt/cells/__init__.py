@@ -20,6 +20,7 @@ class CellSpec:
     storage: str = ""   # the latch's internal node that holds the complement of its state
     three_state: dict = dataclasses.field(default_factory=dict)   # output -> condition for high impedance
     verilog_from: str = "liberty"   # or "slice": a gate whose model exlatt.slice writes from its function
+    pull_up: tuple = ()   # outputs that only pull weakly to 1, which any driven 0 overrides
 
     def generator(self):
         return getattr(importlib.import_module(self.module), self.function)
@@ -60,6 +61,14 @@ CELLS = {
     "xl_head_x1": CellSpec("exlatt.cells.head", "head_x1", True, {"CLK": "INPUT", "KB": "INPUT", "X": "OUTPUT"},
                            {"X": "!(CLK&KB)"}, summary="precharge and keeper of a footed dynamic gate",
                            three_state={"X": "CLK&KB"}),
+    "xl_head_x2": CellSpec("exlatt.cells.head", "head_x2", True, {"CLK": "INPUT", "KB": "INPUT", "X": "OUTPUT"},
+                           {"X": "!(CLK&KB)"}, summary="precharge and keeper of a footed dynamic gate, with twice the "
+                                                       "precharge width of xl_head_x1, for lattices of up to four "
+                                                       "switches in series",
+                           three_state={"X": "CLK&KB"}),
+    "xl_pload_1": CellSpec("exlatt.cells.pload", "pload_1", True, {"X": "OUTPUT"}, {"X": "1"},
+                           summary="always-on weak pull-up of X, the load of a pseudo-NMOS gate of up to three "
+                                   "switches in series", pull_up=("X",)),
     "xl_foot_x1": CellSpec("exlatt.cells.foot", "foot_x1", True, {"CLK": "INPUT", "F": "OUTPUT"}, {"F": "!CLK"},
                            summary="foot of a footed dynamic gate", three_state={"F": "!CLK"}),
     "xl_lattice_paper": CellSpec("exlatt.cells.lattice_paper", "build", False,

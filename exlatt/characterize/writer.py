@@ -193,9 +193,15 @@ def cell_group(spec, result, area):
         lines.append("    }")
 
     suffix = template_suffix(result.slews, result.loads)
+    for pin in spec.pull_up:
+        if pin not in spec.outputs() or pin in spec.three_state or spec.logic.get(pin) != "1":
+            raise WriterError(f"{result.cell} {pin} is given as a pull-up, which is an output of function 1 "
+                              "that is never released")
     for pin in spec.outputs():
         lines += [f'    pin ("{pin}") {{', '      direction : "output";',
                   f'      function : "{spec.logic[pin]}";']
+        if pin in spec.pull_up:
+            lines.append("      driver_type : pull_up;")
         if pin in spec.three_state:
             rise, fall = result.capacitance[pin]
             lines += [f'      three_state : "{spec.three_state[pin]}";',

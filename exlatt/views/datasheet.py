@@ -1,11 +1,14 @@
 """Datasheet pages of the cells, from the Liberty, the LEF and the layout."""
 
 import argparse
+import dataclasses
 import os
 import re
 from pathlib import Path
 
 from exlatt import cells, config as configuration, liberty
+from exlatt.benches import head as head_benches, run as bench_run
+from exlatt.characterize.corners import CornerError, corners as configured_corners
 from exlatt.rst import paragraph, table
 from exlatt.views import clocking
 from exlatt.views.lef import LefError, read_macro
@@ -38,6 +41,32 @@ KIT_CELLS = {
     "xl_tielo": ("sky130_fd_sc_hd__conb_1", {}),
     "xl_latq_1": ("sky130_fd_sc_hd__dlxtp_1", {"G": "GATE"}),
 }
+
+# a cell of our own libraries whose figures stand beside a cell's, pin for pin
+BESIDE = {"xl_head_x2": "xl_head_x1"}
+
+
+@dataclasses.dataclass(frozen=True)
+class PullUpBench:
+    path: str
+    netlists: tuple
+    chain: str          # the pull-down that the bench puts under the load, as the page states it
+    load_ff: float      # capacitance on X in the rise run
+
+
+# the bench of every pull-up cell, which the page runs at the corners of its Liberty columns
+PULL_UP_BENCHES = {
+    "xl_pload_1": PullUpBench("benches/pload.sp", ("build/extracted/xl_pload_1.spice",
+                                                   "build/extracted/xl_switch4.spice", "build/extracted/xl_inv_1.spice"),
+                              f"{head_benches.words(head_benches.LOAD_RATED)} xl_switch4 tiles in series with "
+                              "their gates on and no foot", head_benches.RISE_LOAD_FF),
+}
+PULL_UP_RUNS = "build/datasheet"
+PULL_UP_ROWS = (("x_low_v", "X low, load over the chain", "V"),
+                ("static_ua", "Supply current with X low", "uA"),
+                ("rise_ns", "X rise, chain's gates at VDD/2 to X at 90 % of VDD", "ns"),
+                ("chain_kohm", "Chain alone", "kohm"),
+                ("load_kohm", "Load alone", "kohm"))
 
 
 class DatasheetError(Exception):
@@ -247,8 +276,14 @@ def spec_rows(config, name):
 
 
 class Sources:
-    def __init__(self, ours, kit, config=CONFIG, lef=LEF, records=clocking.RECORDS):
+    def __init__(self, ours, kit, config=CONFIG, lef=LEF, records=clocking.RECORDS, pull_up=None,
+                 runs=PULL_UP_RUNS, corners=None):
+        """corners maps each column of ours to its Corner; by default the configured corner that each
+        Liberty names as its default_operating_conditions."""
         self.records = records
+        self.pull_up = PULL_UP_BENCHES if pull_up is None else pull_up
+        self.runs = Path(runs)
+        self.corners = corners
         self.ours = {corner: liberty.Library(path, whole=True) for corner, path in ours.items()}
         self.kit_paths = {corner: Path(path) for corner, path in kit.items()}
         for corner, path in self.kit_paths.items():
@@ -262,6 +297,22 @@ class Sources:
         if corner not in self.kit:
             self.kit[corner] = liberty.Library(self.kit_paths[corner])
         return self.kit[corner]
+
+    def corner(self, column):
+        if self.corners is not None:
+            if column not in self.corners:
+                raise DatasheetError(f"no corner given for the {column} column")
+            return self.corners[column]
+        library = self.ours[column]
+        wanted = library.header.text("default_operating_conditions")
+        try:
+            known = configured_corners(self.config)
+        except CornerError as error:
+            raise DatasheetError(str(error)) from None
+        found = [corner for corner in known if corner.name == wanted]
+        if not found:
+            raise DatasheetError(f"{library.path}: its operating conditions {wanted} are no corner of {self.config}")
+        return found[0]
 
 
 def page(name, spec, sources):
@@ -284,6 +335,8 @@ def page(name, spec, sources):
     elif spec.logic:
         lines += table(["Output", "Function"], [(output, f"``{spec.logic[output]}``") for output in spec.outputs()])
         lines += [""]
+    if spec.pull_up:
+        lines += paragraph(" ".join(f"{output} is a weak 1, which any driven 0 overrides." for output in spec.pull_up))
     if spec.latch:
         enable, data = spec.latch
         lines += table(["State", "Written", "From"], [(STATE, f"while {enable} = 1", data)]) + [""]
@@ -325,6 +378,8 @@ def page(name, spec, sources):
                       *paragraph("Testbenches that hold the cell are judged against these rows at every sign-off "
                                  "corner."),
                       *table(["Row", "Figure", "Limit"], rows), ""]
+        if spec.pull_up:
+            lines += pull_up_section(name, sources)
     elif spec.pins:
         benches, rows = bench_rows(sources.config, name)
         steps = own_vectors(sources.config, name)
@@ -363,6 +418,49 @@ def clock_section(name, folder):
             *table(["Phase", *corners], rows), ""]
 
 
+def pull_up_figures(bench, corners, folder):
+    """The bench's figures at each corner (column -> Corner), each run in its own folder under folder."""
+    path = Path(bench.path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no pull-up testbench")
+    deck = path.read_text()
+    names = [name for name, _, _ in PULL_UP_ROWS]
+    columns = {}
+    for column, corner in corners.items():
+        try:
+            found = bench_run.run(deck, corner, bench.netlists, Path(folder) / corner.name, expected=names)
+        except bench_run.BenchError as error:
+            raise DatasheetError(f"{path} at {corner.name}: {error}") from None
+        if not 0 <= found["x_low_v"] <= corner.vdd:
+            raise DatasheetError(f"{path} at {corner.name}: x_low_v {found['x_low_v']:g} V lies outside the "
+                                 f"supply, 0 to {corner.vdd:g} V")
+        for name in names[1:]:
+            if found[name] <= 0:
+                raise DatasheetError(f"{path} at {corner.name}: {name} {found[name]:g} is not positive")
+        columns[column] = found
+    return columns
+
+
+def pull_up_section(name, sources):
+    if name not in sources.pull_up:
+        raise DatasheetError(f"{name} has a pull-up output, but no pull-up testbench")
+    bench = sources.pull_up[name]
+    corners = {column: sources.corner(column) for column in sources.ours}
+    columns = pull_up_figures(bench, corners, sources.runs)
+    stems = [Path(netlist).stem for netlist in bench.netlists]
+    netlists = ", ".join(stems[:-1]) + " and " + stems[-1] if len(stems) > 1 else "".join(stems)
+    rows = [(label, unit, *(number(columns[column][figure]) for column in columns))
+            for figure, label, unit in PULL_UP_ROWS]
+    named = " and ".join(corner.name for corner in corners.values())
+    text = (f"The load of a pseudo-NMOS gate over {bench.chain}, from the testbench ``{bench.path}`` on the "
+            f"extracted netlists of {netlists}, run at {named} by ``{COMMAND}``. X low is the level of X with the "
+            f"chain's gates on, and the supply current is the load's in that state. The rise time runs from the "
+            f"chain's gates falling through VDD/2 to X at 90 % of VDD, with {bench.load_ff:g} fF on X. The chain "
+            f"and the load are also given alone. The Liberty's leakage is that of X left at VDD, which draws none "
+            f"of this current.")
+    return ["Pull-up", "-------", "", *paragraph(text), *table(["Figure", "Unit", *columns], rows), ""]
+
+
 def figures_section(name, spec, sources):
     corners = list(sources.ours)
     first = sources.ours[corners[0]]
@@ -394,6 +492,14 @@ def figures_section(name, spec, sources):
             columns[f"kit {corner}"] = figures(sources.kit_library(corner), kit_name, arcs, inputs, pins,
                                                constraints=constraints, hidden=hidden)
         header += [f"{kit_name.split('__')[-1]} {corner}" for corner in corners]
+    beside = BESIDE.get(name)
+    if beside:
+        if cells.CELLS[beside].pins != spec.pins:
+            raise DatasheetError(f"{beside} has the pins {cells.CELLS[beside].pins}, and {name} {spec.pins}")
+        for corner in corners:
+            columns[f"{beside} {corner}"] = figures(sources.ours[corner], beside, arcs, inputs,
+                                                    constraints=constraints, hidden=hidden)
+        header += [f"{beside} {corner}" for corner in corners]
     keys = list(columns[corners[0]])
     rows = [(label, unit, *(number(column[(label, unit)]) for column in columns.values())) for label, unit in keys]
 
@@ -411,6 +517,8 @@ def figures_section(name, spec, sources):
                     f"{slew_kit:.4g} ns there.")
         if pins:
             text.append("Our " + ", and our ".join(f"{ours} is its {theirs}" for ours, theirs in pins.items()) + ".")
+    if beside:
+        text.append(f"The {beside} columns are that cell's figures from the same libraries at the same point.")
     text.append("Output transitions are given as 20 % to 80 % times in every column. The internal energy of "
                 "an arc is the sum of its rise and fall energy. Where an arc has several timing or power "
                 "groups, the largest value is given.")

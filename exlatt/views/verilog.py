@@ -186,6 +186,11 @@ def check_pins(library, name, spec):
             theirs = pin.text("three_state") if pin.has("three_state") else "none"
             raise VerilogError(f"{pin.where()}: {name} {output} is three-state when {theirs} in the Liberty and "
                                f"when {condition or 'never'} in the cell table")
+        driver = pin.text("driver_type") if pin.has("driver_type") else "none"
+        wanted = "pull_up" if output in spec.pull_up else "none"
+        if driver != wanted:
+            raise VerilogError(f"{pin.where()}: {name} {output} has driver_type {driver} in the Liberty and "
+                               f"{wanted} from the cell table")
 
 
 def specify(library, name, spec):
@@ -239,7 +244,13 @@ def module(name, spec, timing):
         if output not in spec.logic:
             raise VerilogError(f"{name}: the cell table gives no function for {output}")
         driven = expression(liberty.parse_function(spec.logic[output]))
-        if output in spec.three_state:
+        if output in spec.pull_up:
+            # pull strength, so that a strong 0 on the net wins in a gate-level simulation
+            if driven != "1'b1" or output in spec.three_state:
+                raise VerilogError(f"{name}: the pull-up {output} has the function {spec.logic[output]}, not a "
+                                   "constant 1 that is never released")
+            lines.append(f"  pullup ({output});")
+        elif output in spec.three_state:
             condition = expression(liberty.parse_function(spec.three_state[output]))
             lines.append(f"  assign {output} = ({condition}) ? 1'bz : {driven};")
         else:

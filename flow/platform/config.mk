@@ -31,7 +31,8 @@ export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
 export TAP_CELL_NAME = xl_tap
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 export FILL_CELLS ?= xl_fill
-export DONT_USE_CELLS ?= xl_tap
+# the pull-up gives a weak 1 only, so the repair steps must never take it for a tie
+export DONT_USE_CELLS ?= xl_tap xl_pload_1
 
 # buffers, ties and the clock tree's buffer for the flow's own steps
 export MIN_BUF_CELL_AND_PORTS = xl_buf_4 A X

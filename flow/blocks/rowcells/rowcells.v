@@ -23,7 +23,9 @@ module rowcells (
     output f0,
     output f1,
     output y4,
-    output y5
+    output y5,
+    output h2,
+    output y6
 );
 
   // xl_inv_1: four chains of six, the middle two crossing over at their third stage
@@ -85,6 +87,18 @@ module rowcells (
 
   xl_head_x1 head1 (.CLK(hclk_b), .KB(h1), .X(x1));
   xl_inv_1   hnv1  (.A(x1),  .Y(h1));
+
+  // xl_head_x2: a third head on the same clock, with its output inverter
+  wire x2;
+
+  xl_head_x2 head2 (.CLK(hclk_b), .KB(h2), .X(x2));
+  xl_inv_1   hnv2  (.A(x2),  .Y(h2));
+
+  // xl_pload_1 on an inverter's input, where a pseudo-NMOS gate has its lattice's top plate
+  wire p0;
+
+  xl_pload_1 load0 (.X(p0));
+  xl_inv_1   pnv0  (.A(p0),  .Y(y6));
 
   // xl_foot_x1: two feet on one clock, each F on a pin of its own, where a gate has its lattice's bottom plate
   xl_foot_x1 foot0 (.CLK(fclk), .F(f0));
