@@ -307,12 +307,14 @@ below the switching point of ``xl_inv_1`` at ss (0.733 V) by the contention marg
 the dynamic heads must, which gives 0.333 V, stated as 0.3 V. The worst-case lattice resistance
 R_w is the highest plate-to-plate resistance over the on vectors of every library lattice and of
 the chain of test tiles as long as the rated path, at the slowest corner. At ss it is 26.2 kohm,
-the chain's (``xl_lattice_paper`` reaches 24.0 kohm). Against R_w the load may draw at most
+the chain's (``xl_lattice_paper`` reaches 24.0 kohm), in the record below. Against R_w the load may draw at most
 VOL / R_w = 11.5 uA with X low at ss, and the drawn load draws 6.17 uA. The derivation is recorded
 by ``make vol`` (``python3 -m exlatt.benches.vol --derive``) in ``doc/generated/pload_vol.rst``
 with the commit of its run. The spread corners are not run yet (``plan:spread:corners``). The
 sizing runs made while the cell was designed, of the schematic's pfet over the extracted tiles in a
 scratch deck, gave X = 0.137 V at sf and 0.184 V at ff, both at 25 C.
+
+.. include:: generated/pload_vol.rst
 
 ``benches/pload.sp`` places the load over a chain of three ``xl_switch4`` tiles with the contact
 and arm resistance between them, as the heads' contention testbenches do, with the last S at

@@ -167,7 +167,6 @@ def record(results, vol, commit):
     source, resistance = slowest.worst()
     allowed = vol / resistance * 1000
     lines = [f".. written by {COMMAND} --derive --run {commit}", "",
-             "VOL of xl_pload_1", "=================", "",
              *paragraph(f"Figures from ngspice runs on the netlists that signoff extracts, at commit {commit}. "
                         f"Each resistance is taken with 50 mV across, the lattices' as the highest over their on "
                         f"vectors (the lattice testbench), the chain's as {CHAIN} with the contact and arm "
