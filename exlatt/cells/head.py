@@ -13,6 +13,10 @@ KEEPER_LENGTH = 1.0
 
 ENDCAP = rules.POLY_ENDCAP
 
+# the x2 head's precharge is two fingers of PRECHARGE_WIDTH on one drain column, and its keeper stands across the row
+FINGERS_X2 = 2
+KEEPER_LENGTH_X2 = 0.85
+
 
 def head_x1(layout):
     cell = layout.create_cell("xl_head_x1")
@@ -82,10 +86,6 @@ def head_x1(layout):
     x_label = (template.li_track(round((x_column - template.LI_TRACK_OFFSET) / template.LI_TRACK_PITCH)), x_pin_y)
     draw.pin_label(cell, "X", [x_box], *x_label)
     return cell
-
-
-FINGERS_X2 = 2
-KEEPER_LENGTH_X2 = 0.85
 
 
 def head_x2(layout):
