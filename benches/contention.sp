@@ -29,8 +29,8 @@ Vin in 0 0
 op
 let supply = v(vpwr)
 let level = v(x)
-let keeper = supply / i(vxk) / 1000
 echo "x_v = $&level"
+let keeper = supply / i(vxk) / 1000
 echo "keeper_kohm = $&keeper"
 
 dc vin 0 $&supply 0.001

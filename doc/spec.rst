@@ -249,6 +249,11 @@ and requires the time of ``xl_head_x2`` into 20 fF to lie within 0.8 to 1.25 tim
 fall outside the band. It also requires the keeper of ``xl_head_x2`` to be the stronger of the two
 and its X in contention the higher.
 
+The fault ``precharge_narrow`` draws and writes every precharge finger of both heads 0.5 um wide,
+which gives ``xl_head_x2`` the precharge width of ``xl_head_x1``, and signoff must see it fail
+``precharge_time_x2``. ``signoff run --only faults`` on the working tree that became commit 0577bc8
+gave 0.306 ns at tt and 0.403 ns at ss.
+
 Foot
 ----
 
@@ -349,6 +354,10 @@ with X over the chain's resistance within 25 %, and the rise time with the 10 fF
 low level to 90 % of VDD at the load's current with X at 0 V, which must lie between one and two
 times the hand figure (ratios of about 1.35), since the current falls as X rises and the cell's
 own capacitance adds to the 10 fF.
+
+The faults ``pload_strong_chain`` and ``pload_strong_lattice`` draw and write the load 0.15 um long,
+and signoff must see them fail ``pload_vol`` and ``lattice_paper_vol``. The same faults run gave X =
+1.28 V (ss) and 1.30 V (tt) over the chain and 1.24 V (tt) and 1.25 V (ss) over the lattice.
 
 Rows with high-threshold row cells
 ----------------------------------

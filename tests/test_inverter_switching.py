@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from exlatt.benches import run as bench
-from exlatt.benches.gate import SWITCHING_POINT
+from exlatt.benches.head import SWITCHING_POINT
 from exlatt.characterize.corners import corners
 from tests.hand import (MODELS, ROOT, contact_sheet, corner_shifts, corner_value, device_resistance,
                         fet_resistance, model_bin, shifted)

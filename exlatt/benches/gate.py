@@ -5,11 +5,11 @@ import argparse
 from pathlib import Path
 
 from exlatt import slice
+from exlatt.benches import head
 from exlatt.lattice import evaluate, weakest
 
 COMMAND = "python3 -m exlatt.benches.gate"
 
-SWITCHING_POINT = ["* switching point of a second inverter", "Xtrip in out vpwr 0 xl_inv_1", "Vin in 0 0"]
 
 
 def contention_deck(gate):
@@ -29,20 +29,9 @@ def contention_deck(gate):
         "Vclk clk 0 {vdd}",
         "Vy y 0 0",
         "",
-        *SWITCHING_POINT,
+        *head.SWITCHING_POINT,
         "",
-        ".control",
-        "op",
-        "let supply = v(vpwr)",
-        "let level = v(xgate.x)",
-        'echo "x_v = $&level"',
-        "",
-        "dc vin 0 $&supply 0.001",
-        "meas dc trip_v find v(in) when v(out)=v(in)",
-        "let margin = trip_v - op1.level",
-        'echo "margin_v = $&margin"',
-        ".endc",
-        ".end",
+        *head.contention_control("v(xgate.x)"),
         ""])
 
 

@@ -32,6 +32,25 @@ TILE_EXTRA = ["* contact and arm resistance of both terminals of a test tile, as
 SWITCHING_POINT = ["* switching point of a second inverter", "Xtrip in out vpwr 0 xl_inv_1", "Vin in 0 0"]
 
 
+def contention_control(node, also=()):
+    """X from the operating point, then the switching point of the second inverter by a DC sweep, and their
+    difference as the contention margin."""
+    return [
+        ".control",
+        "op",
+        "let supply = v(vpwr)",
+        f"let level = {node}",
+        'echo "x_v = $&level"',
+        *also,
+        "",
+        "dc vin 0 $&supply 0.001",
+        "meas dc trip_v find v(in) when v(out)=v(in)",
+        "let margin = trip_v - op1.level",
+        'echo "margin_v = $&margin"',
+        ".endc",
+        ".end"]
+
+
 def chain(length, top, bottom, gate, prefix=""):
     """Test tiles from top to bottom, N to S, with the contact and arm resistance between them."""
     if length < 1:
@@ -71,20 +90,7 @@ def contention_deck(head):
         "",
         *TILE_EXTRA,
         "",
-        ".control",
-        "op",
-        "let supply = v(vpwr)",
-        "let level = v(x)",
-        "let keeper = supply / i(vxk) / 1000",
-        'echo "x_v = $&level"',
-        'echo "keeper_kohm = $&keeper"',
-        "",
-        "dc vin 0 $&supply 0.001",
-        "meas dc trip_v find v(in) when v(out)=v(in)",
-        "let margin = trip_v - op1.level",
-        'echo "margin_v = $&margin"',
-        ".endc",
-        ".end",
+        *contention_control("v(x)", ["let keeper = supply / i(vxk) / 1000", 'echo "keeper_kohm = $&keeper"']),
         ""])
 
 

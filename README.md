@@ -48,7 +48,7 @@ installed on the machine.
 | `exlatt/pcells/` | the `switch4` and `lattice` PCells, in the KLayout library `EXLATT` |
 | `exlatt/lattice/` | lattice functions, evaluation, z3 synthesis, the weakest vector, literal matrices, the lattice schematic writer and the charge-sharing node-state search (`sharing.py`) |
 | `exlatt/slice.py` | the slice generator: footed dynamic gates (`xl_gate_paper`) and bit slices (`xl_slice_paper`) with their schematics and Verilog models |
-| `exlatt/benches/` | generators of the gates' and slices' testbenches with their post steps: the gate's contention and evaluation (`gate.py`), charge sharing (`sharing.py`) and noise (`noise.py`), the slice's capture window (`capture.py`) and address setup (`address_setup.py`); the keeper sweep on the extracted gate (`keeper.py`, `make keeper`) and the runner that it and the tests use outside signoff (`run.py`) |
+| `exlatt/benches/` | generators of the gates' and slices' testbenches with their post steps: the gate's contention and evaluation (`gate.py`), charge sharing (`sharing.py`) and noise (`noise.py`), the slice's capture window (`capture.py`) and address setup (`address_setup.py`); the heads' and the pseudo-NMOS load's testbenches on chains of test tiles (`head.py`) and the load's VOL testbench on each lattice with its derivation (`vol.py`, `make vol`); the keeper sweep on the extracted gate (`keeper.py`, `make keeper`) and the runner that it and the tests use outside signoff (`run.py`) |
 | `exlatt/pfet_models.py` | the check that every pfet size drawn or swept lies where the kit's models hold |
 | `exlatt/study/` | studies outside CI: the minimum switch pitch (`make pitch`) and the paper's function mapped onto sky130_fd_sc_hd (`make hd-mapping`) |
 | `exlatt/cells/` | cell generators |
@@ -57,7 +57,7 @@ installed on the machine.
 | `exlatt/liberty.py` | Liberty reader and table interpolation |
 | `cells/` | schematics, written apart from the layouts |
 | `lef/`, `lib/`, `verilog/` | committed views; `make refresh` copies the built LEF, Liberty and Verilog here |
-| `benches/` | ngspice testbenches for the specification rows; those of the gates and slices are written by the modules of `exlatt/benches/` |
+| `benches/` | ngspice testbenches for the specification rows; those of the gates, slices, heads and load are written by the modules of `exlatt/benches/` |
 | `flow/` | the OpenROAD-flow-scripts platform of the library and the routed block (`make block`) |
 | `signoff/` | sign-off configuration and the pending list |
 | `doc/` | reference manual |
