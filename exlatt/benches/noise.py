@@ -6,7 +6,7 @@ import dataclasses
 from pathlib import Path
 
 from exlatt import slice
-from exlatt.benches import gate as gate_benches
+from exlatt.benches import head
 from exlatt.lattice import sharing
 
 COMMAND = "python3 -m exlatt.benches.noise"
@@ -104,7 +104,7 @@ def noise_deck(gate, load, top_fc=TOP_FC, iterations=ITERATIONS):
         ".param charge = 0",
         f"Inoise xgate.x 0 pwl(0 0 {start_ns:g}n 0 {peak_ns:g}n {{charge * 1e-15 / {PULSE_EDGE_PS}p}} {end_ns:g}n 0)",
         "",
-        *gate_benches.SWITCHING_POINT,
+        *head.SWITCHING_POINT,
         "",
         ".control",
         f'echo "address = {load.address}"',

@@ -5,7 +5,7 @@ import argparse
 from pathlib import Path
 
 from exlatt import config as configuration, slice
-from exlatt.benches import gate as gate_benches
+from exlatt.benches import head
 from exlatt.lattice import evaluate, sharing
 
 COMMAND = "python3 -m exlatt.benches.sharing"
@@ -122,7 +122,7 @@ def deck(gate, event, setup_ns, title="charge sharing at the least address setup
         f"Vclk clk 0 {pwl(clock_levels, ramp)}",
         f"Cy y 0 {LOAD_FF}f",
         "",
-        *gate_benches.SWITCHING_POINT,
+        *head.SWITCHING_POINT,
         "",
         ".control",
         f"tran 5p {stop:.3f}n",
