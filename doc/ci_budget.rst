@@ -5,44 +5,47 @@ CI runs ``bash .ci/run`` on a clean clone with an empty HOME and must end within
 2-core machine. Each step of the plan has a budget, which is replaced by a timed run as its part
 lands.
 
-The times below come from ``.ci/run`` on a clean clone of commit ea47974 (the driver-row issue),
-run under ``taskset -c 0,1`` to hold it to two cores. The whole run took 974 s, nearly all of it
-``make test``. The steps were not timed one by one in this run. Where a step prints its own time,
-that figure is given. The routed block was timed alone (``taskset -c 0,1 make block`` in a clean
-clone of commit 3b330a7, whose block is the same), and otherwise the figure of the run of commit
-5eeceef stands, marked so. The run of commit 3b330a7, before the address-setup walk raised its
-CLK low, took 872 s.
+The times below come from ``.ci/run`` on a clean clone of commit 6359d7b (xl_head_x2 and
+xl_pload_1), run under ``taskset -c 0,1`` to hold it to two cores. The whole run took 1018 s,
+nearly all of it ``make test``. The steps were not timed one by one in this run. Where a step
+prints its own time, that figure is given, and otherwise the figure of the run named in the row
+stands. The run of commit 7b09f35, before the fault entries of the new rows and the shared
+contention lines, took 1104 s, and that of commit ea47974 (the driver-row issue) 974 s.
 
 ========================================  ==============  ===================================
 Step                                      Budget          Timed (2 cores)
 ========================================  ==============  ===================================
 installs (Debian make, PyPI packages)     3 min           0 s (everything already present)
 layout, LEF, schematics and testbenches   1 min           3 s at 5eeceef (ten cells and four
-                                                          generated testbenches, now sixteen
-                                                          cells and seven)
+                                                          generated testbenches, now eighteen
+                                                          cells and fifteen)
 extraction of every cell                  2 min           7 s at 5eeceef (``signoff extract``)
-characterisation, tt and ss               10 min          280 s for 24 cell corners, two at a
+characterisation, tt and ss               10 min          325 s for 28 cell corners, two at a
                                                           time; as printed at the slower
-                                                          corner: xl_latq_1 251 s, xl_head_x1
-                                                          93 s, xl_and2_1 43 s, xl_foot_x1
-                                                          38 s, xl_buf_4 34 s, the others less
+                                                          corner: xl_latq_1 300 s, xl_head_x2
+                                                          138 s, xl_head_x1 124 s, xl_and2_1
+                                                          64 s, xl_foot_x1 57 s, the others less
 Verilog and datasheets                    1 min           4 s at 5eeceef
-routed block                              6 min           90 s (44 instances of the netlist,
-                                                          with the repair steps and clock tree)
+routed block                              6 min           90 s at 3b330a7 (44 instances of the
+                                                          netlist, now 48, with the repair steps
+                                                          and clock tree)
 signoff run, library without the ROM      12 min          not timed alone; its checks printed
-                                                          arcs 244 s, spec 244 s, logic 149 s
-                                                          and faults 29 s, partly side by side
+                                                          spec 223 s, arcs 209 s, logic 130 s
+                                                          and faults 47 s (seven faults), partly
+                                                          side by side
 ROM logic check, tt and ss                12 min          not built yet
-pytest                                    3 min           308 s (935 tests, four listed misses)
+pytest                                    3 min           320 s (1071 tests, four listed misses)
 ========================================  ==============  ===================================
 
 pytest is over its budget line, as in the run of commit 9d4026d (233 s) and that of 3b330a7
-(268 s). In the run of 9d4026d the keeper test, which recomputes the keeper's bound on the
+(268 s), and stood at 320 s in the run of 6359d7b. In the run of 9d4026d the keeper test, which recomputes the keeper's bound on the
 extracted gate at both corners, took about 105 s, the noise testbench's comparison at tt about
 31 s and the pfet model check about 20 s (``pytest --durations``). ``tests/test_address_setup.py`` alone took 83 s on this change, because the walk now
 raises the CLK low on some of its behavioural slices. The arcs check grew from 107 s to 173 s
 with the six driver-row cells in the run of 3b330a7, and the spec check from 171 s there to 244 s
-here, with a second walk of the address-setup testbench at tt. The checks run side by side on two
+in the run of ea47974, with a second walk of the address-setup testbench at tt. In the run of
+6359d7b the arcs check took 209 s with xl_head_x2 and xl_pload_1 added, and the spec check
+223 s with their five new testbenches. The checks run side by side on two
 cores, so each one's time also holds the others' load. The keeper sweep itself (``make
 keeper``, 42 runs) runs outside CI.
 

@@ -92,6 +92,5 @@ cell area                  426.0 um^2 with taps, a utilisation of 49.9 %
 detailed-route violations  0
 =========================  ==============================================================
 
-The figures come from ``make block`` on the working tree of the commit that added xl_head_x2 and
-xl_pload_1, read from the flow's final report (``6_report.json``), its floorplan and routing logs,
+The figures come from ``make block`` on the working tree that became commit b1d578c, read from the flow's final report (``6_report.json``), its floorplan and routing logs,
 its final DEF and the output of ``python3 -m exlatt.block_marks``.

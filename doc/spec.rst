@@ -228,7 +228,8 @@ X than the paper's lattice. No gate takes ``xl_head_x2`` before the ROM, so thos
 keeper minimum come with the ROM's slices (``plan:margin:head_x2``).
 
 The figures below come from ``signoff sim signoff/exlatt.toml`` with each testbench on the working
-tree of the commit that added the cell, beside those of ``xl_head_x1`` from the same runs.
+tree that became commit b1d578c, beside those of ``xl_head_x1`` from the same runs. ``.ci/run`` on a
+clean clone of commit 6359d7b gave the same rows.
 
 =====================  ==========  ==========  ==========  ==========  =====
 Figure                 xl_head_x1  xl_head_x1  xl_head_x2  xl_head_x2  Unit
@@ -330,9 +331,9 @@ and the rise of X into 10 fF once the chain's gates fall (from the gates through
 from the literal matrix: the load over ``xl_lattice_paper`` with F at ground at the lattice's
 weakest vector (0000, a column of three switches), and the lattice alone at that vector.
 
-The figures below come from ``signoff sim signoff/exlatt.toml`` on the working tree of the commit
-that added the cell, and the static current and rise time from the cell's datasheet page, which
-runs the same testbench.
+The figures below come from ``signoff sim signoff/exlatt.toml`` on the working tree that became
+commit b1d578c, and the static current and rise time from the cell's datasheet page, which
+runs the same testbench. ``.ci/run`` on a clean clone of commit 6359d7b gave the same two rows.
 
 ====================================  ==========  ==========  =====
 Figure                                tt          ss          Unit
