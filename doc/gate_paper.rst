@@ -7,7 +7,7 @@ while CLK is high. ``xl_head_x1`` precharges X while CLK is low and keeps it hig
 ``xl_foot_x1`` holds F at ground while CLK is high, and an ``xl_inv_1`` drives Y from X and returns
 Y to the keeper's KB. The gate makes its own complement literals with one ``xl_inv_1`` for each
 address input. ``python3 -m exlatt.build xl_gate_paper`` draws it with the slice generator
-``exlatt/slice.py``, which will also build the slices of the ROM.
+the package ``exlatt/slice/``, which will also build the slices of the ROM.
 
 =====  =========  =====  ============================================================
 Pin    Direction  Layer  Function

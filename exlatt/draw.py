@@ -301,3 +301,40 @@ def pfet_across(cell, left, width, length, contact, flat=True):
         template.VPWR_Y)
     drain_top = template.snap(drain_y + HALF + rules.LICON_LI_ENCLOSURE_END)
     return CrossDevice(x, drain_top, pad, right, poly_right)
+
+
+# vias and met1 landings of the slices' routing
+
+LANDING_WIDTH = round(rules.VIA_SIZE + 2 * rules.VIA_MET1_ENCLOSURE_END, 3)
+LANDING_HEIGHT = round(rules.VIA_SIZE + 2 * rules.VIA_MET1_ENCLOSURE, 3)
+
+STRAP_WIDTH = round(max(rules.VIA2_SIZE + 2 * rules.VIA2_MET2_ENCLOSURE, rules.VIA_SIZE + 2 * rules.VIA_MET2_ENCLOSURE), 3)
+M3_LINE = round(rules.VIA2_SIZE + 2 * rules.VIA2_MET3_ENCLOSURE, 3)
+
+
+def mcon_pad(cell, x, y):
+    square(cell, layers.MCON, x, y, rules.MCON_SIZE)
+    return box(cell, layers.MET1, x - LANDING_WIDTH / 2, y - LANDING_HEIGHT / 2, x + LANDING_WIDTH / 2,
+                    y + LANDING_HEIGHT / 2)
+
+def via1(cell, x, y):
+    square(cell, layers.VIA, x, y, rules.VIA_SIZE)
+    box(cell, layers.MET1, x - LANDING_WIDTH / 2, y - LANDING_HEIGHT / 2, x + LANDING_WIDTH / 2,
+             y + LANDING_HEIGHT / 2)
+
+def via2(cell, x, y):
+    square(cell, layers.VIA2, x, y, rules.VIA2_SIZE)
+    reach = rules.VIA2_SIZE / 2 + rules.VIA2_MET2_ENCLOSURE_END
+    box(cell, layers.MET2, x - STRAP_WIDTH / 2, y - reach, x + STRAP_WIDTH / 2, y + reach)
+    square(cell, layers.MET3, x, y, M3_LINE)
+
+def met2_column(cell, x, low, high):
+    reach = rules.VIA2_SIZE / 2 + rules.VIA2_MET2_ENCLOSURE_END
+    box(cell, layers.MET2, x - STRAP_WIDTH / 2, low - reach, x + STRAP_WIDTH / 2, high + reach)
+
+def wire(cell, points):
+    """One met1 box over the landings at points."""
+    xs = [x for x, _ in points]
+    ys = [y for _, y in points]
+    return box(cell, layers.MET1, min(xs) - LANDING_WIDTH / 2, min(ys) - LANDING_HEIGHT / 2,
+                    max(xs) + LANDING_WIDTH / 2, max(ys) + LANDING_HEIGHT / 2)

@@ -5,12 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from exlatt import slice
+from exlatt.slice import SliceError, gates
 from exlatt.benches import address_setup
 from exlatt.lattice import evaluate
 
 ROOT = Path(__file__).resolve().parents[1]
-GATE = slice.GATES["xl_slice_paper"]
+GATE = gates.GATES["xl_slice_paper"]
 TABLE = evaluate.truth_table(GATE.matrix, GATE.names)
 FIGURES = ("setup_address_ns", "least_clk_low_ns", "pairs_clk_low_ns", "setup_check_errors")
 MISSED = address_setup.MISSED_NS
@@ -118,8 +118,8 @@ def test_sweeps_that_leave_no_room_are_refused():
     for raises in (-1, 1.5):
         with pytest.raises(ValueError, match="not a count"):
             address_setup.deck(GATE, raises=raises)
-    with pytest.raises(slice.SliceError, match="no latch"):
-        address_setup.deck(slice.GATES["xl_gate_paper"])
+    with pytest.raises(SliceError, match="no latch"):
+        address_setup.deck(gates.GATES["xl_gate_paper"])
 
 
 def test_the_sweeps_find_the_stand_in_within_one_step(tmp_path):

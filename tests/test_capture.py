@@ -7,13 +7,13 @@ from pathlib import Path
 
 import pytest
 
-from exlatt import slice
+from exlatt.slice import gates
 from exlatt.benches import capture
 from exlatt.benches.capture import CaptureError
 from exlatt.lattice import evaluate
 
 ROOT = Path(__file__).resolve().parents[1]
-GATE = slice.GATES["xl_slice_paper"]
+GATE = gates.GATES["xl_slice_paper"]
 VDD = 1.8
 STEP = 0.005
 

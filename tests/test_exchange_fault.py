@@ -82,12 +82,13 @@ def test_exchanged_lattice_computes_another_function(patched):
 GATE = """
 import json, sys
 import exlatt
-from exlatt import draw, slice
+from exlatt import draw
+from exlatt.slice import floorplan, gates
 assert exlatt.__file__.startswith(sys.argv[1]), exlatt.__file__
 layout = draw.new_layout()
-slice.gate_paper(layout)
-gate = slice.GATES["xl_gate_paper"]
-print(json.dumps(slice.drawn_ports(layout.cell(gate.lattice_cell), slice.lattice_frame(gate))))
+floorplan.gate_paper(layout)
+gate = gates.GATES["xl_gate_paper"]
+print(json.dumps(floorplan.drawn_ports(layout.cell(gate.lattice_cell), floorplan.lattice_frame(gate))))
 """
 
 

@@ -4,10 +4,10 @@ import subprocess
 
 import pytest
 
-from exlatt import slice
+from exlatt.slice import gates
 from exlatt.benches import gate as gate_benches
 
-GATE = slice.GATES["xl_gate_paper"]
+GATE = gates.GATES["xl_gate_paper"]
 ONES = [0, 2, 3, 4, 8, 12, 14, 15]
 
 # Y charged from CLK through a resistance chosen by the address, into the bench's own 10 fF

@@ -4,14 +4,14 @@ from pathlib import Path
 
 import pytest
 
-from exlatt import slice
+from exlatt.slice import gates
 from exlatt.benches import noise, run
 from exlatt.characterize import cell as characterizer
 from exlatt.characterize.corners import Corner
 from exlatt.lattice import sharing
 
 ROOT = Path(__file__).resolve().parents[1]
-GATE = slice.GATES["xl_gate_paper"]
+GATE = gates.GATES["xl_gate_paper"]
 COMMITTED = ROOT / "benches" / "gate_paper_noise.sp"
 EXTRACTED = ROOT / "build" / "extracted"
 TT = Corner("tt_025C_1v80", "tt", 1.8, 25)

@@ -4,7 +4,7 @@ discharge X. python3 -m exlatt.benches.address_setup --out build writes the test
 import argparse
 from pathlib import Path
 
-from exlatt import slice
+from exlatt.slice import SliceError, gates
 from exlatt.benches import gate as gate_benches
 from exlatt.lattice import evaluate, function
 
@@ -162,7 +162,7 @@ def sweep(name, mode, settings, rise_ns, stop_ns, read_ns, floor=False):
 def deck(gate, setup=(SETUP_START_NS, SETUP_STEP_NS, SETUP_POINTS),
          clk_low=(CLK_LOW_START_NS, CLK_LOW_STEP_NS, CLK_LOW_POINTS), raises=CLK_LOW_RAISES):
     if not gate.latch:
-        raise slice.SliceError(f"{gate.name} has no latch, so no Q to read")
+        raise SliceError(f"{gate.name} has no latch, so no Q to read")
     width = len(gate.names)
     pins = [name.lower() for name in gate.names]
     table = evaluate.truth_table(gate.matrix, gate.names)
@@ -314,7 +314,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
-    gate = slice.GATES["xl_slice_paper"]
+    gate = gates.GATES["xl_slice_paper"]
     path = Path(args.out) / "benches" / f"{gate.name.removeprefix('xl_')}_setup.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(deck(gate))

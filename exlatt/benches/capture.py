@@ -9,7 +9,8 @@ import re
 import sys
 from pathlib import Path
 
-from exlatt import liberty, slice
+from exlatt import liberty
+from exlatt.slice import gates
 from exlatt.benches import gate as gate_benches
 from exlatt.lattice import evaluate
 
@@ -364,7 +365,7 @@ def main(argv=None):
     if args.out is not None:
         path = Path(args.out) / "benches" / f"{BENCH}.sp"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(deck(slice.GATES[GATE]))
+        path.write_text(deck(gates.GATES[GATE]))
         print(path)
         return 0
     try:

@@ -4,7 +4,7 @@
 import argparse
 from pathlib import Path
 
-from exlatt import slice
+from exlatt.slice import gates
 from exlatt.benches import head
 from exlatt.lattice import evaluate, weakest
 
@@ -101,13 +101,13 @@ def main(argv=None):
     parser.add_argument("gates", nargs="*")
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
-    names = args.gates or sorted(name for name, gate in slice.GATES.items() if not gate.latch)
-    unknown = [name for name in names if name not in slice.GATES or slice.GATES[name].latch]
+    names = args.gates or sorted(name for name, gate in gates.GATES.items() if not gate.latch)
+    unknown = [name for name in names if name not in gates.GATES or gates.GATES[name].latch]
     if unknown:
         parser.error(f"no gate called {', '.join(unknown)}")
     out = Path(args.out) / "benches"
     for name in names:
-        gate = slice.GATES[name]
+        gate = gates.GATES[name]
         stem = name.removeprefix("xl_")
         for path, text in ((out / f"{stem}_contention.sp", contention_deck(gate)),
                            (out / f"{stem}_evaluation.sp", evaluation_deck(gate))):

@@ -5,7 +5,7 @@ import argparse
 import dataclasses
 from pathlib import Path
 
-from exlatt import slice
+from exlatt.slice import gates
 from exlatt.benches import head
 from exlatt.lattice import sharing
 
@@ -161,7 +161,7 @@ def main(argv=None):
     parser.add_argument("--netlist", default=NETLIST.format(gate=GATE))
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
-    gate = slice.GATES[GATE]
+    gate = gates.GATES[GATE]
     try:
         load = read_load(gate, args.netlist)
     except NoiseError as error:

@@ -4,7 +4,8 @@ last vector at the least address setup. python3 -m exlatt.benches.sharing --out 
 import argparse
 from pathlib import Path
 
-from exlatt import config as configuration, slice
+from exlatt import config as configuration
+from exlatt.slice import gates
 from exlatt.benches import head
 from exlatt.lattice import evaluate, sharing
 
@@ -147,7 +148,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build")
     parser.add_argument("--netlist", default=str(EXTRACTED / "xl_gate_paper.spice"))
     args = parser.parse_args(argv)
-    gate = slice.GATES["xl_gate_paper"]
+    gate = gates.GATES["xl_gate_paper"]
     event = event_of(gate, args.netlist)
     out = Path(args.out) / "benches"
     out.mkdir(parents=True, exist_ok=True)

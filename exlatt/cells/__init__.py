@@ -74,11 +74,11 @@ CELLS = {
     "xl_lattice_paper": CellSpec("exlatt.cells.lattice_paper", "build", False,
                                  lattice_pins(library.PAPER),
                                  summary="lattice of f = abc + a'b'c + ac'd' + a'c'd' between plates X and F"),
-    "xl_gate_paper": CellSpec("exlatt.slice", "gate_paper", False,
+    "xl_gate_paper": CellSpec("exlatt.slice.floorplan", "gate_paper", False,
                               {"A": "INPUT", "B": "INPUT", "C": "INPUT", "D": "INPUT", "CLK": "INPUT", "Y": "OUTPUT"},
                               summary="footed dynamic gate of f = abc + a'b'c + ac'd' + a'c'd', Y = f while CLK = 1",
                               verilog_from="slice"),
-    "xl_slice_paper": CellSpec("exlatt.slice", "slice_paper", False,
+    "xl_slice_paper": CellSpec("exlatt.slice.floorplan", "slice_paper", False,
                                {"A": "INPUT", "B": "INPUT", "C": "INPUT", "D": "INPUT", "CLK": "INPUT", "G": "INPUT",
                                 "Q": "OUTPUT"},
                                summary="one-bit footed dynamic slice of f = abc + a'b'c + ac'd' + a'c'd', Q takes f "

@@ -1,0 +1,41 @@
+"""The gates and slices that the library draws, each from its literal matrix and strap order."""
+
+import dataclasses
+
+from exlatt.lattice import library, weakest
+from exlatt.slice import SliceError
+
+HEAD_RATED_PATH = 3
+
+
+
+@dataclasses.dataclass(frozen=True)
+class Gate:
+    name: str
+    matrix: tuple
+    names: tuple            # address inputs, most significant first
+    lattice_cell: str       # library cell that holds the lattice
+    straps: tuple           # one period of the strap order
+    function: str           # sum of products over names, for the Verilog model
+    latch: bool = False     # a slice: xl_latq_1 after the output inverter, enabled by the pin G, output Q
+
+
+GATES = {
+    # each literal of the paper's lattice sits next to the column that uses it, so every stub stays on the
+    # track that crosses its own pad
+    "xl_gate_paper": Gate("xl_gate_paper", library.PAPER, ("a", "b", "c", "d"), "xl_lattice_paper",
+                          ("D", "VGND", "C_N", "VPWR", "D_N", "A", "B", "C", "B_N", "A_N"),
+                          library.PAPER_FUNCTION),
+    "xl_slice_paper": Gate("xl_slice_paper", library.PAPER, ("a", "b", "c", "d"), "xl_lattice_paper",
+                           ("D", "VGND", "C_N", "VPWR", "D_N", "A", "B", "C", "B_N", "A_N"),
+                           library.PAPER_FUNCTION, latch=True),
+}
+
+
+def check_rating(gate):
+    vector = weakest.weakest_vector(gate.matrix, gate.names)
+    if vector.length > HEAD_RATED_PATH:
+        path = " ".join(f"({row}, {column})" for row, column in vector.path)
+        raise SliceError(f"{gate.name}: the weakest conducting path at {vector.bits} runs through {vector.length} "
+                         f"switches ({path}), and xl_head_x1 is rated for {HEAD_RATED_PATH}")
+    return vector
