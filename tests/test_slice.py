@@ -93,7 +93,7 @@ def test_a_lattice_beyond_the_heads_rating_is_refused_with_its_path():
                       GATE.straps, "abcd")
     with pytest.raises(SliceError, match=r"1111 runs through 4 switches \(\(0, 0\) \(1, 0\) \(2, 0\) \(3, 0\)\)"):
         gates.check_rating(long)
-    assert gates.check_rating(GATE).length == gates.HEAD_RATED_PATH
+    assert gates.check_rating(GATE).length == gates.HEAD_RATINGS["xl_head_x1"]
 
 
 # the paper's gate

@@ -5,6 +5,8 @@ import argparse
 import dataclasses
 from pathlib import Path
 
+from exlatt.slice import gates
+
 COMMAND = "python3 -m exlatt.benches.head"
 
 WORDS = {3: "three", 4: "four"}
@@ -18,7 +20,8 @@ class Head:
     suffix: str = ""    # of the bench names
 
 
-HEADS = (Head("xl_head_x1", 3, 10), Head("xl_head_x2", 4, 20, "_x2"))
+HEADS = (Head("xl_head_x1", gates.HEAD_RATINGS["xl_head_x1"], 10),
+         Head("xl_head_x2", gates.HEAD_RATINGS["xl_head_x2"], 20, "_x2"))
 
 LOAD = "xl_pload_1"
 LOAD_RATED = 3

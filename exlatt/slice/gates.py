@@ -5,9 +5,8 @@ import dataclasses
 from exlatt.lattice import library, weakest
 from exlatt.slice import SliceError
 
-HEAD_RATED_PATH = 3
-
-
+# most switches in series on the weakest conducting path that each head is sized for
+HEAD_RATINGS = {"xl_head_x1": 3, "xl_head_x2": 4}
 
 @dataclasses.dataclass(frozen=True)
 class Gate:
@@ -18,6 +17,8 @@ class Gate:
     straps: tuple           # one period of the strap order
     function: str           # sum of products over names, for the Verilog model
     latch: bool = False     # a slice: xl_latq_1 after the output inverter, enabled by the pin G, output Q
+    head: str = "xl_head_x1"
+    literal_pins: bool = False   # both literals of every input come in as pins, from the ROM's driver row
 
 
 GATES = {
@@ -34,8 +35,9 @@ GATES = {
 
 def check_rating(gate):
     vector = weakest.weakest_vector(gate.matrix, gate.names)
-    if vector.length > HEAD_RATED_PATH:
+    rated = HEAD_RATINGS[gate.head]
+    if vector.length > rated:
         path = " ".join(f"({row}, {column})" for row, column in vector.path)
         raise SliceError(f"{gate.name}: the weakest conducting path at {vector.bits} runs through {vector.length} "
-                         f"switches ({path}), and xl_head_x1 is rated for {HEAD_RATED_PATH}")
+                         f"switches ({path}), and {gate.head} is rated for {rated}")
     return vector

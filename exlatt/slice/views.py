@@ -33,7 +33,11 @@ def instance(label, name, nets, folder):
 
 def gate_ports(gate):
     data = ["G", "Q"] if gate.latch else ["Y"]
-    return [name.upper() for name in gate.names] + ["CLK", *data, "VPWR", "VGND"]
+    if gate.literal_pins:
+        literals = [port for name in gate.names for port in (name.upper(), name.upper() + "_N")]
+    else:
+        literals = [name.upper() for name in gate.names]
+    return literals + ["CLK", *data, "VPWR", "VGND"]
 
 
 def schematic(gate, folder=SCHEMATICS):
