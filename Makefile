@@ -1,7 +1,8 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
-CELLS := xl_switch4 xl_inv_1 xl_inv_4 xl_buf_4 xl_clkbuf_2 xl_and2_1 xl_tiehi xl_tielo xl_latq_1 xl_head_x1 xl_head_x2 xl_pload_1 xl_foot_x1 xl_tap xl_fill xl_lattice_paper xl_gate_paper xl_slice_paper
+CELLS := xl_switch4 xl_inv_1 xl_inv_4 xl_buf_4 xl_clkbuf_2 xl_and2_1 xl_tiehi xl_tielo xl_latq_1 xl_head_x1 xl_head_x2 xl_pload_1 xl_foot_x1 xl_tap xl_fill xl_lattice_paper xl_gate_paper xl_slice_paper \
+	xl_rom16x8_b0 xl_rom16x8_b1 xl_rom16x8_b2 xl_rom16x8_b3 xl_rom16x8_b4 xl_rom16x8_b5 xl_rom16x8_b6 xl_rom16x8_b7
 
 BLOCK := build/block
 BLOCK_FLOW := $(CURDIR)/$(BLOCK)/flow
@@ -91,3 +92,10 @@ vol: benches
 .PHONY: keeper
 keeper: benches
 	$(PYTHON) -m exlatt.benches.keeper --run $$(git rev-parse --short HEAD)
+
+# synthesis of the ROM table's bits and the strap order of its array, written to exlatt/slice/TABLE.toml and
+# doc/generated/TABLE_synthesis.rst; z3 takes about half a minute, so it is in neither all nor test
+TABLE ?= tests/cases/rom16x8.txt
+.PHONY: rom
+rom:
+	$(PYTHON) -m exlatt.slice.rom --table $(TABLE)

@@ -229,7 +229,11 @@ order and the pseudo-NMOS load (M1 to M5). Where the part that a finding concern
      - high
      - The plate lines of a lattice of one to four rows reach the row cells' pins by a vertical
        met1 jog in the gap, so every slice has its row cells in the same place.
-     - not built yet (``plan:cell:xl_rom16x8``)
+     - ``tests/test_rom_slices.py``, in which slices of 1 x 1 (a constant), 2 x 2, 3 x 3 and
+       4 x 2 lattices pass signoff's drc and lvs and keep their row cells at one place; signoff
+       drc, lvs, pex, lef and logic at tt and ss of the eight slices ``xl_rom16x8_b0`` to
+       ``xl_rom16x8_b7`` (lattices of one to four rows); ``tests/test_rom_stack.py``, in which two
+       stacked slices pass drc
    * - M2
      - The plan bounded a bit's weakest path by the degree of its shortest prime implicant. For
        f = ab + a'b'c'd' that gives 2, but address 0000 lies only in a'b'c'd', so every lattice of
@@ -238,7 +242,9 @@ order and the pseudo-NMOS load (M1 to M5). Where the part that a finding concern
      - A bit's bound is, over the addresses where it is 1, the largest of the fewest literals of a
        product that contains the address and implies the bit. 3 or less takes ``xl_head_x1`` and
        4 takes ``xl_head_x2``.
-     - ``xl_head_x2`` and its rows; the bound itself is not built yet (``plan:cell:xl_rom16x8``)
+     - ``tests/test_rom_synthesis.py``: the bound of ab + a'b'c'd' is 4 and takes ``xl_head_x2``,
+       that of the paper's function is 3 and takes ``xl_head_x1``; bits 1 and 2 of the ROM's table
+       take ``xl_head_x2`` by their bound (see Lattice ROM)
    * - M3
      - The plan gave 4-input parity 4 x 8 switches at four in series, where synthesis finds a 3 x 5
        lattice whose weakest path is four switches.
@@ -246,16 +252,18 @@ order and the pseudo-NMOS load (M1 to M5). Where the part that a finding concern
      - ``xl_head_x2`` is rated for four switches in series. A lattice never has more rows than its
        rating, so every ROM lattice fits a slice of two 12-track rows.
      - the contention row of ``xl_head_x2`` against four test tiles over ``xl_foot_x1``
-       (``contention_margin_x2``, 0.538 V at tt and 0.480 V at ss against 0.4 V); the synthesis
-       table of the ROM is not built yet (``plan:cell:xl_rom16x8``)
+       (``contention_margin_x2``, 0.538 V at tt and 0.480 V at ss against 0.4 V); the ROM's
+       synthesis table, where four-input parity (bit 1) is 3 x 5 at rating 4 and every smaller size
+       is unsat
    * - M4
      - The ROM's margin rows on every lattice, run on the flat array, would take about 22 minutes
        on two cores, against 11 minutes left in the CI budget.
      - medium
      - Each ROM slice is a cell of its own and its margins run on its own netlist. Only the capture
        window, which needs the real G, runs on the array.
-     - not built yet (``plan:margin:contention``, ``plan:margin:charge_sharing``,
-       ``plan:margin:noise`` and ``plan:margin:capture_window``)
+     - the contention, charge-sharing, recovery and noise rows of every ROM slice on its own
+       netlist (see Bit slices of the ROM), with their time in the CI budget; the capture window
+       is not built yet (``plan:margin:capture_window``)
    * - M5
      - A bit that is constant over the table synthesises to the lattice 0 or 1, which the slice
        generator refuses, and a bit at 1 everywhere has no f = 0 vector for the charge-sharing
@@ -264,4 +272,7 @@ order and the pseudo-NMOS load (M1 to M5). Where the part that a finding concern
      - A constant-0 bit gets one switch tied to VGND and a constant-1 bit one tied to VPWR. The rows
        that need a conducting or an f = 0 vector are not defined for such a slice, and its page
        says so.
-     - not built yet (``plan:cell:xl_rom16x8``)
+     - ``tests/test_rom_cells.py``, in which ``tests/cases/rom16x8_constant.txt`` (bit 7 at 0 and
+       bit 6 at 1 throughout) is synthesised, given a strap order and drawn as eight slices, with
+       the rows that each constant slice keeps; ``tests/test_gate_benches.py`` for the reasons of
+       the rows left out

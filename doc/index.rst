@@ -11,6 +11,7 @@ Exlatt reference manual
    lattice_synthesis
    gate_paper
    slice_paper
+   rom
    spec
    characterisation
    routed_block

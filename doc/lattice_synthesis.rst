@@ -45,7 +45,14 @@ Option              Default       Description
 ``--max-path``      none          most switches in series on a conducting path
 ``--rlimit``        20000000      z3 resource limit for each size
 ``--seed``          0             z3 random seed
+``--simple``        off           z3's SMT kernel alone, whose answer depends on the
+                                  rlimit and the seed only
 ==================  ============  ==================================================
+
+The default solver runs its kernel for 5 s and 15 s at a time inside its tactic for bounded
+integer problems, so near the resource limit its answer depends on the load of the machine. The
+ROM's synthesis therefore takes ``--simple`` (see Lattice ROM). The table below was made with the
+default solver, and its statuses lie far below the limit.
 
 Paper's function
 ----------------

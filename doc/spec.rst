@@ -224,8 +224,8 @@ keeper in the contention testbench's circuit over the extracted tiles (a scratch
 the project), gave a margin at ss of 0.403 V at L = 0.7 um, 0.480 V at 0.85 um and 0.531 V at
 1.0 um, so L = 0.85 um is the strongest keeper that keeps about 80 mV beyond the row. Its lower
 bound is set by charge sharing and noise on the ROM's own lattices, which have more capacitance on
-X than the paper's lattice. No gate takes ``xl_head_x2`` before the ROM, so those rows and the
-keeper minimum come with the ROM's slices (``plan:margin:head_x2``).
+X than the paper's lattice. The slices ``xl_rom16x8_b1`` and ``xl_rom16x8_b2`` take
+``xl_head_x2``, and their charge-sharing and noise rows are met (see Bit slices of the ROM).
 
 The figures below come from ``signoff sim signoff/exlatt.toml`` with each testbench on the working
 tree that became commit b1d578c, beside those of ``xl_head_x1`` from the same runs. ``.ci/run`` on a
@@ -715,3 +715,64 @@ most of the window is the latch's negative hold. The tests of the post step in
 constraints in both orders, an early G with two changes of Q) and the testbench itself on a
 behavioural slice against a hand calculation. ``tests/test_address_setup.py`` runs the setup
 testbench on a behavioural slice whose setup and CLK low time are known.
+
+Bit slices of the ROM
+---------------------
+
+Each bit slice of the ROM (``xl_rom16x8_b0`` to ``xl_rom16x8_b7``, see Lattice ROM) is judged on
+its own extracted netlist, never on a flat array (design review, M4). Its truth table is held by
+signoff's logic check at tt and ss with the slice's own 80 vectors, written by
+``exlatt.slice.views.vectors``. Each access moves the address while CLK is low, with every literal
+pin driven with its complement as the array's driver row will, then raises CLK and opens and closes
+G, and Q is judged from the first G opening on.
+
+The margin rows of the paper's gate are repeated on every slice with the testbenches of the same
+writers, each at the slice's own weakest vector, charge-sharing sequence and least-loaded address,
+and against its own head. Y and X are inside a slice, so the contention testbench holds the
+internal Y at 0 V by a source on ``xgate.y``, and Y's only load is the latch. The limits are those
+of the paper's gate.
+
+======================  ==================================================================  ========  =====
+Row                     Figure                                                              Limit     Unit
+======================  ==================================================================  ========  =====
+rom16x8_bN_contention   switching point of xl_inv_1 less X, keeper on against the           >= 0.4    V
+                        slice's weakest vector
+rom16x8_bN_sharing      lowest X less the switching point of xl_inv_1, worst                >= 0.4    V
+                        charge-sharing sequence, last vector at the least address setup
+rom16x8_bN_recovery     X 2 ns after CLK rises, as a share of VDD                           >= 90     %
+rom16x8_bN_noise        largest charge drawn from X that leaves Y below VDD/2               >= 2      fC
+======================  ==================================================================  ========  =====
+
+A row is left out of a slice where its lattice cannot give the vector that the row needs, and
+``exlatt.benches.gate.rows_of`` states the reason for each. A lattice that never conducts (a bit at
+0 everywhere, whose lattice is one switch tied to VGND) has no contention and no charge-sharing
+rows. A lattice that always conducts (a bit at 1 everywhere, one switch tied to VPWR) has no
+charge-sharing and no noise rows, because X is discharged in every evaluation (design review,
+M5). ``tests/cases/rom16x8_constant.txt`` is such a table. A lattice in which no access leaves a
+discharged node that an address with f = 0 joins to X has no charge-sharing rows, which is the
+case of bits 6 (b + d, two switches side by side) and 7 (c', one switch) of the ROM's table. A
+slice has no evaluation row, since its Y is not a port. The capture window stays with the array,
+because it needs the real G (``plan:margin:capture_window``).
+
+The figures below come from ``signoff run`` on the working tree that became the commit of the ROM
+slices (see the CI budget for the run's commit), with ``none`` where a row is left out.
+
+=====  ==========  ==================  ==================  ==================  ==================
+Bit    Head        Contention (V)      Sharing (V)         Recovery (%)        Noise (fC)
+                   tt        ss        tt        ss        tt        ss        tt        ss
+=====  ==========  ==================  ==================  ==================  ==================
+0      xl_head_x1  0.651     0.596     0.582     0.452     98.4      93.4      9.99      9.12
+1      xl_head_x2  0.569     0.510     0.759     0.591     98.2      93.7      17.02     15.41
+2      xl_head_x2  0.562     0.502     0.813     0.636     98.9      96.4      9.58      8.68
+3      xl_head_x1  0.651     0.596     0.705     0.608     98.8      95.2      14.68     12.64
+4      xl_head_x1  0.705     0.648     0.837     0.695     99.5      98.7      10.46     9.61
+5      xl_head_x1  0.699     0.642     0.790     0.687     99.5      98.9      9.05      8.15
+6      xl_head_x1  0.745     0.685     none      none      none      none      9.21      8.30
+7      xl_head_x1  0.745     0.685     none      none      none      none      8.12      7.18
+=====  ==========  ==================  ==================  ==================  ==================
+
+The slices on ``xl_head_x2`` (bits 1 and 2, four switches in series) keep 0.51 V and 0.50 V of
+contention margin at ss, against 0.480 V for the head's own row against four test tiles. Bits 0
+and 3 have the same weakest path of three switches in one column and give the same contention
+figures. Bit 1's lattice is the widest, so its top plate puts the most capacitance on X, and it
+withstands the most noise charge.

@@ -1,9 +1,11 @@
+import functools
 import dataclasses
 import math
 from pathlib import Path
 
 import pytest
 
+import literal_slices
 from exlatt.slice import gates
 from exlatt.benches import noise, run
 from exlatt.characterize import cell as characterizer
@@ -139,7 +141,10 @@ def test_a_garbled_line_on_a_lattice_node_fails_naming_it():
 
 
 def test_a_capacitor_that_does_not_read_fails_naming_it():
-    text = synthetic_netlist(GATE).replace("xlattice_e_2 VGND 1e-15", "xlattice_e_2 VGND one")
+    # e_1 is joined to X at some address with f = 0, so its lines are read; those of e_2 never are
+    assert "e_1" in sharing.joined_at_zeros(GATE.matrix, GATE.names)
+    text = synthetic_netlist(GATE).replace("xlattice_e_1 VGND 1e-15", "xlattice_e_1 VGND one")
+    assert text != synthetic_netlist(GATE)
     with pytest.raises(noise.NoiseError, match=r"the capacitor cw\d+ reads 'one'"):
         noise.least_load(GATE, text)
 
@@ -154,3 +159,81 @@ def test_noise_charge_against_x_capacitance_by_hand(tmp_path):
     hand = load.total * (TT.vdd - figures["trip_v"]) * 1e15
     assert figures["address"] == load.address
     assert 0.8 <= figures["noise_fc"] / hand <= 1.5, f"bench {figures['noise_fc']:.2f} fC against hand {hand:.2f} fC"
+
+
+# slices with literal pins, constant bits and the command line
+
+# the stand-in above with a slice's ports: X and Y inside, the latch's G and Q left to the bench
+SLICE_STAND_IN = """
+.subckt {name} A A_N B B_N C C_N D D_N CLK G Q VPWR VGND
+Cx x VGND {capacitance}
+Bprecharge VPWR x I = V(VPWR, x) * (1 - V(CLK) / V(VPWR)) / 1k
+By y VGND V = V(VPWR) / 2 * (1 - tanh((V(x) - {threshold}) / 0.005))
+Rq Q VGND 1meg
+.ends
+.subckt xl_inv_1 A Y VPWR VGND
+By Y VGND V = 1.4 - V(A)
+.ends
+.param vdd = 1.8
+"""
+
+
+@pytest.mark.parametrize("gate", [literal_slices.X1, literal_slices.X2], ids=["x1", "x2"])
+def test_the_deck_of_a_literal_pin_slice(gate):
+    deck = noise.noise_deck(gate, noise.least_load(gate, synthetic_netlist(gate)))
+    assert f"\nXgate a a_n b b_n c c_n d d_n clk g q vpwr 0 {gate.name}\n" in deck
+    # 0110 has f = 0
+    assert ("\nVa a 0 {0}\nVa_n a_n 0 {vdd}\nVb b 0 {vdd}\nVb_n b_n 0 {0}\nVc c 0 {vdd}\nVc_n c_n 0 {0}\n"
+            "Vd d 0 {0}\nVd_n d_n 0 {vdd}\nVg g 0 0\n* Y drives the latch inside the slice, its only load\n") in deck
+    assert "Cy " not in deck and "vecmax(v(xgate.y) * (time ge 2e-9))" in deck
+
+
+@pytest.mark.parametrize("capacitance, threshold", [(10e-15, 1.1), (30e-15, 0.47)])
+def test_bisection_on_a_slice_reads_its_internal_y(tmp_path, capacitance, threshold):
+    gate = literal_slices.X1
+    deck = noise.noise_deck(gate, noise.least_load(gate, synthetic_netlist(gate))).replace(
+        "\n.end\n", "\n" + SLICE_STAND_IN.format(name=gate.name, capacitance=capacitance, threshold=threshold)
+        + ".end\n")
+    figures = run.figures(characterizer.run_ngspice(tmp_path, deck), ("noise_fc", "address"))
+    charge = capacitance * (VDD - threshold) * 1e15
+    assert charge - RESOLUTION - 1e-3 <= figures["noise_fc"] <= charge + 1e-3, figures
+    assert figures["address"] == 6
+
+
+def test_a_bit_that_is_always_1_has_no_noise_deck(tmp_path):
+    gate = literal_slices.ALWAYS
+    with pytest.raises(noise.NoiseError, match="xl_rom16x8_b6 has no noise row: no address has f = 0"):
+        noise.least_load(gate, synthetic_netlist(gate))
+    with pytest.raises(noise.NoiseError, match="no noise row"):
+        noise.read_load(gate, tmp_path / "xl_rom16x8_b6.spice")
+
+
+def test_a_bit_that_is_always_0_is_judged_at_address_0_with_no_lattice_node_on_x():
+    gate = literal_slices.NEVER
+    load = noise.least_load(gate, synthetic_netlist(gate))
+    assert (load.bits, load.nodes, load.lattice) == ("0000", (), 0)
+    assert "* address 0000 (a b c d) has f = 0 and joins no lattice node to X,\n" in noise.noise_deck(gate, load)
+
+
+def test_the_command_writes_every_gate_from_its_own_netlist(tmp_path, monkeypatch):
+    table = literal_slices.table(literal_slices.X1, literal_slices.NEVER, literal_slices.ALWAYS)
+    monkeypatch.setattr(gates, "library", lambda: table)
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    for name in ("xl_gate_paper", "xl_slice_paper"):
+        (folder / f"{name}.spice").write_text(extracted(name).read_text())
+    for gate in (literal_slices.X1, literal_slices.NEVER):
+        (folder / f"{gate.name}.spice").write_text(synthetic_netlist(gate))
+    noise.main(["--out", str(tmp_path), "--extracted", str(folder)])
+    written = sorted(path.name for path in (tmp_path / "benches").iterdir())
+    assert written == ["gate_paper_noise.sp", "rom16x8_b0_noise.sp", "rom16x8_b7_noise.sp"]
+    assert (tmp_path / "benches/gate_paper_noise.sp").read_bytes() == COMMITTED.read_bytes()
+
+
+def test_the_command_fails_on_a_constant_bit_named(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(gates, "library", functools.partial(dict, gates.library(), **{literal_slices.ALWAYS.name: literal_slices.ALWAYS}))
+    (tmp_path / "xl_rom16x8_b6.spice").write_text(synthetic_netlist(literal_slices.ALWAYS))
+    with pytest.raises(SystemExit) as exit:
+        noise.main(["--out", str(tmp_path), "--extracted", str(tmp_path), "xl_rom16x8_b6"])
+    assert exit.value.code != 0 and "no noise row: no address has f = 0" in capsys.readouterr().err
+    assert not (tmp_path / "benches").exists()

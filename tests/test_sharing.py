@@ -1,3 +1,4 @@
+import functools
 import itertools
 import os
 import random
@@ -7,8 +8,10 @@ from pathlib import Path
 
 import pytest
 
+import literal_slices
 from exlatt.benches import run
 from exlatt.benches import sharing as benches
+from exlatt.slice import gates
 from exlatt.characterize.corners import Corner
 from exlatt.lattice import evaluate, library, sharing
 
@@ -414,3 +417,121 @@ def test_the_division_run_droops_as_capacitive_division(tmp_path):
 def test_a_size_with_a_unit_suffix_fails():
     with pytest.raises(sharing.SharingError, match="in um"):
         sharing.node_capacitances(DEVICE_LINE.replace("w=0.42", "w=0.42u"), ["xlattice_v_0_2"])
+
+
+# slices with literal pins, constant bits and the command line
+
+def synthetic_netlist(gate, farads=None):
+    """Capacitors to ground on every lattice node, 1 fF unless farads gives the node's value."""
+    farads = farads or {}
+    nodes = [benches.LATTICE_PREFIX + node for node in sharing.lattice_nodes(gate.matrix)]
+    return "\n".join(f"Cw{index} {node} VGND {farads.get(node, 1e-15):g}" for index, node in enumerate(nodes)) + "\n"
+
+
+def pwl_levels(line):
+    """The levels of a pwl source line, in order."""
+    return re.findall(r"\{(vdd|0)\}", line)
+
+
+@pytest.mark.parametrize("gate", [literal_slices.X1, literal_slices.X2], ids=["x1", "x2"])
+def test_the_deck_of_a_literal_pin_slice(tmp_path, gate):
+    netlist = tmp_path / f"{gate.name}.spice"
+    netlist.write_text(synthetic_netlist(gate))
+    event = benches.event_of(gate, netlist)
+    deck = benches.deck(gate, event, 0.2)
+    assert f"\nXgate a a_n b b_n c c_n d d_n clk g q vpwr 0 {gate.name}\n" in deck
+    lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith("V")}
+    for name in PAPER_NAMES:
+        true, complement = lines[f"V{name}"], lines[f"V{name}_n"]
+        assert complement.startswith(f"V{name}_n {name}_n 0 pwl(")
+        flipped = ["0" if level == "vdd" else "vdd" for level in pwl_levels(true)]
+        assert pwl_levels(complement) == flipped
+        assert re.findall(r"(\S+n) \{", true) == re.findall(r"(\S+n) \{", complement)
+    assert "\nVg g 0 0\n" in deck
+    assert "\n* Y drives the latch inside the slice, its only load\n" in deck and "Cy " not in deck
+    assert " max v(xgate.y) from=" in deck and "v(y)" not in deck
+
+
+def test_the_slice_deck_follows_the_gate_deck_but_for_its_pins():
+    # the paper's gate and its slice with literal pins see the same event on the same capacitances
+    _, capacitance = paper_event()
+    event = sharing.search(library.PAPER, PAPER_NAMES, capacitance)
+    gate_lines = benches.deck(gates.GATES["xl_gate_paper"], event, 0.2).splitlines()
+    slice_lines = benches.deck(literal_slices.X1, event, 0.2).splitlines()
+    changed = {line for line in slice_lines if line not in gate_lines}
+    assert all(line.startswith(("* xl_rom16x8_b0", "Xgate", "V", "* Y drives", "meas tran y_high_v"))
+               for line in changed), changed
+
+
+@pytest.mark.parametrize("gate, reason", [
+    (literal_slices.NEVER, "the lattice conducts at no address"),
+    (literal_slices.ALWAYS, "no address has f = 0")])
+def test_a_constant_bit_has_no_sharing_deck(tmp_path, gate, reason):
+    netlist = tmp_path / f"{gate.name}.spice"
+    netlist.write_text(synthetic_netlist(gate))
+    with pytest.raises(benches.BenchError, match=f"{gate.name} has no sharing row: {reason}"):
+        benches.event_of(gate, netlist)
+
+
+def test_a_missing_slice_netlist_fails(tmp_path):
+    with pytest.raises(benches.BenchError, match="no netlist .*xl_rom16x8_b0.spice: run make extract first"):
+        benches.event_of(literal_slices.X1, tmp_path / "xl_rom16x8_b0.spice")
+
+
+def test_a_garbled_slice_netlist_fails_naming_the_node(tmp_path):
+    netlist = tmp_path / "xl_rom16x8_b0.spice"
+    text = synthetic_netlist(literal_slices.X1)
+    netlist.write_text(text.replace("xlattice_c_1_1 VGND 1e-15", "xlattice_c_1_1 VGND x"))
+    with pytest.raises(benches.BenchError, match="the capacitor cw\\d+ reads 'x'"):
+        benches.event_of(literal_slices.X1, netlist)
+
+
+def test_the_command_writes_every_gate_from_its_own_netlist(tmp_path, monkeypatch):
+    table = literal_slices.table(literal_slices.X1, literal_slices.X2, literal_slices.NEVER, literal_slices.ALWAYS)
+    monkeypatch.setattr(gates, "library", lambda: table)
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    for name in ("xl_gate_paper", "xl_slice_paper"):
+        (folder / f"{name}.spice").write_text(extracted(name).read_text())
+    heavy = benches.LATTICE_PREFIX + "c_0_0"
+    (folder / "xl_rom16x8_b0.spice").write_text(synthetic_netlist(literal_slices.X1))
+    (folder / "xl_rom16x8_b1.spice").write_text(synthetic_netlist(literal_slices.X2, {heavy: 9e-15}))
+    benches.main(["--out", str(tmp_path), "--extracted", str(folder)])
+    written = sorted(path.name for path in (tmp_path / "benches").iterdir())
+    assert written == ["gate_paper_sharing.sp", "gate_paper_sharing_division.sp", "rom16x8_b0_sharing.sp",
+                       "rom16x8_b1_sharing.sp"]
+    for name in ("gate_paper_sharing.sp", "gate_paper_sharing_division.sp"):
+        assert (tmp_path / "benches" / name).read_bytes() == (ROOT / "benches" / name).read_bytes()
+    # each slice's event comes from its own capacitances
+    assert " 14.00 fF extracted" in (tmp_path / "benches/rom16x8_b0_sharing.sp").read_text()
+    assert " 22.00 fF extracted" in (tmp_path / "benches/rom16x8_b1_sharing.sp").read_text()
+
+
+def test_the_command_fails_on_a_missing_netlist_or_a_constant_bit_named(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(gates, "library", functools.partial(dict, gates.library(), **{literal_slices.X1.name: literal_slices.X1}))
+    monkeypatch.setattr(gates, "library", functools.partial(dict, gates.library(), **{literal_slices.ALWAYS.name: literal_slices.ALWAYS}))
+    with pytest.raises(SystemExit) as exit:
+        benches.main(["--out", str(tmp_path), "--extracted", str(tmp_path), "xl_rom16x8_b0"])
+    assert exit.value.code != 0 and "no netlist" in capsys.readouterr().err
+    (tmp_path / "xl_rom16x8_b6.spice").write_text(synthetic_netlist(literal_slices.ALWAYS))
+    with pytest.raises(SystemExit) as exit:
+        benches.main(["--out", str(tmp_path), "--extracted", str(tmp_path), "xl_rom16x8_b6"])
+    assert exit.value.code != 0 and "no sharing row: no address has f = 0" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        benches.main(["--out", str(tmp_path), "--netlist", str(tmp_path / "a.spice"), "xl_gate_paper",
+                      "xl_rom16x8_b0"])
+    assert not (tmp_path / "benches").exists()
+
+
+def test_only_the_nodes_that_an_address_with_f_0_joins_to_x_are_needed_for_the_least_load():
+    # one switch: at c = 1 it is off and joins nothing, so its interchangeable stubs are never read
+    assert sharing.joined_at_zeros((("c'",),), ("a", "b", "c", "d")) == []
+    # a column of a' over a never conducts; at a = 0 the top switch joins its centre, stubs and the middle arm to
+    # X, and at a = 1 nothing
+    joined = sharing.joined_at_zeros((("a'",), ("a",)), ("a",))
+    assert sorted(joined) == ["c_0_0", "e_0", "v_0_0", "w_0"]
+    capacitance = dict.fromkeys(joined, 1e-15)
+    assert sharing.least_loaded((("a'",), ("a",)), ("a",), capacitance) == (1, 0, ())
+    del capacitance["v_0_0"]
+    with pytest.raises(sharing.SharingError, match="no capacitance for the lattice node v_0_0"):
+        sharing.least_loaded((("a'",), ("a",)), ("a",), capacitance)

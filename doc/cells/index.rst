@@ -26,3 +26,11 @@ Each page is generated from the Liberty at tt and ss, the LEF and the layout.
    xl_slice_paper
    xl_tap
    xl_fill
+   xl_rom16x8_b0
+   xl_rom16x8_b1
+   xl_rom16x8_b2
+   xl_rom16x8_b3
+   xl_rom16x8_b4
+   xl_rom16x8_b5
+   xl_rom16x8_b6
+   xl_rom16x8_b7

@@ -1,4 +1,6 @@
-.. written by python3 -m exlatt.benches.keeper from the extracted netlist of commit 3b330a7
+.. written by python3 -m exlatt.benches.keeper from the extracted netlists of commit 0fb5161
+
+xl_head_x1 serves xl_gate_paper. Its keeper is drawn at L = 1 um and W = 0.42 um.
 
 =========  ========================  ========================  ========================  ========================  ========================  ========================
 Row        gate_paper_recovery       gate_paper_recovery       gate_paper_noise          gate_paper_noise          gate_paper_contention     gate_paper_contention   
@@ -13,5 +15,12 @@ L (um)     tt_025C_1v80              ss_100C_1v60              tt_025C_1v80     
 6          82.21                     74.44                     15.81                     14.03                     0.7748                    0.7124                  
 =========  ========================  ========================  ========================  ========================  ========================  ========================
 
-Weakest keeper that meets gate_paper_recovery and gate_paper_noise: L = 1 um.
-Strongest keeper that meets gate_paper_contention: L = 0.7 um.
+========================  ==========================  ==========================
+Gate                      weakest L, lower rows       strongest L, contention   
+========================  ==========================  ==========================
+xl_gate_paper             1 um                        0.7 um                    
+========================  ==========================  ==========================
+
+Weakest keeper of xl_head_x1 that meets the recovery and noise rows of every gate that it serves: L = 1 um, set by xl_gate_paper.
+Strongest keeper of xl_head_x1 that meets the contention rows of every gate that it serves: L = 0.7 um, set by xl_gate_paper.
+The drawn keeper of xl_head_x1 lies within both bounds.

@@ -1,33 +1,127 @@
-"""Testbenches of the footed dynamic gates, written from the literal matrix: python3 -m exlatt.benches.gate
---out build."""
+"""Testbenches of the footed dynamic gates and bit slices, written from the literal matrix, and the margin rows
+that each one has: python3 -m exlatt.benches.gate --out build."""
 
 import argparse
+import functools
+import sys
 from pathlib import Path
 
-from exlatt.slice import gates
+from exlatt.slice import gates, views
 from exlatt.benches import head
-from exlatt.lattice import evaluate, weakest
+from exlatt.lattice import evaluate, sharing, weakest
 
 COMMAND = "python3 -m exlatt.benches.gate"
 
+# margin rows of a gate, each with the deck that measures it (<name without xl_>_<deck>.sp) and its figure there
+ROWS = ("contention", "evaluation", "sharing", "recovery", "noise")
+DECKS = {"contention": "contention", "evaluation": "evaluation", "sharing": "sharing", "recovery": "sharing",
+         "noise": "noise"}
+FIGURES = {"contention": "margin_v", "evaluation": "clk_to_y_ns", "sharing": "margin_v",
+           "recovery": "x_recovered_pct", "noise": "noise_fc"}
+
+
+class BenchError(Exception):
+    pass
+
+
+def judged():
+    """The gates whose lattice margins run on their own netlists: the paper's gate and the ROM's slices. The one-bit
+    slice xl_slice_paper has the paper's gate's lattice and head, so its rows stand on those of xl_gate_paper."""
+    return {name: gate for name, gate in gates.library().items() if name != "xl_slice_paper"}
+
+
+def rows_of(gate):
+    """(kept, left_out): the margin rows that the gate has, in the order of ROWS, and the reason for each row
+    that it cannot have."""
+    kept, left_out = lattice_rows(evaluate.validate(gate.matrix), tuple(gate.names), gate.latch)
+    return kept, dict(left_out)
+
+
+@functools.lru_cache(maxsize=None)
+def lattice_rows(matrix, names, latch):
+    table = evaluate.truth_table(matrix, names)
+    left_out = {}
+    if not any(table):
+        left_out["contention"] = "the lattice conducts at no address, so no path ever works against the keeper"
+        for row in ("sharing", "recovery"):
+            left_out[row] = "the lattice conducts at no address, so no access discharges a node for X to share with"
+    elif all(table):
+        for row in ("sharing", "recovery"):
+            left_out[row] = "no address has f = 0, so X is discharged in every evaluation and never shares its charge"
+        left_out["noise"] = "no address has f = 0, so X never has to hold its precharge in evaluation"
+    else:
+        # the joined nodes do not depend on the capacitances, so unit values decide whether there is an event
+        event = sharing.search(matrix, names, {node: 1.0 for node in sharing.lattice_nodes(matrix)})
+        if not event.nodes:
+            for row in ("sharing", "recovery"):
+                left_out[row] = "no access leaves a discharged node that an address with f = 0 joins to X"
+    if latch:
+        left_out["evaluation"] = "Y is internal to the slice, so no bench times it at a port"
+    elif not any(table):
+        left_out["evaluation"] = "the lattice conducts at no address, so Y never rises"
+    kept = tuple(row for row in ROWS if row not in left_out)
+    return kept, {row: left_out[row] for row in ROWS if row in left_out}
+
+
+def require(gate, row):
+    reason = rows_of(gate)[1].get(row)
+    if reason:
+        raise BenchError(f"{gate.name} has no {row} row: {reason}")
+
+
+def has_deck(gate, deck):
+    return any(DECKS[row] == deck for row in rows_of(gate)[0])
+
+
+def instance(gate):
+    """The gate's instance, each port on the net of its own name in lower case and VGND on ground."""
+    nets = ["0" if port == "VGND" else port.lower() for port in views.gate_ports(gate)]
+    return f"Xgate {' '.join(nets)} {gate.name}"
+
+
+def pin_sources(gate, level):
+    """Sources of the address pins in the order of the gate's ports, level(name, inverted) giving each one's
+    waveform. With literal pins each complement pin takes the inverted level, as the ROM's driver row gives it. A
+    slice's G is held low, so its latch stays closed, and Q is left open."""
+    lines = []
+    for port in views.gate_ports(gate):
+        name = port.lower().removesuffix("_n") if gate.literal_pins else port.lower()
+        if name in gate.names:
+            lines.append(f"V{port.lower()} {port.lower()} 0 {level(name, port.lower() != name)}")
+    if gate.latch:
+        lines.append("Vg g 0 0")
+    return lines
+
+
+def held(assignment):
+    """level for pin_sources: every address bit held at its value in the assignment."""
+    return lambda name, inverted: "{vdd}" if bool(assignment[name]) != inverted else "{0}"
+
+
+def y_node(gate):
+    return "xgate.y" if gate.latch else "y"
+
+
+def y_load(gate, load_ff):
+    if gate.latch:
+        return ["* Y drives the latch inside the slice, its only load"]
+    return [f"Cy y 0 {load_ff}f"]
 
 
 def contention_deck(gate):
     """Testbench of the keeper against the lattice on its weakest vector, Y held low so the keeper stays on."""
+    require(gate, "contention")
     vector = weakest.weakest_vector(gate.matrix, gate.names)
     path = " ".join(f"({row}, {column})" for row, column in vector.path)
-    ports = [name.upper() for name in gate.names]
-    sources = [f"V{name.lower()} {name.lower()} 0 {{{'vdd' if vector.assignment[name.lower()] else 0}}}"
-               for name in ports]
     return "\n".join([
         f"* {gate.name} keeper against its lattice's weakest vector, written by {COMMAND}",
         "",
         f"* the weakest vector {vector.bits} ({' '.join(gate.names)}) conducts through {vector.length} switches: {path}",
         "Vpwr vpwr 0 {vdd}",
-        f"Xgate {' '.join(port.lower() for port in ports)} clk y vpwr 0 {gate.name}",
-        *sources,
+        instance(gate),
+        *pin_sources(gate, held(vector.assignment)),
         "Vclk clk 0 {vdd}",
-        "Vy y 0 0",
+        f"Vy {y_node(gate)} 0 0",
         "",
         *head.SWITCHING_POINT,
         "",
@@ -75,15 +169,16 @@ def slowest_search(gate, tran, target, remark, also=()):
 
 def evaluation_deck(gate, load_ff=10, edge_ps=60):
     """Testbench of CLK rising to Y rising at every address with f = 1, after a precharge at that address."""
-    ports = [name.upper() for name in gate.names]
+    require(gate, "evaluation")
     return "\n".join([
         f"* {gate.name} evaluation from CLK to Y at every address with f = 1, written by {COMMAND}",
         "",
         "Vpwr vpwr 0 {vdd}",
-        f"Xgate {' '.join(port.lower() for port in ports)} clk y vpwr 0 {gate.name}",
-        ".param " + " ".join(f"bit_{port.lower()} = 0" for port in ports),
-        *(f"V{port.lower()} {port.lower()} 0 {{bit_{port.lower()} * vdd}}" for port in ports),
-        f"Cy y 0 {load_ff}f",
+        instance(gate),
+        ".param " + " ".join(f"bit_{name} = 0" for name in gate.names),
+        *pin_sources(gate, lambda name, inverted: f"{{(1 - bit_{name}) * vdd}}" if inverted
+                     else f"{{bit_{name} * vdd}}"),
+        *y_load(gate, load_ff),
         "",
         f"* the address is set while CLK is low, and CLK rises at 1 ns with a {edge_ps} ps edge from 20 % to 80 %",
         f"Vclk clk 0 pwl(0 0 1n 0 {{1n + {edge_ps / 0.6:.1f}p}} {{vdd}})",
@@ -98,22 +193,30 @@ def evaluation_deck(gate, load_ff=10, edge_ps=60):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
-    parser.add_argument("gates", nargs="*")
+    parser.add_argument("gates", nargs="*", help="default: every gate that has a contention or evaluation bench")
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
-    names = args.gates or sorted(name for name, gate in gates.GATES.items() if not gate.latch)
-    unknown = [name for name in names if name not in gates.GATES or gates.GATES[name].latch]
+    table = judged()
+    unknown = [name for name in args.gates if name not in table]
     if unknown:
         parser.error(f"no gate called {', '.join(unknown)}")
-    out = Path(args.out) / "benches"
-    for name in names:
-        gate = gates.GATES[name]
-        stem = name.removeprefix("xl_")
-        for path, text in ((out / f"{stem}_contention.sp", contention_deck(gate)),
-                           (out / f"{stem}_evaluation.sp", evaluation_deck(gate))):
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(text)
-            print(path)
+    writers = {"contention": contention_deck, "evaluation": evaluation_deck}
+    chosen = [table[name] for name in args.gates or sorted(table)]
+    files = []
+    for gate in chosen:
+        decks = [deck for deck in writers if has_deck(gate, deck)]
+        if args.gates:
+            for deck in writers:
+                if deck not in decks:
+                    print(f"{COMMAND}: {gate.name} has no {deck} bench: {rows_of(gate)[1][deck]}", file=sys.stderr)
+            if not decks:
+                parser.exit(1, f"{COMMAND}: {gate.name} has none of the benches written here\n")
+        stem = gate.name.removeprefix("xl_")
+        files += [(Path(args.out) / "benches" / f"{stem}_{deck}.sp", writers[deck](gate)) for deck in decks]
+    for path, text in files:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(path)
 
 
 if __name__ == "__main__":

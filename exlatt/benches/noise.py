@@ -5,13 +5,11 @@ import argparse
 import dataclasses
 from pathlib import Path
 
-from exlatt.slice import gates
-from exlatt.benches import head
+from exlatt.benches import gate as gate_benches, head
 from exlatt.lattice import sharing
 
 COMMAND = "python3 -m exlatt.benches.noise"
-GATE = "xl_gate_paper"
-NETLIST = "build/extracted/{gate}.spice"
+EXTRACTED = Path(__file__).resolve().parents[2] / "build/extracted"
 LATTICE_PREFIX = "xlattice_"
 
 # stimulus, as in the evaluation bench
@@ -52,18 +50,27 @@ class Load:
 
 def least_load(gate, text):
     try:
-        capacitances = sharing.lattice_capacitances(text, gate.matrix, LATTICE_PREFIX)
+        gate_benches.require(gate, "noise")
+    except gate_benches.BenchError as error:
+        raise NoiseError(str(error)) from None
+    try:
+        # only the nodes that an address with f = 0 joins to X, because the extraction leaves the two stubs of a
+        # one-column lattice unnamed, as they are interchangeable
+        capacitances = sharing.lattice_capacitances(text, gate.matrix, LATTICE_PREFIX,
+                                                    sharing.joined_at_zeros(gate.matrix, gate.names))
         found = sharing.least_loaded(gate.matrix, gate.names, capacitances)
         x = sharing.node_capacitances(text, ["x"])["x"]
     except sharing.SharingError as error:
         raise NoiseError(f"{gate.name}: {error}") from None
-    if found is None:
-        raise NoiseError(f"{gate.name} has no address with f = 0")
     address, lattice, nodes = found
     return Load(tuple(gate.names), address, nodes, lattice, x)
 
 
 def read_load(gate, netlist):
+    try:
+        gate_benches.require(gate, "noise")
+    except gate_benches.BenchError as error:
+        raise NoiseError(str(error)) from None
     path = Path(netlist)
     if not path.is_file():
         raise NoiseError(f"no netlist {path}: run make extract first")
@@ -76,8 +83,6 @@ def read_load(gate, netlist):
 def noise_deck(gate, load, top_fc=TOP_FC, iterations=ITERATIONS):
     """Testbench of the largest charge drawn out of X during evaluation that leaves Y below VDD/2, found by
     bisection between 0 and top_fc."""
-    ports = [name.lower() for name in gate.names]
-    bits = dict(zip(ports, load.bits))
     if load.nodes:
         joined = f"joins {len(load.nodes)} lattice nodes to X ({' '.join(load.nodes)})"
     else:
@@ -91,9 +96,9 @@ def noise_deck(gate, load, top_fc=TOP_FC, iterations=ITERATIONS):
         f"* address {load.bits} ({' '.join(gate.names)}) has f = 0 and {joined},",
         "* the least capacitance on X of any address with f = 0",
         "Vpwr vpwr 0 {vdd}",
-        f"Xgate {' '.join(ports)} clk y vpwr 0 {gate.name}",
-        *(f"V{port} {port} 0 {{{'vdd' if bits[port] == '1' else 0}}}" for port in ports),
-        f"Cy y 0 {LOAD_FF}f",
+        gate_benches.instance(gate),
+        *gate_benches.pin_sources(gate, gate_benches.held(sharing.assignment_of(gate.names, load.address))),
+        *gate_benches.y_load(gate, LOAD_FF),
         "",
         f"* CLK rises at {CLK_RISE_NS:g} ns with a {EDGE_PS} ps edge from 20 % to 80 %",
         f"Vclk clk 0 pwl(0 0 {CLK_RISE_NS:g}n 0 {{{CLK_RISE_NS:g}n + {EDGE_PS / 0.6:.1f}p}} {{vdd}})",
@@ -134,7 +139,7 @@ def noise_deck(gate, load, top_fc=TOP_FC, iterations=ITERATIONS):
         "",
         "  * flipped: Y above VDD/2 at any time after the pulse starts",
         "  let half = v(vpwr)[0] / 2",
-        f"  let peak = vecmax(v(y) * (time ge {start_ns:g}e-9))",
+        f"  let peak = vecmax(v({gate_benches.y_node(gate)}) * (time ge {start_ns:g}e-9))",
         "  if peak gt half",
         "    let high = charge",
         "  else",
@@ -158,18 +163,34 @@ def noise_deck(gate, load, top_fc=TOP_FC, iterations=ITERATIONS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
-    parser.add_argument("--netlist", default=NETLIST.format(gate=GATE))
+    parser.add_argument("gates", nargs="*", help="default: every gate that has a noise row")
     parser.add_argument("--out", default="build")
+    parser.add_argument("--extracted", default=str(EXTRACTED), help="folder of the netlists <gate>.spice")
+    parser.add_argument("--netlist", help="the netlist of the one gate named, or of xl_gate_paper when none is")
     args = parser.parse_args(argv)
-    gate = gates.GATES[GATE]
+    table = gate_benches.judged()
+    unknown = [name for name in args.gates if name not in table]
+    if unknown:
+        parser.error(f"no gate called {', '.join(unknown)}")
+    if args.netlist and len(args.gates) > 1:
+        parser.error("--netlist serves one gate")
+    if args.netlist:
+        names = args.gates or ["xl_gate_paper"]
+    else:
+        names = args.gates or sorted(name for name, gate in table.items() if gate_benches.has_deck(gate, "noise"))
+    written = {}
     try:
-        load = read_load(gate, args.netlist)
+        for name in names:
+            gate = table[name]
+            load = read_load(gate, args.netlist or Path(args.extracted) / f"{name}.spice")
+            written[f"{name.removeprefix('xl_')}_noise.sp"] = noise_deck(gate, load)
     except NoiseError as error:
         parser.exit(1, f"{COMMAND}: {error}\n")
-    path = Path(args.out) / "benches" / f"{GATE.removeprefix('xl_')}_noise.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(noise_deck(gate, load))
-    print(path)
+    out = Path(args.out) / "benches"
+    out.mkdir(parents=True, exist_ok=True)
+    for file, text in written.items():
+        (out / file).write_text(text)
+        print(out / file)
 
 
 if __name__ == "__main__":

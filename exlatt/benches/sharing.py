@@ -5,9 +5,8 @@ import argparse
 from pathlib import Path
 
 from exlatt import config as configuration
-from exlatt.slice import gates
-from exlatt.benches import head
-from exlatt.lattice import evaluate, sharing
+from exlatt.benches import gate as gate_benches, head
+from exlatt.lattice import sharing
 
 COMMAND = "python3 -m exlatt.benches.sharing"
 ROOT = Path(__file__).resolve().parents[2]
@@ -20,10 +19,12 @@ HOLD_NS = 1.0
 HIGH_NS = 3.0
 RECOVERY_NS = 2.0
 LOAD_FF = 10
+LATTICE_PREFIX = "xlattice_"
 
 # the division run moves the last vector once CLK is high and the literal inverters have followed, because at the
 # edge itself the precharge device and the late complements still refill part of the joined nodes
 DIVISION_SETUP_NS = -0.15
+DIVISION_GATES = ("xl_gate_paper",)
 
 
 class BenchError(Exception):
@@ -44,15 +45,20 @@ def stated_setup(config=CONFIG):
 
 
 def event_of(gate, netlist_path):
+    try:
+        gate_benches.require(gate, "sharing")
+    except gate_benches.BenchError as error:
+        raise BenchError(str(error)) from None
     path = Path(netlist_path)
     if not path.is_file():
         raise BenchError(f"no netlist {path}: run make extract first")
-    capacitance = sharing.lattice_capacitances(path.read_text(), gate.matrix, "xlattice_")
-    event = sharing.search(gate.matrix, gate.names, capacitance)
-    if event is None:
-        raise BenchError(f"{gate.name} has no address with f = 0, so no charge-sharing event")
+    try:
+        capacitance = sharing.lattice_capacitances(path.read_text(), gate.matrix, LATTICE_PREFIX)
+        event = sharing.search(gate.matrix, gate.names, capacitance)
+    except sharing.SharingError as error:
+        raise BenchError(f"{path}: {error}") from None
     if not event.nodes:
-        raise BenchError(f"{gate.name}: no access leaves a discharged node that an address with f = 0 joins to X")
+        raise BenchError(f"{path}: the nodes that {gate.name} can share with X have no capacitance")
     return event
 
 
@@ -98,13 +104,14 @@ def deck(gate, event, setup_ns, title="charge sharing at the least address setup
     width = len(gate.names)
     ramp = EDGE_PS / 0.6 / 1000
     moves, clock = schedule(event, setup_ns, width)
-    ports = [name.upper() for name in gate.names]
     rise, fall = clock[-1]
     stop = rise + max(RECOVERY_NS, HIGH_NS)
-    bit_sources = []
-    for position, port in enumerate(ports):
-        levels = [(time, "vdd" if address >> (width - 1 - position) & 1 else "0") for time, address in moves]
-        bit_sources.append(f"V{port.lower()} {port.lower()} 0 {pwl(levels, ramp)}")
+
+    def level(name, inverted):
+        position = gate.names.index(name)
+        return pwl([(time, "vdd" if bool(address >> (width - 1 - position) & 1) != inverted else "0")
+                    for time, address in moves], ramp)
+
     clock_levels = [(0.0, "0")] + [step for high in clock[:-1] for step in ((high[0], "vdd"), (high[1], "0"))]
     clock_levels.append((rise, "vdd"))
     phases = " / ".join(" ".join(format(address, f"0{width}b") for address in phase) for phase in event.phases)
@@ -118,10 +125,10 @@ def deck(gate, event, setup_ns, title="charge sharing at the least address setup
         f"* it moves {abs(setup_ns):g} ns {'before' if setup_ns >= 0 else 'after'} CLK rises at {rise:.2f} ns; "
         "earlier addresses move as CLK falls",
         "Vpwr vpwr 0 {vdd}",
-        f"Xgate {' '.join(port.lower() for port in ports)} clk y vpwr 0 {gate.name}",
-        *bit_sources,
+        gate_benches.instance(gate),
+        *gate_benches.pin_sources(gate, level),
         f"Vclk clk 0 {pwl(clock_levels, ramp)}",
-        f"Cy y 0 {LOAD_FF}f",
+        *gate_benches.y_load(gate, LOAD_FF),
         "",
         *head.SWITCHING_POINT,
         "",
@@ -130,7 +137,7 @@ def deck(gate, event, setup_ns, title="charge sharing at the least address setup
         "let supply = v(vpwr)[0]",
         f"meas tran x_low_v min v(xgate.x) from={rise - setup_ns - ramp:.4f}n to={stop:.3f}n",
         f"meas tran x_recovered_v find v(xgate.x) at={rise + RECOVERY_NS:.4f}n",
-        f"meas tran y_high_v max v(y) from={rise:.4f}n to={stop:.3f}n",
+        f"meas tran y_high_v max v({gate_benches.y_node(gate)}) from={rise:.4f}n to={stop:.3f}n",
         "let recovered = 100 * x_recovered_v / supply",
         'echo "x_recovered_pct = $&recovered"',
         "",
@@ -143,21 +150,46 @@ def deck(gate, event, setup_ns, title="charge sharing at the least address setup
         ""])
 
 
+def decks(gate, netlist_path, config=CONFIG):
+    """{file name: text} of the gate's charge-sharing decks."""
+    event = event_of(gate, netlist_path)
+    stem = gate.name.removeprefix("xl_")
+    written = {f"{stem}_sharing.sp": deck(gate, event, stated_setup(config))}
+    if gate.name in DIVISION_GATES:
+        written[f"{stem}_sharing_division.sp"] = deck(gate, event, DIVISION_SETUP_NS,
+                                                      "charge sharing, the last vector after CLK rises")
+    return written
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
+    parser.add_argument("gates", nargs="*", help="default: every gate that has a charge-sharing row")
     parser.add_argument("--out", default="build")
-    parser.add_argument("--netlist", default=str(EXTRACTED / "xl_gate_paper.spice"))
+    parser.add_argument("--extracted", default=str(EXTRACTED), help="folder of the netlists <gate>.spice")
+    parser.add_argument("--netlist", help="the netlist of the one gate named, or of xl_gate_paper when none is")
     args = parser.parse_args(argv)
-    gate = gates.GATES["xl_gate_paper"]
-    event = event_of(gate, args.netlist)
+    table = gate_benches.judged()
+    unknown = [name for name in args.gates if name not in table]
+    if unknown:
+        parser.error(f"no gate called {', '.join(unknown)}")
+    if args.netlist and len(args.gates) > 1:
+        parser.error("--netlist serves one gate")
+    if args.netlist:
+        names = args.gates or ["xl_gate_paper"]
+    else:
+        names = args.gates or sorted(name for name, gate in table.items() if gate_benches.has_deck(gate, "sharing"))
+    written = {}
+    try:
+        for name in names:
+            netlist = args.netlist or Path(args.extracted) / f"{name}.spice"
+            written.update(decks(table[name], netlist))
+    except BenchError as error:
+        parser.exit(1, f"{COMMAND}: {error}\n")
     out = Path(args.out) / "benches"
     out.mkdir(parents=True, exist_ok=True)
-    files = [(out / "gate_paper_sharing.sp", deck(gate, event, stated_setup())),
-             (out / "gate_paper_sharing_division.sp",
-              deck(gate, event, DIVISION_SETUP_NS, "charge sharing, the last vector after CLK rises"))]
-    for path, text in files:
-        path.write_text(text)
-        print(path)
+    for file, text in written.items():
+        (out / file).write_text(text)
+        print(out / file)
 
 
 if __name__ == "__main__":

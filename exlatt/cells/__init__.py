@@ -2,9 +2,11 @@
 Boolean function of each output in Liberty syntax."""
 
 import dataclasses
+import functools
 import importlib
 
 from exlatt.lattice import library, matrix
+from exlatt.slice import rom, views
 
 
 @dataclasses.dataclass(frozen=True)
@@ -21,9 +23,11 @@ class CellSpec:
     three_state: dict = dataclasses.field(default_factory=dict)   # output -> condition for high impedance
     verilog_from: str = "liberty"   # or "slice": a gate whose model exlatt.slice writes from its function
     pull_up: tuple = ()   # outputs that only pull weakly to 1, which any driven 0 overrides
+    argument: str = ""    # passed to the generator after the layout, for a generator of several cells
 
     def generator(self):
-        return getattr(importlib.import_module(self.module), self.function)
+        generator = getattr(importlib.import_module(self.module), self.function)
+        return functools.partial(generator, name=self.argument) if self.argument else generator
 
     def inputs(self):
         return [pin for pin, direction in self.pins.items() if direction == "INPUT"]
@@ -89,3 +93,16 @@ CELLS = {
     "xl_fill": CellSpec("exlatt.cells.fill", "build", True, {}, summary="fills one site of a row",
                         lef_class="CORE SPACER"),
 }
+
+
+def rom_slice_specs():
+    specs = {}
+    for name, gate in rom.slices().items():
+        specs[name] = CellSpec("exlatt.slice.floorplan", "rom_slice", False, views.pin_directions(gate),
+                               summary=f"bit {name.rsplit('_b', 1)[1]} of the ROM's table, {gate.function}, as a "
+                                       f"footed dynamic slice on {gate.head}, Q takes the bit while G = 1",
+                               verilog_from="slice", argument=name)
+    return specs
+
+
+CELLS.update(rom_slice_specs())

@@ -155,11 +155,22 @@ def search(literals, names, capacitance, bound=STATE_BOUND):
     return Event(tuple(names), tuple(phases), final, nodes, value, len(parent))
 
 
+def joined_at_zeros(literals, names):
+    """The lattice nodes that some address with f = 0 joins to X, in the search's order."""
+    order, table = masks(literals, names)
+    joined = 0
+    for to_x, _, conducts in table:
+        if not conducts:
+            joined |= to_x
+    return [node for index, node in enumerate(order) if joined >> index & 1]
+
+
 def least_loaded(literals, names, capacitance):
     """The address with f = 0 whose switches join the least lattice capacitance to X, with that capacitance and
-    the nodes; the lowest address among equals. None when no address gives f = 0."""
+    the nodes; the lowest address among equals. None when no address gives f = 0. capacitance must hold every
+    node that such an address joins to X."""
     order, table = masks(literals, names)
-    missing = [node for node in order if node not in capacitance]
+    missing = [node for node in joined_at_zeros(literals, names) if node not in capacitance]
     if missing:
         raise SharingError(f"no capacitance for the lattice node {missing[0]}")
     best = None
@@ -297,9 +308,9 @@ def node_capacitances(text, nodes, units=None):
     return {wanted[node]: value for node, value in totals.items()}
 
 
-def lattice_capacitances(text, literals, prefix=""):
-    """node_capacitances of every lattice node, under the names that the search uses; prefix is the lattice
-    instance's part of the flat names (xlattice_ in a gate)."""
-    order = lattice_nodes(literals)
+def lattice_capacitances(text, literals, prefix="", nodes=None):
+    """node_capacitances of every lattice node, or of those in nodes, under the names that the search uses; prefix
+    is the lattice instance's part of the flat names (xlattice_ in a gate)."""
+    order = lattice_nodes(literals) if nodes is None else list(nodes)
     found = node_capacitances(text, [prefix + node for node in order])
     return {node: found[prefix + node] for node in order}

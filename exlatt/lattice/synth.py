@@ -55,39 +55,49 @@ def _reach(context, on, starts, goal, steps, moves):
     yield z3.Or([layer[row][column] for row, column in goal])
 
 
-def synthesise(function, rows, cols, rlimit=RLIMIT, max_path=None, seed=0):
+def synthesise(function, rows, cols, rlimit=RLIMIT, max_path=None, seed=0, blocked=(), simple=False):
     """Search for a rows x cols lattice that computes function.
 
     max_path, when given, requires every address where f = 1 to conduct through at most that
-    many switches in series.
+    many switches in series. blocked lists rows x cols literal matrices that the solver must not
+    return, so that a second call finds another lattice of the same size. simple solves with z3's
+    SMT kernel alone, whose answer depends on the rlimit and the seed only.
     """
     if rows < 1 or cols < 1:
         raise ValueError(f"a lattice needs at least one row and one column, not {rows} x {cols}")
     if max_path is not None and max_path < 1:
         raise ValueError(f"max_path must be at least 1, not {max_path}")
 
+    names = function.names
+    literals = evaluate.literals(names)
+    blocked = [_blocked(matrix, rows, cols, names) for matrix in blocked]
+
     # fresh context, so that the rlimit count and the seed start over for every size
     context = z3.Context()
-    solver = z3.Solver(ctx=context)
+    # the default solver's tactic for bounded integer problems tries its SMT runs for 5 s and 15 s each, so
+    # its answer near the rlimit changes with the load of the machine
+    solver = z3.SimpleSolver(ctx=context) if simple else z3.Solver(ctx=context)
     solver.set("rlimit", rlimit)
     solver.set("random_seed", seed)
     solver.set("smt.random_seed", seed)
 
     # literal choice per switch
-    names = function.names
-    literals = evaluate.literals(names)
     choice = [[z3.Int(f"choice_{row}_{column}", context) for column in range(cols)] for row in range(rows)]
     for row in range(rows):
         for column in range(cols):
             solver.add(choice[row][column] >= 0, choice[row][column] < len(literals))
+
+    for matrix in blocked:
+        solver.add(z3.Or([choice[row][column] != literals.index(matrix[row][column])
+                          for row in range(rows) for column in range(cols)]))
 
     top = {(0, column) for column in range(cols)}
     bottom = [(rows - 1, column) for column in range(cols)]
     left = {(row, 0) for row in range(rows)}
     right = [(row, cols - 1) for row in range(rows)]
     # a simple path visits each switch at most once, so rows * cols - 1 moves reach every end
-    simple = rows * cols - 1
-    conduct_steps = simple if max_path is None else min(simple, max_path - 1)
+    longest = rows * cols - 1
+    conduct_steps = longest if max_path is None else min(longest, max_path - 1)
 
     for address, value in enumerate(function.table):
         assignment = function.assignment(address)
@@ -97,7 +107,7 @@ def synthesise(function, rows, cols, rlimit=RLIMIT, max_path=None, seed=0):
             solver.add(*_reach(context, on, top, bottom, conduct_steps, FOUR))
         else:
             off = [[z3.Not(switch) for switch in line] for line in on]
-            solver.add(*_reach(context, off, left, right, simple, EIGHT))
+            solver.add(*_reach(context, off, left, right, longest, EIGHT))
 
     answer = solver.check()
     statistics = solver.statistics()
@@ -112,9 +122,21 @@ def synthesise(function, rows, cols, rlimit=RLIMIT, max_path=None, seed=0):
     lattice = tuple(tuple(literals[model.eval(choice[row][column], model_completion=True).as_long()]
                           for column in range(cols)) for row in range(rows))
     evaluate.check(lattice, function)
+    if lattice in blocked:
+        raise evaluate.LatticeError(f"the solver returned the blocked lattice {lattice}")
     if max_path is not None and function.ones() and evaluate.weakest_path(lattice, function)[0] > max_path:
         raise evaluate.LatticeError(f"the {rows} x {cols} lattice {lattice} has a conducting path longer than {max_path}")
     return Result(rows, cols, "sat", lattice=lattice, statistics=kept)
+
+
+def _blocked(matrix, rows, cols, names):
+    try:
+        matrix = evaluate.validate(matrix, names)
+    except evaluate.LatticeError as error:
+        raise ValueError(f"blocked lattice {matrix}: {error}") from None
+    if len(matrix) != rows or len(matrix[0]) != cols:
+        raise ValueError(f"blocked lattice {matrix} is {len(matrix)} x {len(matrix[0])}, the search is {rows} x {cols}")
+    return matrix
 
 
 def shapes(max_switches):
@@ -140,6 +162,7 @@ def main(argv=None):
     parser.add_argument("--max-path", type=int, default=None, help="most switches in series on any conducting path")
     parser.add_argument("--rlimit", type=int, default=RLIMIT, help="z3 resource limit per size")
     parser.add_argument("--seed", type=int, default=0)
+    parser.add_argument("--simple", action="store_true", help="z3's SMT kernel alone, repeatable under any load")
     arguments = parser.parse_args(argv)
 
     try:
@@ -150,12 +173,13 @@ def main(argv=None):
     inputs = " ".join(function.names)
     limit = "none" if arguments.max_path is None else str(arguments.max_path)
     print(f"function {arguments.function}: inputs {inputs}, {len(function.ones())} of {len(function.table)} addresses 1")
-    print(f"max_path {limit}, rlimit {arguments.rlimit}, seed {arguments.seed}")
+    solver = ", SMT kernel alone" if arguments.simple else ""
+    print(f"max_path {limit}, rlimit {arguments.rlimit}, seed {arguments.seed}{solver}")
     print(f"{'size':<6} {'switches':>8}  {'result':<10} {'rlimit count':>12} {'conflicts':>10}  reason")
 
     results = []
     for result in sizes(function, arguments.max_switches, rlimit=arguments.rlimit,
-                        max_path=arguments.max_path, seed=arguments.seed):
+                        max_path=arguments.max_path, seed=arguments.seed, simple=arguments.simple):
         results.append(result)
         size = f"{result.rows}x{result.cols}"
         count = result.statistics.get("rlimit count", 0)

@@ -2,7 +2,7 @@
 
 import dataclasses
 
-from exlatt.lattice import library, weakest
+from exlatt.lattice import evaluate, library, weakest
 from exlatt.slice import SliceError
 
 # most switches in series on the weakest conducting path that each head is sized for
@@ -33,7 +33,22 @@ GATES = {
 }
 
 
+def rom_gate(prefix, index, matrix, names, function, head, straps):
+    """One bit slice of a ROM: its literals come in as pins from the driver row, and its lattice is drawn from the
+    matrix as a subcell of its own."""
+    if head not in HEAD_RATINGS:
+        raise SliceError(f"{prefix}_b{index}: no head called {head}, only {', '.join(HEAD_RATINGS)}")
+    name = f"{prefix}_b{index}"
+    return Gate(name, evaluate.validate(matrix, names), tuple(names), f"{name}_lattice", tuple(straps), function,
+                latch=True, head=head, literal_pins=True)
+
+
 def check_rating(gate):
+    """The weakest vector within the head's rating, or None for a lattice that never conducts (a bit at 0)."""
+    if gate.head not in HEAD_RATINGS:
+        raise SliceError(f"{gate.name}: no head called {gate.head}, only {', '.join(HEAD_RATINGS)}")
+    if not any(evaluate.truth_table(gate.matrix, gate.names)):
+        return None
     vector = weakest.weakest_vector(gate.matrix, gate.names)
     rated = HEAD_RATINGS[gate.head]
     if vector.length > rated:
@@ -41,3 +56,10 @@ def check_rating(gate):
         raise SliceError(f"{gate.name}: the weakest conducting path at {vector.bits} runs through {vector.length} "
                          f"switches ({path}), and {gate.head} is rated for {rated}")
     return vector
+
+
+def library():
+    """Every gate and slice that the library draws: those above and the ROM's bit slices."""
+    from exlatt.slice import rom
+
+    return {**GATES, **rom.slices()}

@@ -59,7 +59,10 @@ def row_stubs(pads, straps):
     """One stub for each net and strap: pads of one net whose nearest strap is the same share its via."""
     stubs = {}
     for row, column, x, net in pads:
-        strap = nearest_strap(straps, net, x)
+        try:
+            strap = nearest_strap(straps, net, x)
+        except SliceError as error:
+            raise SliceError(f"lattice row {row}: switch ({row}, {column}): {error}") from None
         stubs.setdefault((net, strap), Stub(net, strap, [])).pads.append((row, column, x))
     return list(stubs.values())
 

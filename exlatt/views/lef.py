@@ -92,6 +92,9 @@ def abstract(gds, name, directions, row=True):
                 raise LefError(f"{name}: the label {text} names no pin of the cell")
             if text not in SUPPLIES and row:
                 check_grid(name, text, spec, position.x * dbu, position.y * dbu)
+            # a line labelled at both ends, as a slice's strap is, is one piece of its pin
+            if any(known == spec and (other ^ piece).is_empty() for known, other in pins.get(text, [])):
+                continue
             pins.setdefault(text, []).append((spec, piece))
             taken[spec] += piece
     missing = [pin for pin in directions if pin not in pins]

@@ -1,0 +1,248 @@
+# written by python3 -m exlatt.build
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO xl_rom16x8_b2
+  CLASS BLOCK ;
+  FOREIGN xl_rom16x8_b2 ;
+  ORIGIN 0 0 ;
+  SIZE 13.8 BY 8.16 ;
+  SYMMETRY X Y ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 10.67 0 10.95 8.16 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 10.21 0 10.49 8.16 ;
+    END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 6.53 0 6.81 8.16 ;
+      LAYER met2 ;
+        RECT 11.13 0 11.41 8.16 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 8.37 0 8.65 8.16 ;
+      LAYER met2 ;
+        RECT 12.97 0 13.25 8.16 ;
+    END
+  END B_N
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 6.99 0 7.27 8.16 ;
+      LAYER met2 ;
+        RECT 11.59 0 11.87 8.16 ;
+    END
+  END C
+  PIN C_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 7.91 0 8.19 8.16 ;
+      LAYER met2 ;
+        RECT 12.51 0 12.79 8.16 ;
+    END
+  END C_N
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 9.29 0 9.57 8.16 ;
+    END
+  END D
+  PIN D_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 7.45 0 7.73 8.16 ;
+      LAYER met2 ;
+        RECT 12.05 0 12.33 8.16 ;
+    END
+  END D_N
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 1.47 0 1.75 8.16 ;
+    END
+  END CLK
+  PIN G
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 0.55 0 0.83 8.16 ;
+    END
+  END G
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 4.21 1.74 4.53 2 ;
+    END
+  END Q
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0 3.84 5.98 4.32 ;
+      LAYER met2 ;
+        RECT 9.75 0 10.03 8.16 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0 -0.24 13.8 0.24 ;
+        RECT 6.63 0.24 9.47 0.765 ;
+        RECT 13.41 0.24 13.73 0.37 ;
+      LAYER met2 ;
+        RECT 8.83 0 9.11 8.16 ;
+      LAYER met2 ;
+        RECT 13.43 0 13.71 8.16 ;
+    END
+  END VGND
+  OBS
+    LAYER li1 ;
+      RECT 0 -0.085 5.98 0.085 ;
+      RECT 0 3.995 5.98 4.165 ;
+      RECT 0 8.075 5.98 8.245 ;
+      RECT 0.145 0.085 0.315 1.025 ;
+      RECT 0.145 3.055 0.315 3.995 ;
+      RECT 0.145 4.165 0.315 5.105 ;
+      RECT 0.145 7.135 0.315 8.075 ;
+      RECT 0.605 0.34 0.865 0.68 ;
+      RECT 0.655 0.85 0.825 2.095 ;
+      RECT 0.655 2.095 0.825 3.31 ;
+      RECT 0.825 2.095 1.875 2.265 ;
+      RECT 1.065 1.445 1.645 1.785 ;
+      RECT 1.085 0.085 1.255 1.18 ;
+      RECT 1.085 2.64 1.255 3.995 ;
+      RECT 1.525 7.225 2.045 7.395 ;
+      RECT 1.575 4.165 1.745 5.985 ;
+      RECT 1.875 0.85 2.045 1.18 ;
+      RECT 1.875 1.615 2.255 1.785 ;
+      RECT 1.875 1.785 2.045 2.265 ;
+      RECT 1.875 2.64 2.045 3.31 ;
+      RECT 2.005 4.975 2.175 6.545 ;
+      RECT 2.005 6.545 3.09 6.715 ;
+      RECT 2.275 2.095 3.095 2.265 ;
+      RECT 2.435 4.165 2.605 5.985 ;
+      RECT 2.665 0.085 2.835 1.18 ;
+      RECT 2.665 2.64 2.835 3.995 ;
+      RECT 2.82 7.225 3.16 7.395 ;
+      RECT 3.09 4.165 3.26 4.87 ;
+      RECT 3.09 5.67 3.26 6.715 ;
+      RECT 3.095 0.85 3.265 3.31 ;
+      RECT 3.435 1.7 3.605 2.04 ;
+      RECT 3.655 0.085 3.825 1.465 ;
+      RECT 3.655 2.29 3.825 3.995 ;
+      RECT 4.085 0.795 4.255 3.3 ;
+      RECT 4.255 1.785 4.455 1.955 ;
+      RECT 4.745 1.7 5.005 2.04 ;
+      RECT 4.745 6.19 5.005 6.52 ;
+      RECT 4.795 0.085 4.965 1.435 ;
+      RECT 4.795 4.165 4.965 5.985 ;
+      RECT 4.795 6.72 4.965 8.075 ;
+      RECT 5.225 0.425 5.395 2.04 ;
+      RECT 5.225 4.975 5.395 7.39 ;
+      RECT 6.125 1.09 9.405 1.26 ;
+      RECT 6.125 6.905 9.405 7.075 ;
+      RECT 6.695 0.55 9.405 0.72 ;
+      RECT 6.695 7.445 9.405 7.615 ;
+      RECT 7.76 2.315 7.93 2.655 ;
+      RECT 7.76 3.675 7.93 4.015 ;
+      RECT 7.76 5.035 7.93 5.375 ;
+      RECT 7.76 6.395 7.93 6.735 ;
+      RECT 9.14 1.785 9.31 2.655 ;
+      RECT 9.14 3.145 9.31 4.015 ;
+      RECT 9.14 4.845 9.31 5.375 ;
+      RECT 9.14 6.205 9.31 6.735 ;
+    LAYER met1 ;
+      RECT 0 7.92 13.8 8.4 ;
+      RECT 0.53 0.38 0.85 0.64 ;
+      RECT 0.99 1.57 1.31 1.83 ;
+      RECT 1.45 7.18 1.77 7.44 ;
+      RECT 1.845 0.87 2.075 2.95 ;
+      RECT 1.93 6.16 6.05 6.42 ;
+      RECT 2.075 1.755 3.665 1.985 ;
+      RECT 2.83 7.175 5.47 7.44 ;
+      RECT 4.67 1.655 4.99 1.915 ;
+      RECT 5.15 1.06 6.05 1.32 ;
+      RECT 6.05 1.045 6.37 1.32 ;
+      RECT 6.05 6.16 6.37 7.12 ;
+      RECT 6.51 3.78 6.83 3.84 ;
+      RECT 6.51 3.84 7.685 3.98 ;
+      RECT 6.51 3.98 6.83 4.04 ;
+      RECT 6.63 7.4 9.47 7.92 ;
+      RECT 7.43 3.1 7.75 3.16 ;
+      RECT 7.43 3.16 9.065 3.3 ;
+      RECT 7.43 3.3 7.75 3.36 ;
+      RECT 7.685 2.42 8.005 2.48 ;
+      RECT 7.685 2.48 9.73 2.62 ;
+      RECT 7.685 2.62 8.005 2.68 ;
+      RECT 7.685 3.78 8.005 4.04 ;
+      RECT 7.685 5.14 8.005 5.2 ;
+      RECT 7.685 5.2 10.65 5.34 ;
+      RECT 7.685 5.34 8.005 5.4 ;
+      RECT 7.685 6.5 8.005 6.56 ;
+      RECT 7.685 6.56 10.65 6.7 ;
+      RECT 7.685 6.7 8.005 6.76 ;
+      RECT 7.89 1.74 8.21 1.8 ;
+      RECT 7.89 1.8 9.065 1.94 ;
+      RECT 7.89 1.94 8.21 2 ;
+      RECT 8.35 6.16 8.67 6.22 ;
+      RECT 8.35 6.22 9.065 6.36 ;
+      RECT 8.35 6.36 8.67 6.42 ;
+      RECT 9.065 1.74 9.385 2 ;
+      RECT 9.065 3.1 9.385 3.36 ;
+      RECT 9.065 4.8 9.385 4.86 ;
+      RECT 9.065 4.86 10.19 5 ;
+      RECT 9.065 5 9.385 5.06 ;
+      RECT 9.065 6.16 9.385 6.42 ;
+      RECT 9.73 2.42 10.05 2.68 ;
+      RECT 10.19 4.8 10.51 5.06 ;
+      RECT 10.65 5.14 10.97 5.4 ;
+      RECT 10.65 6.5 10.97 6.76 ;
+      RECT 13.41 7.79 13.73 7.92 ;
+    LAYER met2 ;
+      RECT 1.01 1.515 1.29 4.605 ;
+      RECT 4.69 1.515 4.97 1.97 ;
+      RECT 5.17 4.235 5.45 7.49 ;
+      RECT 5.61 3.555 5.89 4.265 ;
+    LAYER met3 ;
+      RECT 0.985 4.255 5.475 4.585 ;
+      RECT 1.445 1.535 4.995 1.865 ;
+      RECT 5.585 3.575 10.055 3.905 ;
+  END
+END xl_rom16x8_b2
+
+END LIBRARY

@@ -47,8 +47,8 @@ installed on the machine.
 | `exlatt/template.py`, `exlatt/rules.py`, `exlatt/layers.py` | template numbers, the PDK's design-rule numbers and its layer map |
 | `exlatt/pcells/` | the `switch4` and `lattice` PCells, in the KLayout library `EXLATT` |
 | `exlatt/lattice/` | lattice functions, evaluation, z3 synthesis, the weakest vector, literal matrices, the lattice schematic writer and the charge-sharing node-state search (`sharing.py`) |
-| `exlatt/slice/` | the slice generator: the gates and slices that it draws (`gates.py`), the strap order, stub router and met3 lines (`router.py`), the floorplan of footed dynamic gates (`xl_gate_paper`) and bit slices (`xl_slice_paper`) (`floorplan.py`), and their schematics, Verilog models and vectors (`views.py`) |
-| `exlatt/benches/` | generators of the gates' and slices' testbenches with their post steps: the gate's contention and evaluation (`gate.py`), charge sharing (`sharing.py`) and noise (`noise.py`), the slice's capture window (`capture.py`) and address setup (`address_setup.py`); the heads' and the pseudo-NMOS load's testbenches on chains of test tiles (`head.py`) and the load's VOL testbench on each lattice with its derivation (`vol.py`, `make vol`); the keeper sweep on the extracted gate (`keeper.py`, `make keeper`) and the runner that it and the tests use outside signoff (`run.py`) |
+| `exlatt/slice/` | the slice generator: the gates and slices that it draws (`gates.py`), the strap order, stub router and met3 lines (`router.py`), the floorplan of footed dynamic gates (`xl_gate_paper`), bit slices (`xl_slice_paper`) and the ROM's bit slices (`xl_rom16x8_b0` to `b7`) (`floorplan.py`), and their schematics, Verilog models and vectors (`views.py`); the ROM's table reader and the synthesis of its bits (`rom.py`, `make rom`, which writes the lattices file `rom16x8.toml`) and the search for the array's strap order (`order.py`) |
+| `exlatt/benches/` | generators of the gates' and slices' testbenches with their post steps: the contention and evaluation of the gates and the ROM's slices, with the rows that each one has (`gate.py`), charge sharing (`sharing.py`) and noise (`noise.py`), the slice's capture window (`capture.py`) and address setup (`address_setup.py`); the heads' and the pseudo-NMOS load's testbenches on chains of test tiles (`head.py`) and the load's VOL testbench on each lattice with its derivation (`vol.py`, `make vol`); the keeper sweep on the extracted gates and slices of each head (`keeper.py`, `make keeper`) and the runner that it and the tests use outside signoff (`run.py`) |
 | `exlatt/pfet_models.py` | the check that every pfet size drawn or swept lies where the kit's models hold |
 | `exlatt/study/` | studies outside CI: the minimum switch pitch (`make pitch`) and the paper's function mapped onto sky130_fd_sc_hd (`make hd-mapping`) |
 | `exlatt/cells/` | cell generators |
