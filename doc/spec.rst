@@ -559,33 +559,40 @@ Keeper bounds
 
 The keeper must be weak enough for the weakest conducting path to win (contention) and strong
 enough to restore X after charge sharing and noise. Schematics carry no junction areas, so both
-bounds are found on the netlist that ``signoff extract`` writes for ``xl_gate_paper``, with only
-the keeper's length changed (``python3 -m exlatt.benches.keeper``, ``make keeper``). The sweep runs
-the testbenches of the rows gate_paper_recovery, gate_paper_noise and gate_paper_contention at both
-sign-off corners for L from 0.7 um to 6 um at W = 0.42 um. Lengths below 0.7 um and above 6 um are
-not swept, because the kit's ss model of pfet_01v8_hvt at this width breaks there (see pfet model
-check). The weakest keeper is the longest length at which the recovery and noise rows hold at both
-corners, and the strongest is the shortest at which the contention row holds. Each row must hold
-over one unbroken run of lengths from its end of the sweep, or the sweep is refused. The table
-below is written by the sweep, and the recovery figure is X 2 ns after CLK rises as a share of
-VDD.
+bounds are found on the netlists that ``signoff extract`` writes, with only the keeper's length
+changed (``python3 -m exlatt.benches.keeper``, ``make keeper``). Each head is bounded over every
+gate that it serves: ``xl_head_x1`` over ``xl_gate_paper`` and the ROM's slices on it, and
+``xl_head_x2`` over the ROM's slices on it. The sweep runs the testbenches of each gate's recovery,
+noise and contention rows at both sign-off corners for L from 0.7 um to 6 um at W = 0.42 um, and
+at the head's drawn length. Lengths below 0.7 um and above 6 um are not swept, because the kit's
+ss model of pfet_01v8_hvt at this width breaks there (see pfet model check). For each gate, the
+weakest keeper is the longest length at which its recovery and noise rows hold at both corners,
+and the strongest is the shortest at which its contention row holds. Each row must hold over one
+unbroken run of lengths from its end of the sweep, or the sweep is refused. A head's weakest keeper
+is the shortest of its gates' and its strongest the longest, and the record names the gate that
+sets each. The record below is written by the sweep, and its recovery figure is X 2 ns after CLK
+rises as a share of VDD. The sweep of commit 97857ef took 16 minutes on six workers (362 runs).
 
 .. include:: generated/keeper_sweep.rst
 
-==================================  ==========================================================
-Keeper                              L at W = 0.42 um
-==================================  ==========================================================
-drawn in xl_head_x1                 1.0 um
-weakest meeting recovery and noise  1.0 um (1.5 um gives 87.3 % at ss against 90 %)
-strongest meeting contention        0.7 um or shorter (0.518 V at ss against 0.4 V at 0.7 um)
-==================================  ==========================================================
+==========  ==========  ============================  ============================
+Head        Drawn L     Weakest meeting recovery and  Strongest meeting contention
+                        noise
+==========  ==========  ============================  ============================
+xl_head_x1  1.0 um      1.0 um, set by xl_gate_paper  0.7 um or shorter
+xl_head_x2  0.85 um     1.0 um, set by                0.7 um or shorter
+                        xl_rom16x8_b1
+==========  ==========  ============================  ============================
 
-The recovery row sets the lower bound, and the drawn keeper sits on it at the resolution of the
-sweep. The noise figure grows with L, because the longer keeper's channel adds capacitance to X,
-so the noise row bounds nothing here. ``tests/test_keeper.py`` recomputes the bound on the
-extracted gate: the stated length meets both rows at both corners and the next swept length does
-not. The fault ``keeper_shrink`` draws and writes the keeper 1.5 um long, in both the head's
-generator and its schematic, and signoff must see it fail the recovery row.
+The recovery row sets every lower bound. The drawn keeper of ``xl_head_x1`` sits on its bound at
+the resolution of the sweep, and that of ``xl_head_x2`` one step inside it. Lattices of one or two
+rows (bits 4 to 7) join little capacitance to X and meet their rows up to 6 um. The noise figure
+grows with L, because the longer keeper's channel adds capacitance to X, so the noise row bounds
+nothing here. ``tests/test_keeper.py`` recomputes each head's bound on the extracted netlist of the
+gate that sets it: the stated length meets both lower rows at both corners and the next swept
+length does not. The fault ``keeper_shrink`` draws and writes the keeper of ``xl_head_x1`` 1.5 um
+long, in both the head's generator and its schematic, and signoff must see it fail the recovery
+row.
 
 pfet model check
 ----------------

@@ -88,3 +88,18 @@ def test_a_lattice_returned_twice_is_refused():
 def test_an_empty_list_of_orders_fails():
     with pytest.raises(SliceError, match="no strap order"):
         order.search({0: LATTICE}, only_with({}), no_synthesis, [])
+
+
+def test_the_papers_lattice_routes_only_with_the_second_order_of_the_list():
+    from exlatt.lattice import library
+    from exlatt.slice import floorplan
+
+    pitch, field = floorplan.rom_outline([library.PAPER])
+
+    def routes(bit, matrix, strap_order):
+        floorplan.lattice_routes(matrix, strap_order, field, pitch)
+
+    with pytest.raises(SliceError, match=r"lattice row 0: the stub of switch"):
+        routes(0, library.PAPER, ORDERS[0])
+    found = order.search({0: library.PAPER}, routes, no_synthesis, ORDERS)
+    assert (found.order, found.tried) == (order.PAPER_ORDER, 2)

@@ -250,7 +250,8 @@ def test_undecided_size_is_listed(monkeypatch):
 
     solve = synth.synthesise
 
-    # the 2 x 2 size made undecided by hand, since no rlimit leaves a smaller size open and a larger one sat
+    # a stand-in solver answers 2 x 2 undecided, because none of the rlimits tried left a smaller size open with a
+    # larger one sat
     def synthesise(function, rows, cols, **options):
         if (rows, cols) == (2, 2):
             return synth.Result(rows, cols, "undecided", reason="canceled", statistics={"rlimit count": 1234})

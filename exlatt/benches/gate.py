@@ -191,6 +191,29 @@ def evaluation_deck(gate, load_ff=10, edge_ps=60):
         ""])
 
 
+def extracted_gates(command, deck, extracted, argv):
+    """The command line of a writer that reads extracted netlists: the gates named (default: every judged gate that
+    has the deck), each with the netlist to read, and the output folder."""
+    parser = argparse.ArgumentParser(prog=command)
+    parser.add_argument("gates", nargs="*", help=f"default: every gate that has a {deck} bench")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--extracted", default=str(extracted), help="folder of the netlists <gate>.spice")
+    parser.add_argument("--netlist", help="the netlist of the one gate named, or of xl_gate_paper when none is")
+    args = parser.parse_args(argv)
+    table = judged()
+    unknown = [name for name in args.gates if name not in table]
+    if unknown:
+        parser.error(f"no gate called {', '.join(unknown)}")
+    if args.netlist and len(args.gates) > 1:
+        parser.error("--netlist serves one gate")
+    if args.netlist:
+        names = args.gates or ["xl_gate_paper"]
+    else:
+        names = args.gates or sorted(name for name, gate in table.items() if has_deck(gate, deck))
+    chosen = [(table[name], Path(args.netlist or Path(args.extracted) / f"{name}.spice")) for name in names]
+    return parser, chosen, Path(args.out) / "benches"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.add_argument("gates", nargs="*", help="default: every gate that has a contention or evaluation bench")

@@ -1,7 +1,6 @@
 """Noise charge that the dynamic node of a footed gate withstands in evaluation, from the netlist that signoff
 extracts: python3 -m exlatt.benches.noise --out build."""
 
-import argparse
 import dataclasses
 from pathlib import Path
 
@@ -162,31 +161,13 @@ def noise_deck(gate, load, top_fc=TOP_FC, iterations=ITERATIONS):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND)
-    parser.add_argument("gates", nargs="*", help="default: every gate that has a noise row")
-    parser.add_argument("--out", default="build")
-    parser.add_argument("--extracted", default=str(EXTRACTED), help="folder of the netlists <gate>.spice")
-    parser.add_argument("--netlist", help="the netlist of the one gate named, or of xl_gate_paper when none is")
-    args = parser.parse_args(argv)
-    table = gate_benches.judged()
-    unknown = [name for name in args.gates if name not in table]
-    if unknown:
-        parser.error(f"no gate called {', '.join(unknown)}")
-    if args.netlist and len(args.gates) > 1:
-        parser.error("--netlist serves one gate")
-    if args.netlist:
-        names = args.gates or ["xl_gate_paper"]
-    else:
-        names = args.gates or sorted(name for name, gate in table.items() if gate_benches.has_deck(gate, "noise"))
+    parser, chosen, out = gate_benches.extracted_gates(COMMAND, "noise", EXTRACTED, argv)
     written = {}
     try:
-        for name in names:
-            gate = table[name]
-            load = read_load(gate, args.netlist or Path(args.extracted) / f"{name}.spice")
-            written[f"{name.removeprefix('xl_')}_noise.sp"] = noise_deck(gate, load)
+        for gate, netlist in chosen:
+            written[f"{gate.name.removeprefix('xl_')}_noise.sp"] = noise_deck(gate, read_load(gate, netlist))
     except NoiseError as error:
         parser.exit(1, f"{COMMAND}: {error}\n")
-    out = Path(args.out) / "benches"
     out.mkdir(parents=True, exist_ok=True)
     for file, text in written.items():
         (out / file).write_text(text)

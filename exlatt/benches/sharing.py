@@ -1,7 +1,6 @@
 """Charge-sharing testbench of a footed dynamic gate: the access sequence that the node-state search finds, with the
 last vector at the least address setup. python3 -m exlatt.benches.sharing --out build writes it."""
 
-import argparse
 from pathlib import Path
 
 from exlatt import config as configuration
@@ -162,30 +161,13 @@ def decks(gate, netlist_path, config=CONFIG):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND)
-    parser.add_argument("gates", nargs="*", help="default: every gate that has a charge-sharing row")
-    parser.add_argument("--out", default="build")
-    parser.add_argument("--extracted", default=str(EXTRACTED), help="folder of the netlists <gate>.spice")
-    parser.add_argument("--netlist", help="the netlist of the one gate named, or of xl_gate_paper when none is")
-    args = parser.parse_args(argv)
-    table = gate_benches.judged()
-    unknown = [name for name in args.gates if name not in table]
-    if unknown:
-        parser.error(f"no gate called {', '.join(unknown)}")
-    if args.netlist and len(args.gates) > 1:
-        parser.error("--netlist serves one gate")
-    if args.netlist:
-        names = args.gates or ["xl_gate_paper"]
-    else:
-        names = args.gates or sorted(name for name, gate in table.items() if gate_benches.has_deck(gate, "sharing"))
+    parser, chosen, out = gate_benches.extracted_gates(COMMAND, "sharing", EXTRACTED, argv)
     written = {}
     try:
-        for name in names:
-            netlist = args.netlist or Path(args.extracted) / f"{name}.spice"
-            written.update(decks(table[name], netlist))
+        for gate, netlist in chosen:
+            written.update(decks(gate, netlist))
     except BenchError as error:
         parser.exit(1, f"{COMMAND}: {error}\n")
-    out = Path(args.out) / "benches"
     out.mkdir(parents=True, exist_ok=True)
     for file, text in written.items():
         (out / file).write_text(text)
