@@ -5,37 +5,52 @@ CI runs ``bash .ci/run`` on a clean clone with an empty HOME and must end within
 2-core machine. Each step of the plan has a budget, which is replaced by a timed run as its part
 lands.
 
-The times below come from ``.ci/run`` on a clean clone of commit 6359d7b (xl_head_x2 and
-xl_pload_1), run under ``taskset -c 0,1`` to hold it to two cores. The whole run took 1018 s,
-nearly all of it ``make test``. The steps were not timed one by one in this run. Where a step
-prints its own time, that figure is given, and otherwise the figure of the run named in the row
-stands. The run of commit 7b09f35, before the fault entries of the new rows and the shared
-contention lines, took 1104 s, and that of commit ea47974 (the driver-row issue) 974 s.
+The times below come from ``.ci/run`` on a clean clone of commit b79681c (the ROM's table, its
+eight bit slices and their margin rows), run under ``taskset -c 0,1`` to hold it to two cores. The
+whole run took 1345 s, nearly all of it ``make test``. The steps were not timed one by one in this
+run. Where a step prints its own time, that figure is given, and otherwise the figure of the run
+named in the row stands. The run of commit 6359d7b, before the ROM's slices, took 1018 s, that of
+commit 7b09f35 1104 s and that of commit ea47974 (the driver-row issue) 974 s.
 
 ========================================  ==============  ===================================
 Step                                      Budget          Timed (2 cores)
 ========================================  ==============  ===================================
 installs (Debian make, PyPI packages)     3 min           0 s (everything already present)
 layout, LEF, schematics and testbenches   1 min           3 s at 5eeceef (ten cells and four
-                                                          generated testbenches, now eighteen
-                                                          cells and fifteen)
+                                                          generated testbenches, now 26 cells
+                                                          and 37)
 extraction of every cell                  2 min           7 s at 5eeceef (``signoff extract``)
-characterisation, tt and ss               10 min          325 s for 28 cell corners, two at a
+characterisation, tt and ss               10 min          243 s for 28 cell corners, two at a
                                                           time; as printed at the slower
-                                                          corner: xl_latq_1 300 s, xl_head_x2
-                                                          138 s, xl_head_x1 124 s, xl_and2_1
-                                                          64 s, xl_foot_x1 57 s, the others less
+                                                          corner: xl_latq_1 205 s, xl_head_x2
+                                                          99 s, xl_head_x1 94 s, xl_and2_1
+                                                          43 s, xl_foot_x1 38 s, the others less
 Verilog and datasheets                    1 min           4 s at 5eeceef
 routed block                              6 min           90 s at 3b330a7 (44 instances of the
                                                           netlist, now 48, with the repair steps
                                                           and clock tree)
 signoff run, library without the ROM      12 min          not timed alone; its checks printed
-                                                          spec 223 s, arcs 209 s, logic 130 s
-                                                          and faults 47 s (seven faults), partly
-                                                          side by side
-ROM logic check, tt and ss                12 min          not built yet
-pytest                                    3 min           320 s (1071 tests, four listed misses)
+                                                          spec 547 s, arcs 276 s, logic 231 s
+                                                          and faults 44 s (seven faults), partly
+                                                          side by side, with the ROM's slices
+ROM logic check, tt and ss                12 min          not built yet for the array; the logic
+                                                          check of the eight slices at both
+                                                          corners added about 100 s to the
+                                                          logic check (130 s to 231 s)
+margins of the eight ROM slices           4 min           about 325 s: the spec check grew from
+                                                          223 s to 547 s with the 22 testbenches
+                                                          of the slices at both corners
+pytest                                    3 min           421 s (1237 tests, four listed misses)
 ========================================  ==============  ===================================
+
+The margins of the ROM's slices are over their budget line of 4 minutes. On the loaded machine
+of the full local run (eight cores, the working tree that became commit 97857ef) the 44 runs of
+those testbenches took 730 s of run time, about 17 s each. The noise testbench, whose bisection
+runs 14 transients, takes the most, and the 1 mV DC sweep of the switching point runs over the
+whole slice in each contention, charge-sharing and noise testbench. pytest grew by about 100 s,
+of which about 100 s is the keeper test, which now recomputes the bounds of both heads (203 s in a
+run on four cores of the working tree of b79681c). The ROM slices' own tests take about 25 s,
+most of it signoff's drc and lvs of the four test slices and the drc of two stacked slices.
 
 pytest is over its budget line, as in the run of commit 9d4026d (233 s) and that of 3b330a7
 (268 s), and stood at 320 s in the run of 6359d7b. In the run of 9d4026d the keeper test, which recomputes the keeper's bound on the

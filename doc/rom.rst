@@ -232,5 +232,5 @@ Bit    Head        Lattice  Lattice (um)     Lattice (um^2)    Cell area (um^2) 
 
 The row cells other than taps and fill are ``xl_head_x1`` (11.26 um^2) or ``xl_head_x2``
 (9.38 um^2), ``xl_inv_1`` (5.63 um^2), ``xl_latq_1`` (16.89 um^2) and ``xl_foot_x1``
-(5.63 um^2). The areas are those of the layouts of the slices' commit, computed from their
-outlines.
+(5.63 um^2). The areas are those of the layouts of commit 97857ef, computed from the outlines of
+the slice and lattice cells.

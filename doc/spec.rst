@@ -761,8 +761,9 @@ case of bits 6 (b + d, two switches side by side) and 7 (c', one switch) of the 
 slice has no evaluation row, since its Y is not a port. The capture window stays with the array,
 because it needs the real G (``plan:margin:capture_window``).
 
-The figures below come from ``signoff run`` on the working tree that became the commit of the ROM
-slices (see the CI budget for the run's commit), with ``none`` where a row is left out.
+The figures below come from ``signoff run`` on the working tree that became commit 97857ef, and
+``.ci/run`` on a clean clone of commit b79681c gave the same figures. ``none`` marks a row that is
+left out.
 
 =====  ==========  ==================  ==================  ==================  ==================
 Bit    Head        Contention (V)      Sharing (V)         Recovery (%)        Noise (fC)
