@@ -264,7 +264,7 @@ def stated_weakest():
 
 def test_the_record_covers_every_head_that_serves_a_gate():
     found, text = stated_weakest()
-    served = {gate.head for name, gate in gate_benches.judged().items() if keeper.SWEPT.fullmatch(name)}
+    served = {gate.head for gate in gate_benches.judged().values()}
     assert set(found) == served, f"{keeper.RECORD} is older than the gates: run make keeper"
     for head in found:
         assert f"The drawn keeper of {head} lies within both bounds." in text

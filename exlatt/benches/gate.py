@@ -24,10 +24,12 @@ class BenchError(Exception):
     pass
 
 
-def judged():
-    """The gates whose lattice margins run on their own netlists: the paper's gate and the ROM's slices. The one-bit
-    slice xl_slice_paper has the paper's gate's lattice and head, so its rows stand on those of xl_gate_paper."""
-    return {name: gate for name, gate in gates.library().items() if name != "xl_slice_paper"}
+def judged(table=None):
+    """The gates of table (default: the library's) whose lattice margins run on their own netlists: the paper's gate
+    and the ROM's slices. The one-bit slice xl_slice_paper has the paper's gate's lattice and head, so its rows stand
+    on those of xl_gate_paper."""
+    table = gates.library() if table is None else table
+    return {name: gate for name, gate in table.items() if name != "xl_slice_paper"}
 
 
 def rows_of(gate):

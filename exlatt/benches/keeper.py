@@ -29,10 +29,6 @@ DRAWN = {"xl_head_x1": head_cells.KEEPER_LENGTH, "xl_head_x2": head_cells.KEEPER
 # drawn length is swept as well.
 SWEEP_LENGTHS = (0.7, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0)
 
-# the gates swept: the paper's gate, which stands for xl_slice_paper with the same lattice and head, and the ROM's
-# slices
-SWEPT = re.compile(r"xl_gate_paper|xl_rom16x8_b\d+")
-
 # rows that bound the keeper: the first two from below (it must be strong enough), the last from above
 LOWER_KINDS = ("recovery", "noise")
 UPPER_KINDS = ("contention",)
@@ -113,19 +109,19 @@ class Plan:
 
 
 def plans(heads=None, gate_table=None, config=CONFIG, extracted=EXTRACTED, benches=BENCHES):
-    """A Plan for every head asked for (default: every head), from the swept gates of gate_table. A head that
-    serves no swept gate, a missing netlist or a missing testbench is an error."""
-    gate_table = gate_benches.judged() if gate_table is None else gate_table
+    """A Plan for every head asked for (default: every head), from the gates of gate_table (default: the library's)
+    whose margins are judged on their own netlists. A head that serves none of them, a missing netlist or a missing
+    testbench is an error."""
+    gate_table = gate_benches.judged(gate_table)
     heads = list(heads or gates.HEAD_RATINGS)
     unknown = [head for head in heads if head not in DRAWN]
     if unknown:
         raise KeeperError(f"no head called {', '.join(unknown)}")
     found = []
     for head in heads:
-        served = [gate_table[name] for name in sorted(gate_table)
-                  if SWEPT.fullmatch(name) and gate_table[name].head == head]
+        served = [gate_table[name] for name in sorted(gate_table) if gate_table[name].head == head]
         if not served:
-            raise KeeperError(f"{head} serves none of the swept gates ({SWEPT.pattern})")
+            raise KeeperError(f"{head} serves none of the swept gates ({', '.join(sorted(gate_table))})")
         entries = []
         for gate in served:
             netlist = Path(extracted) / f"{gate.name}.spice"

@@ -5,7 +5,7 @@ schematic holds its lattice's subcircuit, written from the literal matrix by exl
 import argparse
 from pathlib import Path
 
-from exlatt.lattice import function, matrix as literal_matrix, netlist
+from exlatt.lattice import evaluate, function, matrix as literal_matrix, netlist
 from exlatt.slice import SliceError
 from exlatt.slice.gates import library
 
@@ -106,12 +106,7 @@ def constant(gate):
     """0 or 1 for a ROM slice of a constant bit, else None."""
     if not gate.literal_pins:
         return None
-    products = function.products(gate.function, gate.names)
-    values = set()
-    for address in range(1 << len(gate.names)):
-        bits = format(address, f"0{len(gate.names)}b")
-        assignment = {name: int(bit) for name, bit in zip(gate.names, bits)}
-        values.add(int(any(all(assignment[name] == polarity for name, polarity in term) for term in products)))
+    values = set(evaluate.truth_table(gate.matrix, gate.names))
     return values.pop() if len(values) == 1 else None
 
 
