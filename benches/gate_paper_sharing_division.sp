@@ -1,8 +1,8 @@
 * xl_gate_paper charge sharing, the last vector after CLK rises, written by python3 -m exlatt.benches.sharing
 
-* addresses (a b c d) while CLK is low, one access a phase: 1100 / 0110 1101
-* the last vector 1101 joins 14 discharged nodes, 13.71 fF extracted: h_0_0 v_0_0 w_0 c_0_0 h_0_1 v_0_1 c_0_1 h_1_0 v_1_0 w_1 c_1_0 h_1_1 v_1_1 c_1_1
-* it moves 0.15 ns after CLK rises at 12.85 ns; earlier addresses move as CLK falls
+* sequences of addresses (a b c d) while CLK is low, one access a phase, each after a walk of every address
+* 1: 1100 / 0110 1101; 1101 joins 14 discharged nodes, 13.71 fF extracted
+* each last vector moves 0.15 ns after CLK rises; earlier addresses move as CLK falls
 Vpwr vpwr 0 {vdd}
 Xgate a b c d clk y vpwr 0 xl_gate_paper
 Va a 0 pwl(0 {0} 3.9500n {0} 4.0500n {vdd} 11.9500n {vdd} 12.0500n {0} 12.9500n {0} 13.0500n {vdd})
@@ -17,17 +17,31 @@ Xtrip in out vpwr 0 xl_inv_1
 Vin in 0 0
 
 .control
-tran 5p 15.850n
-let supply = v(vpwr)[0]
-meas tran x_low_v min v(xgate.x) from=12.9000n to=15.850n
-meas tran x_recovered_v find v(xgate.x) at=14.8500n
-meas tran y_high_v max v(y) from=12.8500n to=15.850n
-let recovered = 100 * x_recovered_v / supply
-echo "x_recovered_pct = $&recovered"
+op
+set supply = $&v(vpwr)
+destroy all
 
-dc vin 0 $&supply 0.005
+* sequence 1
+tran 5p 15.850n
+meas tran x_low_v_1 min v(xgate.x) from=12.9000n to=15.850n
+meas tran x_recovered_v_1 find v(xgate.x) at=14.8500n
+meas tran y_high_v_1 max v(y) from=12.8500n to=15.850n
+set low_1 = $&x_low_v_1
+set recovered_1 = $&x_recovered_v_1
+destroy all
+
+compose lows values $low_1
+compose recovered values $recovered_1
+let x_low_v = vecmin(lows)
+let x_recovered_pct = 100 * vecmin(recovered) / $supply
+echo "x_low_v = $&x_low_v"
+echo "x_recovered_pct = $&x_recovered_pct"
+
+dc vin 0 $supply 0.005
 meas dc trip_v find v(in) when v(out)=v(in)
-let margin = tran1.x_low_v - trip_v
+let margin_1 = $low_1 - trip_v
+echo "margin_v_1 = $&margin_1"
+let margin = x_low_v - trip_v
 echo "margin_v = $&margin"
 .endc
 .end

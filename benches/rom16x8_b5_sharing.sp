@@ -1,8 +1,15 @@
 * xl_rom16x8_b5 charge sharing at the least address setup, written by python3 -m exlatt.benches.sharing
 
-* addresses (a b c d) while CLK is low, one access a phase: 0010 / 1000 / 1010 0000
-* the last vector 0000 joins 7 discharged nodes, 6.51 fF extracted: h_0_0 v_0_0 w_0 c_0_0 e_0 v_0_1 c_0_1
-* it moves 0.2 ns before CLK rises at 17.20 ns; earlier addresses move as CLK falls
+* sequences of addresses (a b c d) while CLK is low, one access a phase, each after a walk of every address
+* 1: 0010 / 1000 / 1010 0000; 0000 joins 7 discharged nodes, 6.51 fF extracted
+* 2: 0010 / 1010 / 1010 0000; 0000 joins 5 discharged nodes, 4.37 fF extracted
+* 3: 0010 / 1000 / 1010 0001; 0001 joins 7 discharged nodes, 6.51 fF extracted
+* 4: 0010 / 1010 / 1010 0001; 0001 joins 5 discharged nodes, 4.37 fF extracted
+* 5: 0010 / 1000 / 1010 0100; 0100 joins 7 discharged nodes, 6.51 fF extracted
+* 6: 0010 / 1010 / 1010 0100; 0100 joins 5 discharged nodes, 4.37 fF extracted
+* 7: 0010 / 1000 / 1010 0101; 0101 joins 7 discharged nodes, 6.51 fF extracted
+* 8: 0010 / 1010 / 1010 0101; 0101 joins 5 discharged nodes, 4.37 fF extracted
+* each last vector moves 0.2 ns before CLK rises; earlier addresses move as CLK falls
 Vpwr vpwr 0 {vdd}
 Xgate a a_n b b_n c c_n d d_n clk g q vpwr 0 xl_rom16x8_b5
 Va a 0 pwl(0 {0} 3.9500n {0} 4.0500n {vdd} 7.9500n {vdd} 8.0500n {0} 11.9500n {0} 12.0500n {vdd} 16.9500n {vdd} 17.0500n {0})
@@ -22,17 +29,171 @@ Xtrip in out vpwr 0 xl_inv_1
 Vin in 0 0
 
 .control
-tran 5p 20.200n
-let supply = v(vpwr)[0]
-meas tran x_low_v min v(xgate.x) from=16.9000n to=20.200n
-meas tran x_recovered_v find v(xgate.x) at=19.2000n
-meas tran y_high_v max v(xgate.y) from=17.2000n to=20.200n
-let recovered = 100 * x_recovered_v / supply
-echo "x_recovered_pct = $&recovered"
+op
+set supply = $&v(vpwr)
+destroy all
 
-dc vin 0 $&supply 0.005
+* sequence 1
+tran 5p 20.200n
+meas tran x_low_v_1 min v(xgate.x) from=16.9000n to=20.200n
+meas tran x_recovered_v_1 find v(xgate.x) at=19.2000n
+meas tran y_high_v_1 max v(xgate.y) from=17.2000n to=20.200n
+set low_1 = $&x_low_v_1
+set recovered_1 = $&x_recovered_v_1
+destroy all
+
+* sequence 2
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 ]
+alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply ]
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply 15.9500n $supply 16.0500n 0 17.1500n 0 17.2500n $supply ]
+tran 5p 20.200n
+meas tran x_low_v_2 min v(xgate.x) from=16.9000n to=20.200n
+meas tran x_recovered_v_2 find v(xgate.x) at=19.2000n
+meas tran y_high_v_2 max v(xgate.y) from=17.2000n to=20.200n
+set low_2 = $&x_low_v_2
+set recovered_2 = $&x_recovered_v_2
+destroy all
+
+* sequence 3
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 11.9500n $supply 12.0500n 0 15.9500n 0 16.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 11.9500n 0 12.0500n $supply 15.9500n $supply 16.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply 15.9500n $supply 16.0500n 0 17.1500n 0 17.2500n $supply ]
+tran 5p 20.200n
+meas tran x_low_v_3 min v(xgate.x) from=16.9000n to=20.200n
+meas tran x_recovered_v_3 find v(xgate.x) at=19.2000n
+meas tran y_high_v_3 max v(xgate.y) from=17.2000n to=20.200n
+set low_3 = $&x_low_v_3
+set recovered_3 = $&x_recovered_v_3
+destroy all
+
+* sequence 4
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply 15.9500n $supply 16.0500n 0 17.1500n 0 17.2500n $supply ]
+tran 5p 20.200n
+meas tran x_low_v_4 min v(xgate.x) from=16.9000n to=20.200n
+meas tran x_recovered_v_4 find v(xgate.x) at=19.2000n
+meas tran y_high_v_4 max v(xgate.y) from=17.2000n to=20.200n
+set low_4 = $&x_low_v_4
+set recovered_4 = $&x_recovered_v_4
+destroy all
+
+* sequence 5
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 11.9500n $supply 12.0500n 0 15.9500n 0 16.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 11.9500n 0 12.0500n $supply 15.9500n $supply 16.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 ]
+alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply ]
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply 15.9500n $supply 16.0500n 0 17.1500n 0 17.2500n $supply ]
+tran 5p 20.200n
+meas tran x_low_v_5 min v(xgate.x) from=16.9000n to=20.200n
+meas tran x_recovered_v_5 find v(xgate.x) at=19.2000n
+meas tran y_high_v_5 max v(xgate.y) from=17.2000n to=20.200n
+set low_5 = $&x_low_v_5
+set recovered_5 = $&x_recovered_v_5
+destroy all
+
+* sequence 6
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 ]
+alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply ]
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply 15.9500n $supply 16.0500n 0 17.1500n 0 17.2500n $supply ]
+tran 5p 20.200n
+meas tran x_low_v_6 min v(xgate.x) from=16.9000n to=20.200n
+meas tran x_recovered_v_6 find v(xgate.x) at=19.2000n
+meas tran y_high_v_6 max v(xgate.y) from=17.2000n to=20.200n
+set low_6 = $&x_low_v_6
+set recovered_6 = $&x_recovered_v_6
+destroy all
+
+* sequence 7
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 11.9500n $supply 12.0500n 0 15.9500n 0 16.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 11.9500n 0 12.0500n $supply 15.9500n $supply 16.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply 15.9500n $supply 16.0500n 0 17.1500n 0 17.2500n $supply ]
+tran 5p 20.200n
+meas tran x_low_v_7 min v(xgate.x) from=16.9000n to=20.200n
+meas tran x_recovered_v_7 find v(xgate.x) at=19.2000n
+meas tran y_high_v_7 max v(xgate.y) from=17.2000n to=20.200n
+set low_7 = $&x_low_v_7
+set recovered_7 = $&x_recovered_v_7
+destroy all
+
+* sequence 8
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply 15.9500n $supply 16.0500n 0 17.1500n 0 17.2500n $supply ]
+tran 5p 20.200n
+meas tran x_low_v_8 min v(xgate.x) from=16.9000n to=20.200n
+meas tran x_recovered_v_8 find v(xgate.x) at=19.2000n
+meas tran y_high_v_8 max v(xgate.y) from=17.2000n to=20.200n
+set low_8 = $&x_low_v_8
+set recovered_8 = $&x_recovered_v_8
+destroy all
+
+compose lows values $low_1 $low_2 $low_3 $low_4 $low_5 $low_6 $low_7 $low_8
+compose recovered values $recovered_1 $recovered_2 $recovered_3 $recovered_4 $recovered_5 $recovered_6 $recovered_7 $recovered_8
+let x_low_v = vecmin(lows)
+let x_recovered_pct = 100 * vecmin(recovered) / $supply
+echo "x_low_v = $&x_low_v"
+echo "x_recovered_pct = $&x_recovered_pct"
+
+dc vin 0 $supply 0.005
 meas dc trip_v find v(in) when v(out)=v(in)
-let margin = tran1.x_low_v - trip_v
+let margin_1 = $low_1 - trip_v
+echo "margin_v_1 = $&margin_1"
+let margin_2 = $low_2 - trip_v
+echo "margin_v_2 = $&margin_2"
+let margin_3 = $low_3 - trip_v
+echo "margin_v_3 = $&margin_3"
+let margin_4 = $low_4 - trip_v
+echo "margin_v_4 = $&margin_4"
+let margin_5 = $low_5 - trip_v
+echo "margin_v_5 = $&margin_5"
+let margin_6 = $low_6 - trip_v
+echo "margin_v_6 = $&margin_6"
+let margin_7 = $low_7 - trip_v
+echo "margin_v_7 = $&margin_7"
+let margin_8 = $low_8 - trip_v
+echo "margin_v_8 = $&margin_8"
+let margin = x_low_v - trip_v
 echo "margin_v = $&margin"
 .endc
 .end

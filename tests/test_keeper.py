@@ -164,7 +164,7 @@ def scratch_project(tmp_path, table):
         netlist.write_text(literal_slices.extracted(gate))
         stem = gate.name.removeprefix("xl_")
         (benches / f"{stem}_contention.sp").write_text(gate_benches.contention_deck(gate))
-        (benches / f"{stem}_sharing.sp").write_text(sharing.deck(gate, sharing.event_of(gate, netlist), 0.2))
+        (benches / f"{stem}_sharing.sp").write_text(sharing.deck(gate, [sharing.event_of(gate, netlist)], 0.2))
         (benches / f"{stem}_noise.sp").write_text(noise.noise_deck(gate, noise.read_load(gate, netlist)))
         for kind, bench, limit in (("recovery", "sharing", "min = 90"), ("noise", "noise", "min = 2"),
                                    ("contention", "contention", "min = 0.4")):

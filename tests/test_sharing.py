@@ -108,6 +108,23 @@ class Model:
             low = self.precharge(low, address)
         return self.shared(low, final)
 
+    def reachable_joins(self, final):
+        """Every set of low nodes that final joins to X after some sequence, by a search over the states of this
+        model."""
+        start = (self.start, True)
+        seen, queue, joins = {start}, [start], set()
+        while queue:
+            low, precharged = queue.pop()
+            if precharged:
+                joins.add(self.shared(low, final))
+            for address in self.addresses:
+                for following in ((frozenset(self.precharge(low, address)), True),
+                                  (frozenset(self.access(low, address)), False)):
+                    if following not in seen:
+                        seen.add(following)
+                        queue.append(following)
+        return joins - {frozenset()}
+
     def largest(self, vectors, weight=len):
         """The largest shared set over every sequence of at most vectors vectors, the last a final vector of f = 0
         that follows a precharge vector or the start."""
@@ -223,6 +240,76 @@ def test_the_state_bound_is_exact_on_the_paper_lattice():
     with pytest.raises(sharing.SharingError, match=f"bound of {event.states - 1} states"):
         sharing.search(library.PAPER, PAPER_NAMES, capacitance, bound=event.states - 1)
     assert sharing.search(library.PAPER, PAPER_NAMES, capacitance, bound=event.states) == event
+
+
+# candidates for the testbench, one final vector at a time
+
+def test_the_candidates_are_the_largest_joins_of_each_final_vector():
+    _, capacitance = paper_event()
+    model = Model(library.PAPER, PAPER_NAMES)
+    found = sharing.candidates(library.PAPER, PAPER_NAMES, capacitance, 2)
+    finals = [event.final for event in found]
+    assert finals == sorted(finals)
+    # 0110 and 0111 turn the whole top row off, so they join no node
+    sharing_finals = {address for address in model.addresses if not model.joins[address][2] and model.joins[address][0]}
+    assert set(finals) == sharing_finals and len(sharing_finals) == 6
+    for final in sharing_finals:
+        events = [event for event in found if event.final == final]
+        assert len(events) == 2
+        assert events[0].capacitance >= events[1].capacitance > 0
+        for event in events:
+            assert model.replay(event.phases, final) == set(event.nodes)
+        every = {frozenset(nodes) for nodes in model.reachable_joins(final)}
+        weights = sorted((sum(capacitance[node] for node in nodes) for nodes in every), reverse=True)
+        assert [event.capacitance for event in events] == pytest.approx(weights[:2], rel=1e-12, abs=0)
+    top = max(found, key=lambda event: event.capacitance)
+    assert top.phases == sharing.search(library.PAPER, PAPER_NAMES, capacitance).phases
+
+
+@pytest.mark.parametrize("heavy, first, second", [
+    ("c_0_0", ("v_0_0", "w_0", "c_0_0"), ("e_0", "v_0_1", "c_0_1")),
+    ("c_0_1", ("e_0", "v_0_1", "c_0_1"), ("v_0_0", "w_0", "c_0_0"))])
+def test_the_heavier_join_of_a_final_vector_comes_first_in_both_orders(heavy, first, second):
+    # at 11 the crossed lattice joins either upper switch alone, each by three nodes, or more
+    capacitance = {node: 1e-15 for node in sharing.lattice_nodes(CROSSED)}
+    capacitance[heavy] = 3e-15
+    found = [event.nodes for event in sharing.candidates(CROSSED, ("a", "b"), capacitance, 20)]
+    assert found.index(first) < found.index(second)
+
+
+@pytest.mark.parametrize("per_final", [0, -1, 1.5, None])
+def test_a_count_below_one_or_not_whole_fails(per_final):
+    _, capacitance = paper_event()
+    with pytest.raises(sharing.SharingError, match="per_final"):
+        sharing.candidates(library.PAPER, PAPER_NAMES, capacitance, per_final)
+
+
+def test_a_count_of_one_keeps_one_join_for_each_final_vector():
+    _, capacitance = paper_event()
+    found = sharing.candidates(library.PAPER, PAPER_NAMES, capacitance, 1)
+    assert len(found) == len({event.final for event in found}) == 6
+
+
+def test_a_replayed_sequence_follows_the_model():
+    _, capacitance = paper_event()
+    model = Model(library.PAPER, PAPER_NAMES)
+    for phases in (((0b0110,), (0b0110, 0b0101)), ((0b0000,), (0b1010, 0b0110), (0b0110, 0b0101)),
+                   ((0b1100,), (0b0110, 0b1101))):
+        event = sharing.replay(library.PAPER, PAPER_NAMES, capacitance, phases)
+        assert set(event.nodes) == model.replay(phases, phases[-1][-1])
+        assert event.capacitance == pytest.approx(sum(capacitance[node] for node in event.nodes), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("phases, message", [
+    ((), "at least one phase"),
+    (((0b0110,), ()), "at least one phase"),
+    (((0b0110,), (0b0101,)), "no precharge vector"),
+    (((0b0110,), (0b0110, 16)), "no address of 4 bits"),
+    (((0b0110,), (0b0110, 0b0100)), "gives f = 1")])
+def test_a_garbled_sequence_fails(phases, message):
+    _, capacitance = paper_event()
+    with pytest.raises(sharing.SharingError, match=message):
+        sharing.replay(library.PAPER, PAPER_NAMES, capacitance, phases)
 
 
 # capacitance reader
@@ -390,6 +477,89 @@ def test_the_committed_decks_are_the_generated_ones(tmp_path):
         assert (tmp_path / "benches" / name).read_text() == (ROOT / "benches" / name).read_text(), name
 
 
+def test_the_stated_cases_of_the_paper_gate_are_in_its_deck():
+    gate = gates.GATES["xl_gate_paper"]
+    _, capacitance = paper_event()
+    stated = benches.stated_cases(gate, capacitance)
+    assert [event.phases for event in stated] == [((0b0110,), (0b0110, 0b0101)),
+                                                  ((0b0000,), (0b1010, 0b0110), (0b0110, 0b0101))]
+    events = benches.events_of(gate, extracted("xl_gate_paper"))
+    searched = sharing.candidates(gate.matrix, gate.names, capacitance, benches.PER_FINAL)
+    assert [event.phases for event in events] == [event.phases for event in searched] + [event.phases
+                                                                                         for event in stated]
+    deck = (ROOT / "benches/gate_paper_sharing.sp").read_text()
+    assert "\n* 13: 0110 / 0110 0101; 0101 joins " in deck
+    assert "\n* 14: 0000 / 1010 0110 / 0110 0101; 0101 joins " in deck
+
+
+@pytest.mark.parametrize("line, message", [
+    ("xl_gate_paper  0110 / 0110 010", "'0110 010' is not a phase of 4-bit addresses"),
+    ("xl_gate_paper  0110 / 0110 01x1", "is not a phase of 4-bit addresses"),
+    ("xl_gate_paper  0110 //", "'' is not a phase"),
+    ("xl_gate_paper  0110 / 0101", "no precharge vector"),
+    ("xl_gate_nokit  0110 / 0110 0101", "no gate called xl_gate_nokit")])
+def test_a_garbled_stated_case_fails_naming_its_line(tmp_path, line, message):
+    cases = tmp_path / "cases.txt"
+    cases.write_text(f"# a comment\n\n{line}\n")
+    _, capacitance = paper_event()
+    with pytest.raises(benches.BenchError, match=f"cases.txt:3: .*{re.escape(message)}"):
+        benches.stated_cases(gates.GATES["xl_gate_paper"], capacitance, cases)
+
+
+def test_a_missing_case_file_fails(tmp_path):
+    _, capacitance = paper_event()
+    with pytest.raises(benches.BenchError, match="no file"):
+        benches.stated_cases(gates.GATES["xl_gate_paper"], capacitance, tmp_path / "cases.txt")
+
+
+def test_a_case_of_another_gate_is_left_to_it(tmp_path):
+    cases = tmp_path / "cases.txt"
+    cases.write_text("xl_slice_paper  0110 / 0110 0101\n")
+    _, capacitance = paper_event()
+    assert benches.stated_cases(gates.GATES["xl_gate_paper"], capacitance, cases) == []
+    assert len(benches.stated_cases(gates.GATES["xl_slice_paper"], capacitance, cases)) == 1
+
+
+def test_a_deck_without_a_sequence_fails():
+    with pytest.raises(benches.BenchError, match="no sequence"):
+        benches.deck(gates.GATES["xl_gate_paper"], [], 0.2)
+
+
+@pytest.fixture(scope="module")
+def two_sequences(tmp_path_factory):
+    """The rows of a deck of a mild and a severe sequence of the paper's gate at tt, in both orders."""
+    gate = gates.GATES["xl_gate_paper"]
+    _, capacitance = paper_event()
+    mild = sharing.replay(gate.matrix, gate.names, capacitance, ((0b1100,), (0b0110, 0b1101)))
+    severe = sharing.replay(gate.matrix, gate.names, capacitance, ((0b0110,), (0b0110, 0b0101)))
+    found = {}
+    for order in ((mild, severe), (severe, mild)):
+        folder = tmp_path_factory.mktemp("order")
+        found[order[0] is mild] = run.run(benches.deck(gate, list(order), 0.2), TT,
+                                          [extracted("xl_gate_paper"), extracted("xl_inv_1")], folder,
+                                          ("margin_v", "margin_v_1", "margin_v_2", "x_recovered_pct",
+                                           "x_recovered_v_1", "x_recovered_v_2"))
+    return found
+
+
+@pytest.mark.parametrize("mild_first", [True, False])
+def test_the_rows_take_the_worse_sequence_in_either_order(two_sequences, mild_first):
+    figures = two_sequences[mild_first]
+    mild, severe = ("1", "2") if mild_first else ("2", "1")
+    assert figures[f"margin_v_{severe}"] < figures[f"margin_v_{mild}"] - 0.1
+    assert figures["margin_v"] == pytest.approx(figures[f"margin_v_{severe}"], abs=1e-6)
+    assert figures[f"x_recovered_v_{severe}"] < figures[f"x_recovered_v_{mild}"]
+    lowest = min(figures["x_recovered_v_1"], figures["x_recovered_v_2"])
+    # echo prints four decimals of the percentage
+    assert figures["x_recovered_pct"] == pytest.approx(100 * lowest / VDD, abs=0.01)
+
+
+def test_each_sequence_gives_the_same_figures_in_either_order(two_sequences):
+    first, second = two_sequences[True], two_sequences[False]
+    assert first["margin_v_1"] == pytest.approx(second["margin_v_2"], abs=1e-6)
+    assert first["margin_v_2"] == pytest.approx(second["margin_v_1"], abs=1e-6)
+
+
 # capacitive division, design review K1
 
 def division_droop(joined, top):
@@ -438,7 +608,7 @@ def test_the_deck_of_a_literal_pin_slice(tmp_path, gate):
     netlist = tmp_path / f"{gate.name}.spice"
     netlist.write_text(synthetic_netlist(gate))
     event = benches.event_of(gate, netlist)
-    deck = benches.deck(gate, event, 0.2)
+    deck = benches.deck(gate, [event], 0.2)
     assert f"\nXgate a a_n b b_n c c_n d d_n clk g q vpwr 0 {gate.name}\n" in deck
     lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith("V")}
     for name in PAPER_NAMES:
@@ -456,8 +626,8 @@ def test_the_slice_deck_follows_the_gate_deck_but_for_its_pins():
     # the paper's gate and its slice with literal pins see the same event on the same capacitances
     _, capacitance = paper_event()
     event = sharing.search(library.PAPER, PAPER_NAMES, capacitance)
-    gate_lines = benches.deck(gates.GATES["xl_gate_paper"], event, 0.2).splitlines()
-    slice_lines = benches.deck(literal_slices.X1, event, 0.2).splitlines()
+    gate_lines = benches.deck(gates.GATES["xl_gate_paper"], [event], 0.2).splitlines()
+    slice_lines = benches.deck(literal_slices.X1, [event], 0.2).splitlines()
     changed = {line for line in slice_lines if line not in gate_lines}
     assert all(line.startswith(("* xl_rom16x8_b0", "Xgate", "V", "* Y drives", "meas tran y_high_v"))
                for line in changed), changed

@@ -81,15 +81,21 @@ def instance(gate):
     return f"Xgate {' '.join(nets)} {gate.name}"
 
 
+def address_pins(gate):
+    """(net, address bit, inverted) of every address pin, in the order of the gate's ports."""
+    pins = []
+    for port in views.gate_ports(gate):
+        name = port.lower().removesuffix("_n") if gate.literal_pins else port.lower()
+        if name in gate.names:
+            pins.append((port.lower(), name, port.lower() != name))
+    return pins
+
+
 def pin_sources(gate, level):
     """Sources of the address pins in the order of the gate's ports, level(name, inverted) giving each one's
     waveform. With literal pins each complement pin takes the inverted level, as the ROM's driver row gives it. A
     slice's G is held low, so its latch stays closed, and Q is left open."""
-    lines = []
-    for port in views.gate_ports(gate):
-        name = port.lower().removesuffix("_n") if gate.literal_pins else port.lower()
-        if name in gate.names:
-            lines.append(f"V{port.lower()} {port.lower()} 0 {level(name, port.lower() != name)}")
+    lines = [f"V{net} {net} 0 {level(name, inverted)}" for net, name, inverted in address_pins(gate)]
     if gate.latch:
         lines.append("Vg g 0 0")
     return lines

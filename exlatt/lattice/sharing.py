@@ -89,9 +89,7 @@ def masks(literals, names):
     return order, table
 
 
-def search(literals, names, capacitance, bound=STATE_BOUND):
-    """The access sequence that joins the largest discharged capacitance to X, or None when no address gives
-    f = 0, so that there is no charge-sharing event. capacitance maps every lattice node to farads."""
+def checked_masks(literals, names, capacitance):
     order, table = masks(literals, names)
     missing = [node for node in order if node not in capacitance]
     if missing:
@@ -100,33 +98,42 @@ def search(literals, names, capacitance, bound=STATE_BOUND):
         value = capacitance[node]
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
             raise SharingError(f"the capacitance of {node} is {value!r}")
-    zeros = [address for address, (_, _, conducts) in enumerate(table) if not conducts]
-    if not zeros:
-        return None
+    return order, table
 
-    # start: every node joined to X by some address is charged, as after a long precharge that walks every address
+
+def start_state(table, width):
+    """The low nodes after a long precharge that walks every address: those that no address joins to X."""
     charged = 0
     for to_x, _, _ in table:
         charged |= to_x
-    start = ((1 << len(order)) - 1) & ~charged
+    return ((1 << width) - 1) & ~charged
+
+
+def reachable(literals, names, capacitance, bound=STATE_BOUND):
+    """Every joined set of discharged nodes that an access sequence can end in: {(final, mask): (order found,
+    capacitance, trail)}, with the shortest trail to each, and the number of states visited. None when no address
+    gives f = 0."""
+    order, table = checked_masks(literals, names, capacitance)
+    zeros = [address for address, (_, _, conducts) in enumerate(table) if not conducts]
+    if not zeros:
+        return None, 0
 
     def joined_capacitance(mask):
         return sum(capacitance[node] for index, node in enumerate(order) if mask >> index & 1)
 
     # state: (low nodes, the last step was a precharge vector)
-    first = (start, True)
+    first = (start_state(table, len(order)), True)
     parent = {first: None}
     queue = deque([first])
-    best = None
+    found = {}
     while queue:
         state = queue.popleft()
         low, precharged = state
         if precharged:
             for address in zeros:
                 mask = low & table[address][0]
-                value = joined_capacitance(mask)
-                if best is None or value > best[0] + 1e-21:
-                    best = (value, state, address, mask)
+                if (address, mask) not in found:
+                    found[(address, mask)] = (len(found), joined_capacitance(mask), state)
         steps = [(("precharge", address), (low & ~to_x, True)) for address, (to_x, _, _) in enumerate(table)]
         steps += [(("access", address), ((low & ~to_x) | to_f, False))
                   for address, (to_x, to_f, _) in enumerate(table)]
@@ -138,12 +145,18 @@ def search(literals, names, capacitance, bound=STATE_BOUND):
             parent[following] = (state, step)
             queue.append(following)
 
-    value, state, final, mask = best
-    trail = []
-    while parent[state] is not None:
-        state, step = parent[state]
-        trail.append(step)
-    trail.reverse()
+    def trail_to(state):
+        trail = []
+        while parent[state] is not None:
+            state, step = parent[state]
+            trail.append(step)
+        trail.reverse()
+        return trail
+
+    return {key: (rank, value, trail_to(state)) for key, (rank, value, state) in found.items()}, len(parent)
+
+
+def event_of(names, order, final, mask, value, trail, states):
     phases, pending = [], []
     for kind, address in trail:
         pending.append(address)
@@ -152,7 +165,73 @@ def search(literals, names, capacitance, bound=STATE_BOUND):
             pending = []
     phases.append(tuple(pending + [final]))
     nodes = tuple(node for index, node in enumerate(order) if mask >> index & 1)
-    return Event(tuple(names), tuple(phases), final, nodes, value, len(parent))
+    return Event(tuple(names), tuple(phases), final, nodes, value, states)
+
+
+def search(literals, names, capacitance, bound=STATE_BOUND):
+    """The access sequence that joins the largest discharged capacitance to X, the first found among equals, or
+    None when no address gives f = 0, so that there is no charge-sharing event. capacitance maps every lattice node
+    to farads."""
+    found, states = reachable(literals, names, capacitance, bound)
+    if found is None:
+        return None
+    best = None
+    for key, (_, value, trail) in sorted(found.items(), key=lambda item: item[1][0]):
+        if best is None or value > best[1] + 1e-21:
+            best = (key, value, trail)
+    (final, mask), value, trail = best
+    return event_of(names, lattice_nodes(literals), final, mask, value, trail, states)
+
+
+def candidates(literals, names, capacitance, per_final, bound=STATE_BOUND):
+    """For every address with f = 0, the per_final sequences that join the largest discharged capacitance to X
+    with it, largest first, each the shortest to its set of nodes; sets that join no node are left out. The
+    capacitance ranks the joins of one final vector only, because the time that the precharge has to refill them
+    depends on which literals the final vector moves."""
+    if not isinstance(per_final, int) or per_final < 1:
+        raise SharingError(f"per_final must be a whole number of at least 1, not {per_final!r}")
+    found, states = reachable(literals, names, capacitance, bound)
+    if found is None:
+        return []
+    order = lattice_nodes(literals)
+    chosen = []
+    for final in sorted({final for final, _ in found}):
+        joins = [(value, rank, mask, trail) for (address, mask), (rank, value, trail) in found.items()
+                 if address == final and mask]
+        joins.sort(key=lambda join: (-join[0], join[1]))
+        chosen += [event_of(names, order, final, mask, value, trail, states)
+                   for value, _, mask, trail in joins[:per_final]]
+    return chosen
+
+
+def replay(literals, names, capacitance, phases):
+    """The Event of a given access sequence under the node-state model: phases as in Event, from the state after
+    the precharge walk."""
+    order, table = checked_masks(literals, names, capacitance)
+    width = len(names)
+    if not phases or any(not phase for phase in phases):
+        raise SharingError(f"an access sequence needs at least one phase and an address in each: {phases!r}")
+    for phase in phases:
+        for address in phase:
+            if not isinstance(address, int) or not 0 <= address < 1 << width:
+                raise SharingError(f"{address!r} is no address of {width} bits")
+    if len(phases[-1]) < 2:
+        raise SharingError("the last phase holds no precharge vector before the last one")
+    final = phases[-1][-1]
+    if table[final][2]:
+        raise SharingError(f"the last vector {final:0{width}b} gives f = 1, so it shares nothing with X")
+    low = start_state(table, len(order))
+    for number_, phase in enumerate(phases):
+        last = number_ == len(phases) - 1
+        for address in phase[:-1]:
+            low &= ~table[address][0]
+        if not last:
+            to_x, to_f, _ = table[phase[-1]]
+            low = (low & ~to_x) | to_f
+    mask = low & table[final][0]
+    nodes = tuple(node for index, node in enumerate(order) if mask >> index & 1)
+    return Event(tuple(names), tuple(tuple(phase) for phase in phases), final, nodes,
+                 sum(capacitance[node] for node in nodes), 0)
 
 
 def joined_at_zeros(literals, names):
