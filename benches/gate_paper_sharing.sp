@@ -1,27 +1,28 @@
 * xl_gate_paper charge sharing at the least address setup, written by python3 -m exlatt.benches.sharing
 
 * sequences of addresses (a b c d) while CLK is low, one access a phase, each after a walk of every address
-* 1: 0000 / 0110 0001; 0001 joins 12 discharged nodes, 10.87 fF extracted
-* 2: 0000 / 1110 1100 / 0110 0001; 0001 joins 11 discharged nodes, 10.13 fF extracted
-* 3: 0100 / 0110 0101; 0101 joins 12 discharged nodes, 11.21 fF extracted
-* 4: 0100 / 1000 0000 / 0110 0101; 0101 joins 11 discharged nodes, 10.47 fF extracted
-* 5: 1000 / 0110 1001; 1001 joins 14 discharged nodes, 13.35 fF extracted
-* 6: 0000 / 1110 1100 / 0110 1001; 1001 joins 13 discharged nodes, 12.62 fF extracted
-* 7: 0000 / 1110 / 0110 1010; 1010 joins 11 discharged nodes, 10.48 fF extracted
-* 8: 0010 / 0000 1000 / 0110 1010; 1010 joins 10 discharged nodes, 9.75 fF extracted
-* 9: 0000 / 1110 / 0110 1011; 1011 joins 11 discharged nodes, 10.48 fF extracted
-* 10: 0010 / 0000 1000 / 0110 1011; 1011 joins 10 discharged nodes, 9.75 fF extracted
-* 11: 1100 / 0110 1101; 1101 joins 14 discharged nodes, 13.71 fF extracted
-* 12: 0100 / 1010 1000 / 0110 1101; 1101 joins 13 discharged nodes, 12.96 fF extracted
-* 13: 0110 / 0110 0101; 0101 joins 9 discharged nodes, 8.32 fF extracted
-* 14: 0000 / 1010 0110 / 0110 0101; 0101 joins 11 discharged nodes, 10.46 fF extracted
+* 1: 0000 / 0011 0001; 0001 joins 8 discharged nodes, 7.24 fF extracted
+* 2: 0000 / 1011 0001; 0001 joins 7 discharged nodes, 6.49 fF extracted
+* 3: 0100 / 0011 0101; 0101 joins 10 discharged nodes, 9.73 fF extracted
+* 4: 0100 / 1000 0000 / 0011 0101; 0101 joins 9 discharged nodes, 8.99 fF extracted
+* 5: 1000 / 0011 1001; 1001 joins 10 discharged nodes, 9.73 fF extracted
+* 6: 1000 / 0100 0000 / 0011 1001; 1001 joins 9 discharged nodes, 8.99 fF extracted
+* 7: 0000 / 1110 / 0100 1010; 1010 joins 7 discharged nodes, 7.52 fF extracted
+* 8: 0010 / 0100 1010; 1010 joins 6 discharged nodes, 5.77 fF extracted
+* 9: 0000 / 1110 / 0100 1011; 1011 joins 7 discharged nodes, 7.52 fF extracted
+* 10: 0010 / 0100 1011; 1011 joins 6 discharged nodes, 5.77 fF extracted
+* 11: 1100 / 0011 1101; 1101 joins 11 discharged nodes, 11.48 fF extracted
+* 12: 1000 / 0011 1101; 1101 joins 10 discharged nodes, 9.73 fF extracted
+* 13: 0110 / 0110 0101; 0101 joins 0 discharged nodes, 0.00 fF extracted
+* 14: 0000 / 1010 0110 / 0110 0101; 0101 joins 2 discharged nodes, 2.14 fF extracted
+* 15: 1110 / 0011 0101; 0101 joins 8 discharged nodes, 7.59 fF extracted
 * each last vector moves 0.2 ns before CLK rises; earlier addresses move as CLK falls
 Vpwr vpwr 0 {vdd}
 Xgate a b c d clk y vpwr 0 xl_gate_paper
 Va a 0 pwl(0 {0} 3.9500n {0} 4.0500n {vdd} 7.9500n {vdd} 8.0500n {0})
-Vb b 0 pwl(0 {0} 1.9500n {0} 2.0500n {vdd} 3.9500n {vdd} 4.0500n {0} 5.9500n {0} 6.0500n {vdd} 7.9500n {vdd} 8.0500n {0} 11.9500n {0} 12.0500n {vdd} 12.9500n {vdd} 13.0500n {0})
+Vb b 0 pwl(0 {0} 1.9500n {0} 2.0500n {vdd} 3.9500n {vdd} 4.0500n {0} 5.9500n {0} 6.0500n {vdd} 7.9500n {vdd} 8.0500n {0})
 Vc c 0 pwl(0 {0} 0.9500n {0} 1.0500n {vdd} 1.9500n {vdd} 2.0500n {0} 2.9500n {0} 3.0500n {vdd} 3.9500n {vdd} 4.0500n {0} 4.9500n {0} 5.0500n {vdd} 5.9500n {vdd} 6.0500n {0} 6.9500n {0} 7.0500n {vdd} 7.9500n {vdd} 8.0500n {0} 11.9500n {0} 12.0500n {vdd} 12.9500n {vdd} 13.0500n {0})
-Vd d 0 pwl(0 {0} 0.4500n {0} 0.5500n {vdd} 0.9500n {vdd} 1.0500n {0} 1.4500n {0} 1.5500n {vdd} 1.9500n {vdd} 2.0500n {0} 2.4500n {0} 2.5500n {vdd} 2.9500n {vdd} 3.0500n {0} 3.4500n {0} 3.5500n {vdd} 3.9500n {vdd} 4.0500n {0} 4.4500n {0} 4.5500n {vdd} 4.9500n {vdd} 5.0500n {0} 5.4500n {0} 5.5500n {vdd} 5.9500n {vdd} 6.0500n {0} 6.4500n {0} 6.5500n {vdd} 6.9500n {vdd} 7.0500n {0} 7.4500n {0} 7.5500n {vdd} 7.9500n {vdd} 8.0500n {0} 12.9500n {0} 13.0500n {vdd})
+Vd d 0 pwl(0 {0} 0.4500n {0} 0.5500n {vdd} 0.9500n {vdd} 1.0500n {0} 1.4500n {0} 1.5500n {vdd} 1.9500n {vdd} 2.0500n {0} 2.4500n {0} 2.5500n {vdd} 2.9500n {vdd} 3.0500n {0} 3.4500n {0} 3.5500n {vdd} 3.9500n {vdd} 4.0500n {0} 4.4500n {0} 4.5500n {vdd} 4.9500n {vdd} 5.0500n {0} 5.4500n {0} 5.5500n {vdd} 5.9500n {vdd} 6.0500n {0} 6.4500n {0} 6.5500n {vdd} 6.9500n {vdd} 7.0500n {0} 7.4500n {0} 7.5500n {vdd} 7.9500n {vdd} 8.0500n {0} 11.9500n {0} 12.0500n {vdd})
 Vclk clk 0 pwl(0 {0} 8.9500n {0} 9.0500n {vdd} 11.9500n {vdd} 12.0500n {0} 13.1500n {0} 13.2500n {vdd})
 Cy y 0 10f
 
@@ -44,24 +45,24 @@ set recovered_1 = $&x_recovered_v_1
 destroy all
 
 * sequence 2
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 17.9500n $supply 18.0500n 0 ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
-alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.9500n 0 14.0500n $supply 16.9500n $supply 17.0500n 0 18.1500n 0 18.2500n $supply ]
-tran 5p 21.200n
-meas tran x_low_v_2 min v(xgate.x) from=17.9000n to=21.200n
-meas tran x_recovered_v_2 find v(xgate.x) at=20.2000n
-meas tran y_high_v_2 max v(y) from=18.2000n to=21.200n
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply ]
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
+tran 5p 16.200n
+meas tran x_low_v_2 min v(xgate.x) from=12.9000n to=16.200n
+meas tran x_recovered_v_2 find v(xgate.x) at=15.2000n
+meas tran y_high_v_2 max v(y) from=13.2000n to=16.200n
 set low_2 = $&x_low_v_2
 set recovered_2 = $&x_recovered_v_2
 destroy all
 
 * sequence 3
 alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
 alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
-alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply ]
 alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
 tran 5p 16.200n
 meas tran x_low_v_3 min v(xgate.x) from=12.9000n to=16.200n
@@ -73,9 +74,9 @@ destroy all
 
 * sequence 4
 alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 11.9500n $supply 12.0500n 0 17.9500n 0 18.0500n $supply ]
 alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
-alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 17.9500n 0 18.0500n $supply ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply ]
 alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.9500n 0 14.0500n $supply 16.9500n $supply 17.0500n 0 18.1500n 0 18.2500n $supply ]
 tran 5p 21.200n
 meas tran x_low_v_4 min v(xgate.x) from=17.9000n to=21.200n
@@ -87,9 +88,9 @@ destroy all
 
 * sequence 5
 alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 ]
 alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
-alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply ]
 alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
 tran 5p 16.200n
 meas tran x_low_v_5 min v(xgate.x) from=12.9000n to=16.200n
@@ -100,10 +101,10 @@ set recovered_5 = $&x_recovered_v_5
 destroy all
 
 * sequence 6
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 17.9500n $supply 18.0500n 0 ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
-alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 17.9500n 0 18.0500n $supply ]
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 11.9500n $supply 12.0500n 0 17.9500n 0 18.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply ]
 alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.9500n 0 14.0500n $supply 16.9500n $supply 17.0500n 0 18.1500n 0 18.2500n $supply ]
 tran 5p 21.200n
 meas tran x_low_v_6 min v(xgate.x) from=17.9000n to=21.200n
@@ -116,7 +117,7 @@ destroy all
 * sequence 7
 alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 15.9500n $supply 16.0500n 0 16.9500n 0 17.0500n $supply ]
 alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 15.9500n $supply 16.0500n 0 16.9500n 0 17.0500n $supply ]
 alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 ]
 alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply 15.9500n $supply 16.0500n 0 17.1500n 0 17.2500n $supply ]
 tran 5p 20.200n
@@ -128,15 +129,15 @@ set recovered_7 = $&x_recovered_v_7
 destroy all
 
 * sequence 8
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
 alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 ]
-alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.9500n 0 14.0500n $supply 16.9500n $supply 17.0500n 0 18.1500n 0 18.2500n $supply ]
-tran 5p 21.200n
-meas tran x_low_v_8 min v(xgate.x) from=17.9000n to=21.200n
-meas tran x_recovered_v_8 find v(xgate.x) at=20.2000n
-meas tran y_high_v_8 max v(y) from=18.2000n to=21.200n
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
+tran 5p 16.200n
+meas tran x_low_v_8 min v(xgate.x) from=12.9000n to=16.200n
+meas tran x_recovered_v_8 find v(xgate.x) at=15.2000n
+meas tran y_high_v_8 max v(y) from=13.2000n to=16.200n
 set low_8 = $&x_low_v_8
 set recovered_8 = $&x_recovered_v_8
 destroy all
@@ -144,7 +145,7 @@ destroy all
 * sequence 9
 alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 15.9500n $supply 16.0500n 0 16.9500n 0 17.0500n $supply ]
 alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 15.9500n $supply 16.0500n 0 16.9500n 0 17.0500n $supply ]
 alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply ]
 alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply 15.9500n $supply 16.0500n 0 17.1500n 0 17.2500n $supply ]
 tran 5p 20.200n
@@ -156,24 +157,24 @@ set recovered_9 = $&x_recovered_v_9
 destroy all
 
 * sequence 10
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
-alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.9500n 0 14.0500n $supply 16.9500n $supply 17.0500n 0 18.1500n 0 18.2500n $supply ]
-tran 5p 21.200n
-meas tran x_low_v_10 min v(xgate.x) from=17.9000n to=21.200n
-meas tran x_recovered_v_10 find v(xgate.x) at=20.2000n
-meas tran y_high_v_10 max v(y) from=18.2000n to=21.200n
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
+tran 5p 16.200n
+meas tran x_low_v_10 min v(xgate.x) from=12.9000n to=16.200n
+meas tran x_recovered_v_10 find v(xgate.x) at=15.2000n
+meas tran y_high_v_10 max v(y) from=13.2000n to=16.200n
 set low_10 = $&x_low_v_10
 set recovered_10 = $&x_recovered_v_10
 destroy all
 
 * sequence 11
 alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
 alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
-alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply ]
 alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
 tran 5p 16.200n
 meas tran x_low_v_11 min v(xgate.x) from=12.9000n to=16.200n
@@ -184,15 +185,15 @@ set recovered_11 = $&x_recovered_v_11
 destroy all
 
 * sequence 12
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
-alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.9500n 0 14.0500n $supply 16.9500n $supply 17.0500n 0 18.1500n 0 18.2500n $supply ]
-tran 5p 21.200n
-meas tran x_low_v_12 min v(xgate.x) from=17.9000n to=21.200n
-meas tran x_recovered_v_12 find v(xgate.x) at=20.2000n
-meas tran y_high_v_12 max v(y) from=18.2000n to=21.200n
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply ]
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
+tran 5p 16.200n
+meas tran x_low_v_12 min v(xgate.x) from=12.9000n to=16.200n
+meas tran x_recovered_v_12 find v(xgate.x) at=15.2000n
+meas tran y_high_v_12 max v(y) from=13.2000n to=16.200n
 set low_12 = $&x_low_v_12
 set recovered_12 = $&x_recovered_v_12
 destroy all
@@ -225,8 +226,22 @@ set low_14 = $&x_low_v_14
 set recovered_14 = $&x_recovered_v_14
 destroy all
 
-compose lows values $low_1 $low_2 $low_3 $low_4 $low_5 $low_6 $low_7 $low_8 $low_9 $low_10 $low_11 $low_12 $low_13 $low_14
-compose recovered values $recovered_1 $recovered_2 $recovered_3 $recovered_4 $recovered_5 $recovered_6 $recovered_7 $recovered_8 $recovered_9 $recovered_10 $recovered_11 $recovered_12 $recovered_13 $recovered_14
+* sequence 15
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 11.9500n $supply 12.0500n 0 ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply ]
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
+tran 5p 16.200n
+meas tran x_low_v_15 min v(xgate.x) from=12.9000n to=16.200n
+meas tran x_recovered_v_15 find v(xgate.x) at=15.2000n
+meas tran y_high_v_15 max v(y) from=13.2000n to=16.200n
+set low_15 = $&x_low_v_15
+set recovered_15 = $&x_recovered_v_15
+destroy all
+
+compose lows values $low_1 $low_2 $low_3 $low_4 $low_5 $low_6 $low_7 $low_8 $low_9 $low_10 $low_11 $low_12 $low_13 $low_14 $low_15
+compose recovered values $recovered_1 $recovered_2 $recovered_3 $recovered_4 $recovered_5 $recovered_6 $recovered_7 $recovered_8 $recovered_9 $recovered_10 $recovered_11 $recovered_12 $recovered_13 $recovered_14 $recovered_15
 let x_low_v = vecmin(lows)
 let x_recovered_pct = 100 * vecmin(recovered) / $supply
 echo "x_low_v = $&x_low_v"
@@ -262,6 +277,8 @@ let margin_13 = $low_13 - trip_v
 echo "margin_v_13 = $&margin_13"
 let margin_14 = $low_14 - trip_v
 echo "margin_v_14 = $&margin_14"
+let margin_15 = $low_15 - trip_v
+echo "margin_v_15 = $&margin_15"
 let margin = x_low_v - trip_v
 echo "margin_v = $&margin"
 .endc

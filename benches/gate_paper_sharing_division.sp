@@ -1,14 +1,14 @@
 * xl_gate_paper charge sharing, the last vector after CLK rises, written by python3 -m exlatt.benches.sharing
 
 * sequences of addresses (a b c d) while CLK is low, one access a phase, each after a walk of every address
-* 1: 1100 / 0110 1101; 1101 joins 14 discharged nodes, 13.71 fF extracted
+* 1: 1100 / 0011 1101; 1101 joins 11 discharged nodes, 11.48 fF extracted
 * each last vector moves 0.15 ns after CLK rises; earlier addresses move as CLK falls
 Vpwr vpwr 0 {vdd}
 Xgate a b c d clk y vpwr 0 xl_gate_paper
 Va a 0 pwl(0 {0} 3.9500n {0} 4.0500n {vdd} 11.9500n {vdd} 12.0500n {0} 12.9500n {0} 13.0500n {vdd})
-Vb b 0 pwl(0 {0} 1.9500n {0} 2.0500n {vdd} 3.9500n {vdd} 4.0500n {0} 5.9500n {0} 6.0500n {vdd})
+Vb b 0 pwl(0 {0} 1.9500n {0} 2.0500n {vdd} 3.9500n {vdd} 4.0500n {0} 5.9500n {0} 6.0500n {vdd} 11.9500n {vdd} 12.0500n {0} 12.9500n {0} 13.0500n {vdd})
 Vc c 0 pwl(0 {0} 0.9500n {0} 1.0500n {vdd} 1.9500n {vdd} 2.0500n {0} 2.9500n {0} 3.0500n {vdd} 3.9500n {vdd} 4.0500n {0} 4.9500n {0} 5.0500n {vdd} 5.9500n {vdd} 6.0500n {0} 6.9500n {0} 7.0500n {vdd} 7.9500n {vdd} 8.0500n {0} 11.9500n {0} 12.0500n {vdd} 12.9500n {vdd} 13.0500n {0})
-Vd d 0 pwl(0 {0} 0.4500n {0} 0.5500n {vdd} 0.9500n {vdd} 1.0500n {0} 1.4500n {0} 1.5500n {vdd} 1.9500n {vdd} 2.0500n {0} 2.4500n {0} 2.5500n {vdd} 2.9500n {vdd} 3.0500n {0} 3.4500n {0} 3.5500n {vdd} 3.9500n {vdd} 4.0500n {0} 4.4500n {0} 4.5500n {vdd} 4.9500n {vdd} 5.0500n {0} 5.4500n {0} 5.5500n {vdd} 5.9500n {vdd} 6.0500n {0} 6.4500n {0} 6.5500n {vdd} 6.9500n {vdd} 7.0500n {0} 7.4500n {0} 7.5500n {vdd} 7.9500n {vdd} 8.0500n {0} 12.9500n {0} 13.0500n {vdd})
+Vd d 0 pwl(0 {0} 0.4500n {0} 0.5500n {vdd} 0.9500n {vdd} 1.0500n {0} 1.4500n {0} 1.5500n {vdd} 1.9500n {vdd} 2.0500n {0} 2.4500n {0} 2.5500n {vdd} 2.9500n {vdd} 3.0500n {0} 3.4500n {0} 3.5500n {vdd} 3.9500n {vdd} 4.0500n {0} 4.4500n {0} 4.5500n {vdd} 4.9500n {vdd} 5.0500n {0} 5.4500n {0} 5.5500n {vdd} 5.9500n {vdd} 6.0500n {0} 6.4500n {0} 6.5500n {vdd} 6.9500n {vdd} 7.0500n {0} 7.4500n {0} 7.5500n {vdd} 7.9500n {vdd} 8.0500n {0} 11.9500n {0} 12.0500n {vdd})
 Vclk clk 0 pwl(0 {0} 8.9500n {0} 9.0500n {vdd} 11.9500n {vdd} 12.0500n {0} 12.8000n {0} 12.9000n {vdd})
 Cy y 0 10f
 

@@ -2,17 +2,17 @@
 
 * sequences of addresses (a b c d) while CLK is low, one access a phase, each after a walk of every address
 * 1: 0100 / 0000 0101; 0101 joins 4 discharged nodes, 3.63 fF extracted
-* 2: 0100 / 0010 0101; 0101 joins 3 discharged nodes, 2.88 fF extracted
-* 3: 0000 / 1110 / 0001 0110; 0110 joins 17 discharged nodes, 16.63 fF extracted
-* 4: 0000 / 1000 1110 / 0001 0110; 0110 joins 16 discharged nodes, 15.89 fF extracted
-* 5: 0000 / 1110 / 0001 0111; 0111 joins 15 discharged nodes, 14.48 fF extracted
-* 6: 0000 / 1000 1110 / 0001 0111; 0111 joins 14 discharged nodes, 13.75 fF extracted
-* 7: 0010 / 0001 1010; 1010 joins 11 discharged nodes, 10.50 fF extracted
-* 8: 0010 / 0000 1000 / 0001 1010; 1010 joins 10 discharged nodes, 9.76 fF extracted
-* 9: 0010 / 0001 1011; 1011 joins 4 discharged nodes, 4.00 fF extracted
-* 10: 0010 / 0000 1000 / 0001 1011; 1011 joins 3 discharged nodes, 3.26 fF extracted
-* 11: 1100 / 0001 1101; 1101 joins 8 discharged nodes, 7.26 fF extracted
-* 12: 1010 / 0010 0100 / 0001 1101; 1101 joins 7 discharged nodes, 6.53 fF extracted
+* 2: 0100 / 1010 0010 / 0000 0101; 0101 joins 3 discharged nodes, 2.89 fF extracted
+* 3: 0000 / 1110 / 1001 0110; 0110 joins 11 discharged nodes, 11.53 fF extracted
+* 4: 0100 / 1010 0010 / 1001 0110; 0110 joins 10 discharged nodes, 10.79 fF extracted
+* 5: 0000 / 1110 / 1001 0111; 0111 joins 9 discharged nodes, 9.39 fF extracted
+* 6: 0100 / 1010 0010 / 1001 0111; 0111 joins 8 discharged nodes, 8.65 fF extracted
+* 7: 0000 / 1011 1010; 1010 joins 7 discharged nodes, 6.50 fF extracted
+* 8: 0010 / 1001 1010; 1010 joins 6 discharged nodes, 6.14 fF extracted
+* 9: 0010 / 1001 1011; 1011 joins 4 discharged nodes, 4.00 fF extracted
+* 10: 0010 / 0001 1011; 1011 joins 3 discharged nodes, 3.26 fF extracted
+* 11: 1100 / 1000 1101; 1101 joins 8 discharged nodes, 7.26 fF extracted
+* 12: 1010 / 0010 0100 / 1000 1101; 1101 joins 7 discharged nodes, 6.53 fF extracted
 * each last vector moves 0.2 ns before CLK rises; earlier addresses move as CLK falls
 Vpwr vpwr 0 {vdd}
 Xgate a a_n b b_n c c_n d d_n clk g q vpwr 0 xl_rom16x8_b0
@@ -47,26 +47,26 @@ set recovered_1 = $&x_recovered_v_1
 destroy all
 
 * sequence 2
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 ]
-alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
-alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
-alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
-alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply ]
-alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 ]
-alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
-tran 5p 16.200n
-meas tran x_low_v_2 min v(xgate.x) from=12.9000n to=16.200n
-meas tran x_recovered_v_2 find v(xgate.x) at=15.2000n
-meas tran y_high_v_2 max v(xgate.y) from=13.2000n to=16.200n
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 11.9500n $supply 12.0500n 0 17.9500n 0 18.0500n $supply ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 11.9500n 0 12.0500n $supply 17.9500n $supply 18.0500n 0 ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 17.9500n 0 18.0500n $supply ]
+alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 17.9500n $supply 18.0500n 0 ]
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.9500n 0 14.0500n $supply 16.9500n $supply 17.0500n 0 18.1500n 0 18.2500n $supply ]
+tran 5p 21.200n
+meas tran x_low_v_2 min v(xgate.x) from=17.9000n to=21.200n
+meas tran x_recovered_v_2 find v(xgate.x) at=20.2000n
+meas tran y_high_v_2 max v(xgate.y) from=18.2000n to=21.200n
 set low_2 = $&x_low_v_2
 set recovered_2 = $&x_recovered_v_2
 destroy all
 
 * sequence 3
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 15.9500n $supply 16.0500n 0 ]
-alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 15.9500n 0 16.0500n $supply ]
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
 alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 15.9500n $supply 16.0500n 0 16.9500n 0 17.0500n $supply ]
 alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 15.9500n 0 16.0500n $supply 16.9500n $supply 17.0500n 0 ]
 alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 15.9500n $supply 16.0500n 0 16.9500n 0 17.0500n $supply ]
@@ -83,12 +83,12 @@ set recovered_3 = $&x_recovered_v_3
 destroy all
 
 * sequence 4
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 11.9500n $supply 12.0500n 0 17.9500n 0 18.0500n $supply ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 11.9500n 0 12.0500n $supply 17.9500n $supply 18.0500n 0 ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
 alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
 alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
 alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.9500n 0 14.0500n $supply 16.9500n $supply 17.0500n 0 18.1500n 0 18.2500n $supply ]
@@ -101,8 +101,8 @@ set recovered_4 = $&x_recovered_v_4
 destroy all
 
 * sequence 5
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 15.9500n $supply 16.0500n 0 ]
-alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 15.9500n 0 16.0500n $supply ]
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
 alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 15.9500n $supply 16.0500n 0 16.9500n 0 17.0500n $supply ]
 alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 15.9500n 0 16.0500n $supply 16.9500n $supply 17.0500n 0 ]
 alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 15.9500n $supply 16.0500n 0 16.9500n 0 17.0500n $supply ]
@@ -119,12 +119,12 @@ set recovered_5 = $&x_recovered_v_5
 destroy all
 
 * sequence 6
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 11.9500n $supply 12.0500n 0 17.9500n 0 18.0500n $supply ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 11.9500n 0 12.0500n $supply 17.9500n $supply 18.0500n 0 ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
 alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply ]
 alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 16.9500n $supply 17.0500n 0 ]
 alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.9500n 0 14.0500n $supply 16.9500n $supply 17.0500n 0 18.1500n 0 18.2500n $supply ]
@@ -137,12 +137,12 @@ set recovered_6 = $&x_recovered_v_6
 destroy all
 
 * sequence 7
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply ]
-alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 ]
 alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 ]
 alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
-alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 ]
 alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
 alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
 alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
@@ -155,26 +155,26 @@ set recovered_7 = $&x_recovered_v_7
 destroy all
 
 * sequence 8
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 ]
 alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 ]
 alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 11.9500n $supply 12.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 11.9500n 0 12.0500n $supply 17.9500n $supply 18.0500n 0 ]
-alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
-alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.9500n 0 14.0500n $supply 16.9500n $supply 17.0500n 0 18.1500n 0 18.2500n $supply ]
-tran 5p 21.200n
-meas tran x_low_v_8 min v(xgate.x) from=17.9000n to=21.200n
-meas tran x_recovered_v_8 find v(xgate.x) at=20.2000n
-meas tran y_high_v_8 max v(xgate.y) from=18.2000n to=21.200n
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
+tran 5p 16.200n
+meas tran x_low_v_8 min v(xgate.x) from=12.9000n to=16.200n
+meas tran x_recovered_v_8 find v(xgate.x) at=15.2000n
+meas tran y_high_v_8 max v(xgate.y) from=13.2000n to=16.200n
 set low_8 = $&x_low_v_8
 set recovered_8 = $&x_recovered_v_8
 destroy all
 
 * sequence 9
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply ]
-alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 ]
 alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 ]
 alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply ]
 alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
@@ -191,32 +191,32 @@ set recovered_9 = $&x_recovered_v_9
 destroy all
 
 * sequence 10
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 ]
 alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 ]
 alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 11.9500n $supply 12.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 11.9500n 0 12.0500n $supply 17.9500n $supply 18.0500n 0 ]
-alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply ]
-alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.9500n 0 14.0500n $supply 16.9500n $supply 17.0500n 0 18.1500n 0 18.2500n $supply ]
-tran 5p 21.200n
-meas tran x_low_v_10 min v(xgate.x) from=17.9000n to=21.200n
-meas tran x_recovered_v_10 find v(xgate.x) at=20.2000n
-meas tran y_high_v_10 max v(xgate.y) from=18.2000n to=21.200n
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply ]
+alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 ]
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
+tran 5p 16.200n
+meas tran x_low_v_10 min v(xgate.x) from=12.9000n to=16.200n
+meas tran x_recovered_v_10 find v(xgate.x) at=15.2000n
+meas tran y_high_v_10 max v(xgate.y) from=13.2000n to=16.200n
 set low_10 = $&x_low_v_10
 set recovered_10 = $&x_recovered_v_10
 destroy all
 
 * sequence 11
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
-alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 ]
 alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
 alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
 alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 ]
 alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 7.9500n 0 8.0500n $supply ]
-alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply ]
-alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 ]
 alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
 tran 5p 16.200n
 meas tran x_low_v_11 min v(xgate.x) from=12.9000n to=16.200n
@@ -227,14 +227,14 @@ set recovered_11 = $&x_recovered_v_11
 destroy all
 
 * sequence 12
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 11.9500n $supply 12.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 11.9500n 0 12.0500n $supply 17.9500n $supply 18.0500n 0 ]
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
 alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
 alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
 alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 12.9500n $supply 13.0500n 0 ]
 alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 12.9500n 0 13.0500n $supply ]
-alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply ]
-alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 17.9500n 0 18.0500n $supply ]
+alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 17.9500n $supply 18.0500n 0 ]
 alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.9500n 0 14.0500n $supply 16.9500n $supply 17.0500n 0 18.1500n 0 18.2500n $supply ]
 tran 5p 21.200n
 meas tran x_low_v_12 min v(xgate.x) from=17.9000n to=21.200n

@@ -1,31 +1,31 @@
 * xl_rom16x8_b1 charge sharing at the least address setup, written by python3 -m exlatt.benches.sharing
 
 * sequences of addresses (a b c d) while CLK is low, one access a phase, each after a walk of every address
-* 1: 0001 / 0010 / 1001 0000; 0000 joins 20 discharged nodes, 19.48 fF extracted
-* 2: 0001 / 1011 0010 / 1001 0000; 0000 joins 19 discharged nodes, 18.75 fF extracted
-* 3: 0001 / 0010 / 1010 0011; 0011 joins 20 discharged nodes, 19.49 fF extracted
-* 4: 0010 / 1000 0001 / 1010 0011; 0011 joins 19 discharged nodes, 18.76 fF extracted
-* 5: 0001 / 1010 0101; 0101 joins 9 discharged nodes, 9.01 fF extracted
+* 1: 0001 / 0010 / 1111 0000; 0000 joins 15 discharged nodes, 15.79 fF extracted
+* 2: 0010 / 1111 0000; 0000 joins 14 discharged nodes, 14.04 fF extracted
+* 3: 0001 / 0010 / 1100 0011; 0011 joins 15 discharged nodes, 15.80 fF extracted
+* 4: 0001 / 1100 0011; 0011 joins 14 discharged nodes, 14.04 fF extracted
+* 5: 0001 / 1100 0101; 0101 joins 9 discharged nodes, 9.01 fF extracted
 * 6: 0001 / 1110 0101; 0101 joins 8 discharged nodes, 8.27 fF extracted
-* 7: 0010 / 1001 0110; 0110 joins 9 discharged nodes, 9.01 fF extracted
+* 7: 0010 / 1111 0110; 0110 joins 9 discharged nodes, 9.01 fF extracted
 * 8: 0010 / 1101 0110; 0110 joins 8 discharged nodes, 8.27 fF extracted
 * 9: 1011 / 0000 1001; 1001 joins 5 discharged nodes, 5.75 fF extracted
 * 10: 1011 / 0010 1001; 1001 joins 4 discharged nodes, 5.01 fF extracted
 * 11: 1000 / 0011 1010; 1010 joins 5 discharged nodes, 5.75 fF extracted
 * 12: 1000 / 0001 1010; 1010 joins 4 discharged nodes, 5.02 fF extracted
-* 13: 0001 / 1110 / 0101 1100; 1100 joins 12 discharged nodes, 12.96 fF extracted
-* 14: 0001 / 0111 1110 / 0101 1100; 1100 joins 11 discharged nodes, 12.23 fF extracted
-* 15: 0001 / 1110 / 0110 1111; 1111 joins 12 discharged nodes, 12.97 fF extracted
-* 16: 0100 / 0010 1011 / 0110 1111; 1111 joins 11 discharged nodes, 12.23 fF extracted
+* 13: 0001 / 1110 / 0011 1100; 1100 joins 8 discharged nodes, 10.00 fF extracted
+* 14: 1110 / 0011 1100; 1100 joins 7 discharged nodes, 8.25 fF extracted
+* 15: 0001 / 1110 / 0000 1111; 1111 joins 8 discharged nodes, 10.00 fF extracted
+* 16: 1011 / 0000 1111; 1111 joins 7 discharged nodes, 8.25 fF extracted
 * each last vector moves 0.2 ns before CLK rises; earlier addresses move as CLK falls
 Vpwr vpwr 0 {vdd}
 Xgate a a_n b b_n c c_n d d_n clk g q vpwr 0 xl_rom16x8_b1
 Va a 0 pwl(0 {0} 3.9500n {0} 4.0500n {vdd} 7.9500n {vdd} 8.0500n {0} 15.9500n {0} 16.0500n {vdd} 16.9500n {vdd} 17.0500n {0})
 Va_n a_n 0 pwl(0 {vdd} 3.9500n {vdd} 4.0500n {0} 7.9500n {0} 8.0500n {vdd} 15.9500n {vdd} 16.0500n {0} 16.9500n {0} 17.0500n {vdd})
-Vb b 0 pwl(0 {0} 1.9500n {0} 2.0500n {vdd} 3.9500n {vdd} 4.0500n {0} 5.9500n {0} 6.0500n {vdd} 7.9500n {vdd} 8.0500n {0})
-Vb_n b_n 0 pwl(0 {vdd} 1.9500n {vdd} 2.0500n {0} 3.9500n {0} 4.0500n {vdd} 5.9500n {vdd} 6.0500n {0} 7.9500n {0} 8.0500n {vdd})
-Vc c 0 pwl(0 {0} 0.9500n {0} 1.0500n {vdd} 1.9500n {vdd} 2.0500n {0} 2.9500n {0} 3.0500n {vdd} 3.9500n {vdd} 4.0500n {0} 4.9500n {0} 5.0500n {vdd} 5.9500n {vdd} 6.0500n {0} 6.9500n {0} 7.0500n {vdd} 7.9500n {vdd} 8.0500n {0} 11.9500n {0} 12.0500n {vdd} 15.9500n {vdd} 16.0500n {0})
-Vc_n c_n 0 pwl(0 {vdd} 0.9500n {vdd} 1.0500n {0} 1.9500n {0} 2.0500n {vdd} 2.9500n {vdd} 3.0500n {0} 3.9500n {0} 4.0500n {vdd} 4.9500n {vdd} 5.0500n {0} 5.9500n {0} 6.0500n {vdd} 6.9500n {vdd} 7.0500n {0} 7.9500n {0} 8.0500n {vdd} 11.9500n {vdd} 12.0500n {0} 15.9500n {0} 16.0500n {vdd})
+Vb b 0 pwl(0 {0} 1.9500n {0} 2.0500n {vdd} 3.9500n {vdd} 4.0500n {0} 5.9500n {0} 6.0500n {vdd} 7.9500n {vdd} 8.0500n {0} 15.9500n {0} 16.0500n {vdd} 16.9500n {vdd} 17.0500n {0})
+Vb_n b_n 0 pwl(0 {vdd} 1.9500n {vdd} 2.0500n {0} 3.9500n {0} 4.0500n {vdd} 5.9500n {vdd} 6.0500n {0} 7.9500n {0} 8.0500n {vdd} 15.9500n {vdd} 16.0500n {0} 16.9500n {0} 17.0500n {vdd})
+Vc c 0 pwl(0 {0} 0.9500n {0} 1.0500n {vdd} 1.9500n {vdd} 2.0500n {0} 2.9500n {0} 3.0500n {vdd} 3.9500n {vdd} 4.0500n {0} 4.9500n {0} 5.0500n {vdd} 5.9500n {vdd} 6.0500n {0} 6.9500n {0} 7.0500n {vdd} 7.9500n {vdd} 8.0500n {0} 11.9500n {0} 12.0500n {vdd} 16.9500n {vdd} 17.0500n {0})
+Vc_n c_n 0 pwl(0 {vdd} 0.9500n {vdd} 1.0500n {0} 1.9500n {0} 2.0500n {vdd} 2.9500n {vdd} 3.0500n {0} 3.9500n {0} 4.0500n {vdd} 4.9500n {vdd} 5.0500n {0} 5.9500n {0} 6.0500n {vdd} 6.9500n {vdd} 7.0500n {0} 7.9500n {0} 8.0500n {vdd} 11.9500n {vdd} 12.0500n {0} 16.9500n {0} 17.0500n {vdd})
 Vd d 0 pwl(0 {0} 0.4500n {0} 0.5500n {vdd} 0.9500n {vdd} 1.0500n {0} 1.4500n {0} 1.5500n {vdd} 1.9500n {vdd} 2.0500n {0} 2.4500n {0} 2.5500n {vdd} 2.9500n {vdd} 3.0500n {0} 3.4500n {0} 3.5500n {vdd} 3.9500n {vdd} 4.0500n {0} 4.4500n {0} 4.5500n {vdd} 4.9500n {vdd} 5.0500n {0} 5.4500n {0} 5.5500n {vdd} 5.9500n {vdd} 6.0500n {0} 6.4500n {0} 6.5500n {vdd} 6.9500n {vdd} 7.0500n {0} 7.4500n {0} 7.5500n {vdd} 11.9500n {vdd} 12.0500n {0} 15.9500n {0} 16.0500n {vdd} 16.9500n {vdd} 17.0500n {0})
 Vd_n d_n 0 pwl(0 {vdd} 0.4500n {vdd} 0.5500n {0} 0.9500n {0} 1.0500n {vdd} 1.4500n {vdd} 1.5500n {0} 1.9500n {0} 2.0500n {vdd} 2.4500n {vdd} 2.5500n {0} 2.9500n {0} 3.0500n {vdd} 3.4500n {vdd} 3.5500n {0} 3.9500n {0} 4.0500n {vdd} 4.4500n {vdd} 4.5500n {0} 4.9500n {0} 5.0500n {vdd} 5.4500n {vdd} 5.5500n {0} 5.9500n {0} 6.0500n {vdd} 6.4500n {vdd} 6.5500n {0} 6.9500n {0} 7.0500n {vdd} 7.4500n {vdd} 7.5500n {0} 11.9500n {0} 12.0500n {vdd} 15.9500n {vdd} 16.0500n {0} 16.9500n {0} 17.0500n {vdd})
 Vg g 0 0
@@ -51,19 +51,19 @@ set recovered_1 = $&x_recovered_v_1
 destroy all
 
 * sequence 2
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
-alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 ]
-alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
-alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 12.9500n $supply 13.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
-alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 12.9500n 0 13.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.9500n 0 14.0500n $supply 16.9500n $supply 17.0500n 0 18.1500n 0 18.2500n $supply ]
-tran 5p 21.200n
-meas tran x_low_v_2 min v(xgate.x) from=17.9000n to=21.200n
-meas tran x_recovered_v_2 find v(xgate.x) at=20.2000n
-meas tran y_high_v_2 max v(xgate.y) from=18.2000n to=21.200n
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
+tran 5p 16.200n
+meas tran x_low_v_2 min v(xgate.x) from=12.9000n to=16.200n
+meas tran x_recovered_v_2 find v(xgate.x) at=15.2000n
+meas tran y_high_v_2 max v(xgate.y) from=13.2000n to=16.200n
 set low_2 = $&x_low_v_2
 set recovered_2 = $&x_recovered_v_2
 destroy all
@@ -71,10 +71,10 @@ destroy all
 * sequence 3
 alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 15.9500n 0 16.0500n $supply 16.9500n $supply 17.0500n 0 ]
 alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 15.9500n $supply 16.0500n 0 16.9500n 0 17.0500n $supply ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 ]
-alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply ]
-alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 15.9500n 0 16.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 15.9500n $supply 16.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 15.9500n $supply 16.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 15.9500n 0 16.0500n $supply 16.9500n $supply 17.0500n 0 ]
 alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
 alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
 alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply 15.9500n $supply 16.0500n 0 17.1500n 0 17.2500n $supply ]
@@ -87,19 +87,19 @@ set recovered_3 = $&x_recovered_v_3
 destroy all
 
 * sequence 4
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
-alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 ]
-alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
-alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
-alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.9500n 0 14.0500n $supply 16.9500n $supply 17.0500n 0 18.1500n 0 18.2500n $supply ]
-tran 5p 21.200n
-meas tran x_low_v_4 min v(xgate.x) from=17.9000n to=21.200n
-meas tran x_recovered_v_4 find v(xgate.x) at=20.2000n
-meas tran y_high_v_4 max v(xgate.y) from=18.2000n to=21.200n
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
+tran 5p 16.200n
+meas tran x_low_v_4 min v(xgate.x) from=12.9000n to=16.200n
+meas tran x_recovered_v_4 find v(xgate.x) at=15.2000n
+meas tran y_high_v_4 max v(xgate.y) from=13.2000n to=16.200n
 set low_4 = $&x_low_v_4
 set recovered_4 = $&x_recovered_v_4
 destroy all
@@ -107,10 +107,10 @@ destroy all
 * sequence 5
 alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
 alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply ]
-alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
-alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 7.9500n 0 8.0500n $supply ]
 alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
 alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
 alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
@@ -143,10 +143,10 @@ destroy all
 * sequence 7
 alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
 alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply ]
-alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
-alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 ]
 alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
 alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
 alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
@@ -251,10 +251,10 @@ destroy all
 * sequence 13
 alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 15.9500n $supply 16.0500n 0 16.9500n 0 17.0500n $supply ]
 alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 15.9500n 0 16.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply ]
-alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 15.9500n $supply 16.0500n 0 ]
-alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 15.9500n 0 16.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 15.9500n $supply 16.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 15.9500n 0 16.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
 alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 11.9500n $supply 12.0500n 0 15.9500n 0 16.0500n $supply 16.9500n $supply 17.0500n 0 ]
 alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 11.9500n 0 12.0500n $supply 15.9500n $supply 16.0500n 0 16.9500n 0 17.0500n $supply ]
 alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply 15.9500n $supply 16.0500n 0 17.1500n 0 17.2500n $supply ]
@@ -267,19 +267,19 @@ set recovered_13 = $&x_recovered_v_13
 destroy all
 
 * sequence 14
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply ]
-alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
-alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 12.9500n $supply 13.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
-alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 12.9500n 0 13.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.9500n 0 14.0500n $supply 16.9500n $supply 17.0500n 0 18.1500n 0 18.2500n $supply ]
-tran 5p 21.200n
-meas tran x_low_v_14 min v(xgate.x) from=17.9000n to=21.200n
-meas tran x_recovered_v_14 find v(xgate.x) at=20.2000n
-meas tran y_high_v_14 max v(xgate.y) from=18.2000n to=21.200n
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
+tran 5p 16.200n
+meas tran x_low_v_14 min v(xgate.x) from=12.9000n to=16.200n
+meas tran x_recovered_v_14 find v(xgate.x) at=15.2000n
+meas tran y_high_v_14 max v(xgate.y) from=13.2000n to=16.200n
 set low_14 = $&x_low_v_14
 set recovered_14 = $&x_recovered_v_14
 destroy all
@@ -287,10 +287,10 @@ destroy all
 * sequence 15
 alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 15.9500n $supply 16.0500n 0 16.9500n 0 17.0500n $supply ]
 alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 15.9500n 0 16.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply ]
-alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply ]
-alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 15.9500n $supply 16.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 15.9500n 0 16.0500n $supply 16.9500n $supply 17.0500n 0 ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 15.9500n $supply 16.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 15.9500n 0 16.0500n $supply 16.9500n $supply 17.0500n 0 ]
 alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
 alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
 alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply 15.9500n $supply 16.0500n 0 17.1500n 0 17.2500n $supply ]
@@ -303,19 +303,19 @@ set recovered_15 = $&x_recovered_v_15
 destroy all
 
 * sequence 16
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
-alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply ]
-alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 ]
-alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply 16.9500n $supply 17.0500n 0 17.9500n 0 18.0500n $supply ]
-alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 16.9500n 0 17.0500n $supply 17.9500n $supply 18.0500n 0 ]
-alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.9500n 0 14.0500n $supply 16.9500n $supply 17.0500n 0 18.1500n 0 18.2500n $supply ]
-tran 5p 21.200n
-meas tran x_low_v_16 min v(xgate.x) from=17.9000n to=21.200n
-meas tran x_recovered_v_16 find v(xgate.x) at=20.2000n
-meas tran y_high_v_16 max v(xgate.y) from=18.2000n to=21.200n
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
+tran 5p 16.200n
+meas tran x_low_v_16 min v(xgate.x) from=12.9000n to=16.200n
+meas tran x_recovered_v_16 find v(xgate.x) at=15.2000n
+meas tran y_high_v_16 max v(xgate.y) from=13.2000n to=16.200n
 set low_16 = $&x_low_v_16
 set recovered_16 = $&x_recovered_v_16
 destroy all

@@ -2,13 +2,13 @@
 
 * sequences of addresses (a b c d) while CLK is low, one access a phase, each after a walk of every address
 * 1: 0011 / 0000 0001; 0001 joins 4 discharged nodes, 3.64 fF extracted
-* 2: 0011 / 0010 0001; 0001 joins 3 discharged nodes, 2.89 fF extracted
+* 2: 0011 / 0100 0001; 0001 joins 3 discharged nodes, 2.90 fF extracted
 * 3: 0011 / 0000 0010; 0010 joins 7 discharged nodes, 6.89 fF extracted
-* 4: 0011 / 0001 0010; 0010 joins 6 discharged nodes, 6.14 fF extracted
+* 4: 0011 / 0100 0010; 0010 joins 6 discharged nodes, 6.15 fF extracted
 * 5: 0011 / 0000 1001; 1001 joins 4 discharged nodes, 3.64 fF extracted
-* 6: 0011 / 0010 1001; 1001 joins 3 discharged nodes, 2.89 fF extracted
+* 6: 0011 / 0100 1001; 1001 joins 3 discharged nodes, 2.90 fF extracted
 * 7: 0011 / 0000 1010; 1010 joins 7 discharged nodes, 6.89 fF extracted
-* 8: 0011 / 0001 1010; 1010 joins 6 discharged nodes, 6.14 fF extracted
+* 8: 0011 / 0100 1010; 1010 joins 6 discharged nodes, 6.15 fF extracted
 * each last vector moves 0.2 ns before CLK rises; earlier addresses move as CLK falls
 Vpwr vpwr 0 {vdd}
 Xgate a a_n b b_n c c_n d d_n clk g q vpwr 0 xl_rom16x8_b4
@@ -45,10 +45,10 @@ destroy all
 * sequence 2
 alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 ]
 alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 ]
-alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 12.9500n $supply 13.0500n 0 ]
-alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 11.9500n $supply 12.0500n 0 ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 11.9500n 0 12.0500n $supply ]
 alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
 alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
 alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
@@ -81,12 +81,12 @@ destroy all
 * sequence 4
 alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 ]
 alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 ]
-alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
 alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
 alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
-alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 12.9500n $supply 13.0500n 0 ]
-alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 12.9500n 0 13.0500n $supply ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 11.9500n $supply 12.0500n 0 ]
+alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 11.9500n 0 12.0500n $supply ]
 alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
 tran 5p 16.200n
 meas tran x_low_v_4 min v(xgate.x) from=12.9000n to=16.200n
@@ -117,10 +117,10 @@ destroy all
 * sequence 6
 alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply ]
 alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 ]
-alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 12.9500n $supply 13.0500n 0 ]
-alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 11.9500n $supply 12.0500n 0 ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 11.9500n 0 12.0500n $supply ]
 alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
 alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
 alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
@@ -153,12 +153,12 @@ destroy all
 * sequence 8
 alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply ]
 alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 ]
-alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
 alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
 alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
-alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 12.9500n $supply 13.0500n 0 ]
-alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 12.9500n 0 13.0500n $supply ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 11.9500n $supply 12.0500n 0 ]
+alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 11.9500n 0 12.0500n $supply ]
 alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
 tran 5p 16.200n
 meas tran x_low_v_8 min v(xgate.x) from=12.9000n to=16.200n

@@ -1,14 +1,14 @@
 * xl_rom16x8_b5 charge sharing at the least address setup, written by python3 -m exlatt.benches.sharing
 
 * sequences of addresses (a b c d) while CLK is low, one access a phase, each after a walk of every address
-* 1: 0010 / 1000 / 1010 0000; 0000 joins 7 discharged nodes, 6.51 fF extracted
-* 2: 0010 / 1010 / 1010 0000; 0000 joins 5 discharged nodes, 4.37 fF extracted
-* 3: 0010 / 1000 / 1010 0001; 0001 joins 7 discharged nodes, 6.51 fF extracted
-* 4: 0010 / 1010 / 1010 0001; 0001 joins 5 discharged nodes, 4.37 fF extracted
-* 5: 0010 / 1000 / 1010 0100; 0100 joins 7 discharged nodes, 6.51 fF extracted
-* 6: 0010 / 1010 / 1010 0100; 0100 joins 5 discharged nodes, 4.37 fF extracted
-* 7: 0010 / 1000 / 1010 0101; 0101 joins 7 discharged nodes, 6.51 fF extracted
-* 8: 0010 / 1010 / 1010 0101; 0101 joins 5 discharged nodes, 4.37 fF extracted
+* 1: 0010 / 1000 / 1010 0000; 0000 joins 5 discharged nodes, 5.04 fF extracted
+* 2: 0010 / 1010 0000; 0000 joins 3 discharged nodes, 2.89 fF extracted
+* 3: 0010 / 1000 / 1010 0001; 0001 joins 5 discharged nodes, 5.04 fF extracted
+* 4: 0010 / 1010 0001; 0001 joins 3 discharged nodes, 2.89 fF extracted
+* 5: 0010 / 1000 / 1010 0100; 0100 joins 5 discharged nodes, 5.04 fF extracted
+* 6: 0010 / 1010 0100; 0100 joins 3 discharged nodes, 2.89 fF extracted
+* 7: 0010 / 1000 / 1010 0101; 0101 joins 5 discharged nodes, 5.04 fF extracted
+* 8: 0010 / 1010 0101; 0101 joins 3 discharged nodes, 2.89 fF extracted
 * each last vector moves 0.2 ns before CLK rises; earlier addresses move as CLK falls
 Vpwr vpwr 0 {vdd}
 Xgate a a_n b b_n c c_n d d_n clk g q vpwr 0 xl_rom16x8_b5
@@ -43,19 +43,19 @@ set recovered_1 = $&x_recovered_v_1
 destroy all
 
 * sequence 2
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
 alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 ]
 alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 12.9500n 0 13.0500n $supply ]
 alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 ]
 alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply ]
-alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply 15.9500n $supply 16.0500n 0 17.1500n 0 17.2500n $supply ]
-tran 5p 20.200n
-meas tran x_low_v_2 min v(xgate.x) from=16.9000n to=20.200n
-meas tran x_recovered_v_2 find v(xgate.x) at=19.2000n
-meas tran y_high_v_2 max v(xgate.y) from=17.2000n to=20.200n
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
+tran 5p 16.200n
+meas tran x_low_v_2 min v(xgate.x) from=12.9000n to=16.200n
+meas tran x_recovered_v_2 find v(xgate.x) at=15.2000n
+meas tran y_high_v_2 max v(xgate.y) from=13.2000n to=16.200n
 set low_2 = $&x_low_v_2
 set recovered_2 = $&x_recovered_v_2
 destroy all
@@ -79,19 +79,19 @@ set recovered_3 = $&x_recovered_v_3
 destroy all
 
 * sequence 4
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
 alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 ]
 alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 16.9500n 0 17.0500n $supply ]
-alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply ]
-alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply 15.9500n $supply 16.0500n 0 17.1500n 0 17.2500n $supply ]
-tran 5p 20.200n
-meas tran x_low_v_4 min v(xgate.x) from=16.9000n to=20.200n
-meas tran x_recovered_v_4 find v(xgate.x) at=19.2000n
-meas tran y_high_v_4 max v(xgate.y) from=17.2000n to=20.200n
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
+tran 5p 16.200n
+meas tran x_low_v_4 min v(xgate.x) from=12.9000n to=16.200n
+meas tran x_recovered_v_4 find v(xgate.x) at=15.2000n
+meas tran y_high_v_4 max v(xgate.y) from=13.2000n to=16.200n
 set low_4 = $&x_low_v_4
 set recovered_4 = $&x_recovered_v_4
 destroy all
@@ -115,19 +115,19 @@ set recovered_5 = $&x_recovered_v_5
 destroy all
 
 * sequence 6
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply ]
-alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 16.9500n 0 17.0500n $supply ]
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 12.9500n 0 13.0500n $supply ]
 alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 ]
 alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply ]
-alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply 15.9500n $supply 16.0500n 0 17.1500n 0 17.2500n $supply ]
-tran 5p 20.200n
-meas tran x_low_v_6 min v(xgate.x) from=16.9000n to=20.200n
-meas tran x_recovered_v_6 find v(xgate.x) at=19.2000n
-meas tran y_high_v_6 max v(xgate.y) from=17.2000n to=20.200n
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
+tran 5p 16.200n
+meas tran x_low_v_6 min v(xgate.x) from=12.9000n to=16.200n
+meas tran x_recovered_v_6 find v(xgate.x) at=15.2000n
+meas tran y_high_v_6 max v(xgate.y) from=13.2000n to=16.200n
 set low_6 = $&x_low_v_6
 set recovered_6 = $&x_recovered_v_6
 destroy all
@@ -151,19 +151,19 @@ set recovered_7 = $&x_recovered_v_7
 destroy all
 
 * sequence 8
-alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 16.9500n 0 17.0500n $supply ]
-alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply ]
-alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 16.9500n 0 17.0500n $supply ]
-alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 16.9500n 0 17.0500n $supply ]
-alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 16.9500n $supply 17.0500n 0 ]
-alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply 15.9500n $supply 16.0500n 0 17.1500n 0 17.2500n $supply ]
-tran 5p 20.200n
-meas tran x_low_v_8 min v(xgate.x) from=16.9000n to=20.200n
-meas tran x_recovered_v_8 find v(xgate.x) at=19.2000n
-meas tran y_high_v_8 max v(xgate.y) from=17.2000n to=20.200n
+alter @va[pwl] = [ 0 0 3.9500n 0 4.0500n $supply 7.9500n $supply 8.0500n 0 11.9500n 0 12.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @va_n[pwl] = [ 0 $supply 3.9500n $supply 4.0500n 0 7.9500n 0 8.0500n $supply 11.9500n $supply 12.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vb[pwl] = [ 0 0 1.9500n 0 2.0500n $supply 3.9500n $supply 4.0500n 0 5.9500n 0 6.0500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vb_n[pwl] = [ 0 $supply 1.9500n $supply 2.0500n 0 3.9500n 0 4.0500n $supply 5.9500n $supply 6.0500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vc[pwl] = [ 0 0 0.9500n 0 1.0500n $supply 1.9500n $supply 2.0500n 0 2.9500n 0 3.0500n $supply 3.9500n $supply 4.0500n 0 4.9500n 0 5.0500n $supply 5.9500n $supply 6.0500n 0 6.9500n 0 7.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vc_n[pwl] = [ 0 $supply 0.9500n $supply 1.0500n 0 1.9500n 0 2.0500n $supply 2.9500n $supply 3.0500n 0 3.9500n 0 4.0500n $supply 4.9500n $supply 5.0500n 0 5.9500n 0 6.0500n $supply 6.9500n $supply 7.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vd[pwl] = [ 0 0 0.4500n 0 0.5500n $supply 0.9500n $supply 1.0500n 0 1.4500n 0 1.5500n $supply 1.9500n $supply 2.0500n 0 2.4500n 0 2.5500n $supply 2.9500n $supply 3.0500n 0 3.4500n 0 3.5500n $supply 3.9500n $supply 4.0500n 0 4.4500n 0 4.5500n $supply 4.9500n $supply 5.0500n 0 5.4500n 0 5.5500n $supply 5.9500n $supply 6.0500n 0 6.4500n 0 6.5500n $supply 6.9500n $supply 7.0500n 0 7.4500n 0 7.5500n $supply 7.9500n $supply 8.0500n 0 12.9500n 0 13.0500n $supply ]
+alter @vd_n[pwl] = [ 0 $supply 0.4500n $supply 0.5500n 0 0.9500n 0 1.0500n $supply 1.4500n $supply 1.5500n 0 1.9500n 0 2.0500n $supply 2.4500n $supply 2.5500n 0 2.9500n 0 3.0500n $supply 3.4500n $supply 3.5500n 0 3.9500n 0 4.0500n $supply 4.4500n $supply 4.5500n 0 4.9500n 0 5.0500n $supply 5.4500n $supply 5.5500n 0 5.9500n 0 6.0500n $supply 6.4500n $supply 6.5500n 0 6.9500n 0 7.0500n $supply 7.4500n $supply 7.5500n 0 7.9500n 0 8.0500n $supply 12.9500n $supply 13.0500n 0 ]
+alter @vclk[pwl] = [ 0 0 8.9500n 0 9.0500n $supply 11.9500n $supply 12.0500n 0 13.1500n 0 13.2500n $supply ]
+tran 5p 16.200n
+meas tran x_low_v_8 min v(xgate.x) from=12.9000n to=16.200n
+meas tran x_recovered_v_8 find v(xgate.x) at=15.2000n
+meas tran y_high_v_8 max v(xgate.y) from=13.2000n to=16.200n
 set low_8 = $&x_low_v_8
 set recovered_8 = $&x_recovered_v_8
 destroy all

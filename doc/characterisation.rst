@@ -107,11 +107,10 @@ hold and 30 % short of them, so these figures need no second simulation of the p
 Three-state outputs
 -------------------
 
-A cell whose table entry gives a three-state condition (xl_head_x1, X floating while CLK and KB
-are both high, and xl_foot_x1, F floating while CLK is low) is characterised with its own runs, in
-one ngspice process for each corner. An input is an enable of an output where it alone turns the
-output's driver on and off, with the other inputs at one level. For the head these are CLK with KB
-high and KB with CLK high, and for the foot CLK alone. Every transient starts the output from an
+A cell whose table entry gives a three-state condition (the heads, X floating while CLK and KB are
+both high) is characterised with its own runs, in one ngspice process for each corner. An input is
+an enable of an output where it alone turns the output's driver on and off, with the other inputs
+at one level. For the heads these are CLK with KB high and KB with CLK high. Every transient starts the output from an
 initial condition, and the deck holds a source behind a resistor on each three-state output,
 which stays at 1e20 ohm except in the runs that hold the output.
 
@@ -119,10 +118,9 @@ which stays at 1e20 ohm except in the runs that hold the output.
 Figure                      Measurement
 ==========================  ============================================================================
 enable                      one run for each grid point: the output starts at the other rail, the input
-                            enables it (``three_state_enable``, ``cell_rise`` and ``rise_transition``
-                            for the head, whose X is only ever driven high, ``cell_fall`` and
-                            ``fall_transition`` for the foot, whose F is only pulled low), disables it,
-                            and enables it again with the output already at its level. The window
+                            enables it (``three_state_enable``, ``cell_rise`` and ``rise_transition``,
+                            since X of a head is only ever driven high), disables it, and enables it
+                            again with the output already at its level. The window
                             after the enabling edge allows 600 kohm on the load and 5 fF, since the
                             keeper alone charges X with some ten microamps
 hidden energy               the disabling edge and the second enabling edge, at the smallest load, give
@@ -142,17 +140,16 @@ pin capacitance             inputs, from the edges of the enable runs at the cap
 
 The timing sense of an enable arc is that of the input edge which turns the driver on, as in the
 PDK's einvp cells, and not that of the output's edge. The head's CLK enables X as it falls
-(``negative_unate``), and the foot's CLK enables F as it rises (``positive_unate``), although F then
-falls.
+(``negative_unate``).
 
-The disable delays of the head are negative at all but the fastest input ramps, and those of the
-foot at every ramp. Their devices are gated directly by the pins, so the precharge pfet and the
-foot nfet have mostly turned off by the time CLK crosses half the supply. Signoff's ``arcs`` check
-does not simulate ``three_state_disable`` groups, the energy of an enable arc, or an output's
-capacitance. ``tests/test_head.py`` and ``tests/test_foot.py`` therefore compare the disable delay
-and the enable energy of CLK at one grid point with decks written apart that take ngspice's own
-measurements, and the capacitance of X and F with small-signal runs at both rails, between which
-the charge over the full swing must lie.
+The disable delays of the head are negative at all but the fastest input ramps. Its devices are
+gated directly by the pins, so the precharge pfet has mostly turned off by the time CLK crosses half
+the supply. Signoff's ``arcs`` check does not simulate ``three_state_disable`` groups, the energy of
+an enable arc, or an output's capacitance. ``tests/test_head.py`` therefore compares the disable
+delay and the enable energy of CLK at one grid point with decks written apart that take ngspice's
+own measurements, and the capacitance of X with small-signal runs at both rails, between which the
+charge over the full swing must lie. The foot drives F in both states of CLK, so it is
+characterised as an inverter.
 
 The leakage of the head and of the ties is below what the operating point resolves. Source,
 drain and bulk of both pfets of the head are at VPWR in every driven state, and no device of a tie
@@ -169,6 +166,4 @@ which have no arc, so ``tests/test_and2_tie.py`` simulates the operating point o
 extracted netlist apart from the characteriser and holds its supply current under the floor; it
 gave 4.3e-17 A (xl_tiehi) and 1.1e-17 A (xl_tielo) at tt, and 5.9e-17 A and 2.1e-17 A at ss.
 
-VPWR of the foot reaches no device of its extracted netlist, only the nwell. Its supply current
-must then be exactly zero in every state, and the leakage is written as 0. For any other cell, a
-supply current of 1 fA or more that does not flow into the cell stops the characterisation.
+A supply current of 1 fA or more that does not flow into the cell stops the characterisation.

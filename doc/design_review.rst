@@ -7,8 +7,9 @@ of cases, found by reading the plan and the specification without simulation, wa
 (S1 to S4), two more came from a review of a later change to the plan (C1 and C2), and four from a
 review of the change to high-threshold pfets and the charge-sharing, noise and keeper work (K1 to
 K4), and five from a review of the plan of the ROM table, its slices, the heads' ratings, the strap
-order and the pseudo-NMOS load (M1 to M5). Where the part that a finding concerns is not built yet, the row of
-``signoff/pending`` that stands for it is named, and the finding's fix is part of that row.
+order and the pseudo-NMOS load (M1 to M5), and one from a fault found later (F1). Where the part
+that a finding concerns is not built yet, the row of ``signoff/pending`` that stands for it is
+named, and the finding's fix is part of that row.
 
 .. list-table::
    :header-rows: 1
@@ -32,11 +33,10 @@ order and the pseudo-NMOS load (M1 to M5). Where the part that a finding concern
        an f = 1 vector followed by f = 0 left X at 1.30 V, while other sequences took it to
        0.65 V.
      - high
-     - Node-state model (discharged through F in evaluation, recharged only when joined to X in
-       precharge) searched over sequences of vectors, and the bench simulates the chosen one.
+     - Node-state model (discharged through F in evaluation, recharged only when joined to X or F
+       in precharge) searched over sequences of vectors, and the bench simulates the chosen ones.
      - ``exlatt/lattice/sharing.py`` and the ``gate_paper_sharing`` row at tt and ss on
-       ``xl_gate_paper`` (sequence 1100, then 0110 as CLK falls, then 1101); on the ROM's
-       lattices not built yet (``plan:margin:charge_sharing``)
+       ``xl_gate_paper``; the sharing rows of the ROM's slices
    * - R3
      - A droop-only charge-sharing row cannot catch a shrunk keeper, because the droop is set by
        capacitive division.
@@ -276,3 +276,9 @@ order and the pseudo-NMOS load (M1 to M5). Where the part that a finding concern
        bit 6 at 1 throughout) is synthesised, given a strap order and drawn as eight slices, with
        the rows that each constant slice keeps; ``tests/test_gate_benches.py`` for the reasons of
        the rows left out
+   * - F1
+     - After 0110, 0101 joins the discharged lower lattice to X through the late c', leaving
+       0.163 V of margin at ss.
+     - high
+     - The foot precharges F.
+     - the ``gate_paper_sharing`` and ``gate_paper_recovery`` rows

@@ -259,11 +259,12 @@ Foot
 ----
 
 ``xl_foot_x1`` is the foot of a footed dynamic gate, one nfet_01v8 of W = 1.0 um and L = 0.15 um
-from F to VGND with its gate on CLK. While CLK is high it holds the bottom plate of the lattice at
-ground, and while CLK is low it lets F float, so that the lattice cannot pull X down during the
-precharge. In evaluation the foot is in series with every conducting path of the lattice. It may
-add at most 10 % of the rated path of ``xl_head_x1``, whose three switches are held at 30 kohm by
-``lattice_r_on``, so the foot's limit is 3 kohm.
+from F to VGND and one pfet_01v8 of the same size from VPWR to F, both with their gates on CLK.
+While CLK is high the nfet holds the bottom plate of the lattice at ground. While CLK is low the
+pfet precharges it, so that the lattice cannot pull X down during the precharge and the nodes that
+the address joins to F are recharged as well. In evaluation the foot is in series with every
+conducting path of the lattice. It may add at most 10 % of the rated path of ``xl_head_x1``, whose
+three switches are held at 30 kohm by ``lattice_r_on``, so the foot's limit is 3 kohm.
 
 On resistance is measured in ``benches/foot.sp`` with CLK at the supply and 50 mV from F to VGND,
 and is taken as V/I from the operating point.
@@ -279,9 +280,9 @@ nfet_01v8 model bin for W = 1.0 um and L = 0.15 um, made as for the switch (0.80
 requires the testbench to lie between 0.9 and 1.3 times the hand figure, which catches a factor of
 two either way.
 
-The figures below come from ``signoff run signoff/exlatt.toml`` on the working tree of commit
-c53baf9. ``signoff sim signoff/exlatt.toml foot`` with ``--corner tt_025C_1v80`` and ``--corner
-ss_100C_1v60``, run on the same layout before that commit, gave the same figures.
+The figures below come from ``signoff run signoff/exlatt.toml`` on the working tree that became
+commit COMMIT_B. The precharge device is off while CLK is at the supply, so they are those of the
+foot without it.
 
 ====================  ==========  ==========  =====
 Figure                tt          ss          Unit
@@ -450,16 +451,16 @@ gate_paper_contention   switching point of xl_inv_1 less X, keeper on against   
 gate_paper_evaluation   CLK rising to Y rising, slowest address with f = 1      <= 2      ns
 ======================  ======================================================  ========  =====
 
-The figures below come from ``signoff run`` in ``.ci/run`` on a clean clone of commit 38fe763. X
+The figures below come from ``signoff run`` on the working tree that became commit COMMIT_B. X
 and the slowest address are printed by the testbenches and have no row.
 
 ======================  ==========  ==========  =====
 Figure                  tt          ss          Unit
 ======================  ==========  ==========  =====
-gate_paper_contention   0.716       0.676       V
+gate_paper_contention   0.651       0.596       V
 X in contention         0.146       0.137       V
-gate_paper_evaluation   0.806       1.533       ns
-slowest address         1111        1111
+gate_paper_evaluation   0.943       1.812       ns
+slowest address         1000        1000
 ======================  ==========  ==========  =====
 
 The lattice path has neither the contacts nor the lengthened arms of the test tiles, so X comes
@@ -471,17 +472,24 @@ Charge sharing and noise of the paper's gate
 --------------------------------------------
 
 A lattice node that joins F in an evaluation is discharged, and it keeps that state until a
-precharge joins it to X again. A later access with f = 0 can join several such nodes to X at
-once, and X shares its charge with them. The worst sequence of accesses is found from the literal
-matrix by ``exlatt/lattice/sharing.py``. Its node-state model takes a node low when it joins F in
-evaluation and high when it joins X while CLK is low, and otherwise the node keeps its state. A
-step is a vector applied while CLK is low, or an access, in which a vector is applied while CLK
-is low and then evaluated. The search starts after a precharge that walks every address, and runs
-over every reachable set of low nodes until no new one appears. It is bounded by a count of
-states, and reaching the bound first is an error. Every state reached after a step with CLK low
-ends in each vector with f = 0, which joins its low nodes to X with no recharge, as a bound. The
-sequence that joins the largest capacitance is kept, the shortest among equals. A lattice with no
+precharge joins it to X, through the head, or to F, through the precharge device of the foot. A
+later access with f = 0 can join several such nodes to X at once, and X shares its charge with
+them. The sequences of accesses that the testbench drives are found from the literal matrix by
+``exlatt/lattice/sharing.py``. Its node-state model takes a node low when it joins F in evaluation
+and high when it joins X or F while CLK is low, and otherwise the node keeps its state. A step is a
+vector applied while CLK is low, or an access, in which a vector is applied while CLK is low and
+then evaluated. The search starts after a precharge that walks every address, and runs over every
+reachable set of low nodes until no new one appears. It is bounded by a count of states, and
+reaching the bound first is an error. Every state reached after a step with CLK low ends in each
+vector with f = 0, which joins its low nodes to X with no recharge, as a bound. A lattice with no
 address at f = 0 has no charge-sharing event.
+
+The joined capacitance ranks the sequences of one final vector only. In the circuit the final
+vector arrives at the least address setup, and the precharge refills the joined nodes from the
+moment that its literals turn their switches on, which for a complement made by the gate's own
+inverter is one gate delay after the pin. For every vector with f = 0 the search therefore keeps
+the two largest joins, each by its shortest sequence. ``tests/cases/sharing_sequences.txt`` states
+further sequences that a gate's testbench holds besides those of the search.
 
 The capacitance of each lattice node is read from the netlist that ``signoff extract`` writes. It
 is the sum of the node's wiring capacitors and, for every device terminal on it, the junction,
@@ -490,20 +498,27 @@ the four devices of a switch centre half of the centre's drawn area, so the netl
 the centre's junction area (``plan:extraction:switch_centre``). The search takes the capacitances
 as extracted, because that is the netlist that the testbenches simulate.
 
-For the paper's lattice the search visits 921 states. Access 1100 conducts through the first
-column and discharges the arms and centres of the upper left four switches. As CLK falls the
-address moves to 0110, whose top row is off, so none of them is recharged. 1101 then turns the
-upper left switches on and the bottom row off, and joins those 14 nodes (13.71 fF) to X, whose
-own capacitance is 8.22 fF.
+For the paper's lattice the search visits 659 states and keeps 12 sequences, two for each of the
+six vectors with f = 0 that join a lattice node (0110 and 0111 turn the top row off). The largest
+join starts with access 1100, which conducts through the first column and discharges the upper
+left switches. As CLK falls the address moves to 0011, which cuts those nodes off from both
+plates, so neither the head nor the foot recharges them. 1101 then joins 11 of them (11.48 fF) to
+X, whose own capacitance is 8.31 fF. Three sequences are stated. In the first two, 0110 (after
+0000 and 1010 in the second) discharges the lower lattice, and 0101 joins it to X through c',
+which the gate's own inverter makes from C. The foot recharges the lower lattice while 0110 stays,
+so they join 0 and 2.14 fF. The third, 1110 then 0011 and 0101, joins 7.59 fF and gives the
+lowest X 2 ns after CLK rises at tt (see below).
 
-``benches/gate_paper_sharing.sp`` (``python3 -m exlatt.benches.sharing``) drives that sequence on
-the extracted ``xl_gate_paper`` after the precharge walk, with 60 ps edges (20 % to 80 %) and
-10 fF on Y. Each address is held 1 ns while CLK is low and every evaluation lasts 3 ns. The last
-vector arrives at the least address setup for which the slice is rated, the 0.2 ns limit of
-``setup_address``, which the generator reads from the configuration. The precharge device
-therefore refills part of the joined nodes, as it would in a legal access. The testbench prints
-the lowest X after the last vector arrives, X 2 ns after CLK rises, and the switching point of a
-separate ``xl_inv_1``.
+``benches/gate_paper_sharing.sp`` (``python3 -m exlatt.benches.sharing``) drives each of the 15
+sequences in a transient of its own on one copy of the extracted ``xl_gate_paper``, with its
+sources altered between the runs. Each run starts with the precharge walk, and has 60 ps edges
+(20 % to 80 %) and 10 fF on Y. Each address is held 1 ns while CLK is low and every evaluation
+lasts 3 ns. The last vector arrives at the least address setup for which the slice is rated, the
+0.2 ns limit of ``setup_address``, which the generator reads from the configuration. The precharge
+device therefore refills part of the joined nodes, as it would in a legal access. The testbench
+prints, for every sequence, the lowest X after the last vector arrives and X 2 ns after CLK rises,
+and the rows take the lowest of each over the sequences, against the switching point of a separate
+``xl_inv_1``.
 
 ``benches/gate_paper_noise.sp`` (``python3 -m exlatt.benches.noise``) holds the charge that X
 withstands in evaluation. The generator picks the address with f = 0 whose switches join the
@@ -528,27 +543,33 @@ side of it. The recovery time of 2 ns is the gate's evaluation limit, after whic
 the noise row is the charge that a full-swing neighbour coupled to X by 1 fF injects at 1.8 V,
 which is about 20 um of met1 at minimum spacing alongside X in a block.
 
-The figures below come from ``signoff run`` in ``make test`` on the working tree of commit
-0167446.
+The figures below come from ``signoff run`` on the working tree that became commit COMMIT_B. The
+worst sequence is the one that the testbench prints the lowest margin for.
 
-======================  ==========  ==========  =====
-Figure                  tt          ss          Unit
-======================  ==========  ==========  =====
-gate_paper_sharing      0.648       0.419       V
-lowest X                1.511       1.231       V
-gate_paper_recovery     98.68       94.34       %
-gate_paper_noise        9.541       8.369       fC
-======================  ==========  ==========  =====
+======================  ====================  ====================  =====
+Figure                  tt                    ss                    Unit
+======================  ====================  ====================  =====
+gate_paper_sharing      0.650                 0.454                 V
+worst sequence          0100 / 0011 0101      1100 / 0011 1101
+gate_paper_recovery     98.39                 93.14                 %
+gate_paper_noise        10.32                 9.434                 fC
+======================  ====================  ====================  =====
+
+A scratch run on the same netlist, not kept, simulated each of the 230 joined sets that the search
+reaches, by its shortest sequence, at tt and ss. None gave a lower margin than the search's
+sequences. At tt, 1110 / 0011 0101 gave an X 2 ns after CLK rises 1.1 mV below theirs (98.33 %
+against 98.39 %), so it became the third stated sequence. The two largest joins of each final
+vector are therefore not a proof of the worst sequence. The ROM's slices were not screened so.
 
 Capacitive division is checked on a second testbench, ``benches/gate_paper_sharing_division.sp``,
-with the same sequence and the last vector 0.15 ns after CLK rises, when the precharge device is
+with the largest join and the last vector 0.15 ns after CLK rises, when the precharge device is
 off and the literal inverters have followed. With the last vector at the edge itself, part of the
-joined nodes is still refilled (X falls to 0.935 V at tt, against 0.724 V 0.15 ns later).
-``tests/test_sharing.py`` runs it at tt and compares the droop of X with VDD times the joined
-capacitance over the sum of both, 1.076 V against 1.125 V, a ratio of 0.956. Because the droop
-saturates as the joined capacitance grows, doubling or halving either capacitance moves the hand
-droop by only 23 % to 27 %, so the test requires the ratio within 0.85 to 1.15, and shows that all
-four such errors fall outside. ``tests/test_noise.py`` runs the noise testbench at tt and compares
+joined nodes is still refilled (X falls to 1.03 V at tt, against 0.856 V 0.15 ns later).
+``tests/test_sharing.py`` runs it at tt and compares the droop of X with VDD times the low
+capacitance over the sum of the low capacitance, that of X and that of the joined nodes that the
+precharge left high, 0.957 V against 0.938 V, a ratio of 1.02. Doubling or halving either side
+moves the hand droop by 31 % to 32 %, so the test requires the ratio within 0.85 to 1.15, and
+shows that all four such errors fall outside. ``tests/test_noise.py`` runs the noise testbench at tt and compares
 its 9.54 fC with the charge that takes X from VDD to the switching point, 8.22 fF times
 (1.8 - 0.863) V = 7.71 fC, a ratio of 1.24 within the required 0.8 to 1.5. The keeper refills X
 during and after the pulse, which accounts for the excess. Without the keeper, in a scratch run on
@@ -619,7 +640,7 @@ the same model bin:
 =====================  ========  ====================  =====================  ==========================================
 Device                 W (um)    I at L = 0.15 (uA)    I at L = 0.1575 (uA)   Drawn in
 =====================  ========  ====================  =====================  ==========================================
-pfet_01v8              1.0       194.3                 198.8                  precharge of xl_head_x1
+pfet_01v8              1.0       194.3                 198.8                  precharge of the heads and of xl_foot_x1
 pfet_01v8_hvt          1.0       142.4                 152.4                  xl_inv_1, xl_inv_4, xl_buf_4, xl_clkbuf_2,
                                                                               xl_and2_1, xl_tiehi, output of xl_latq_1
 pfet_01v8_hvt          1.3       185.1                 196.5                  output stage of xl_clkbuf_2
@@ -701,19 +722,19 @@ slice_paper_clk_low     least CLK low time, the address moving as CLK falls     
 
 The setup limit of 0.2 ns is a tenth of the gate's 2 ns evaluation limit, and the CLK low limit of
 0.5 ns is that setup plus the head's precharge limit of 0.3 ns. The figures below come from
-``signoff run`` in ``make test`` on the working tree of commit 67c37f4.
+``signoff run`` on the working tree that became commit COMMIT_B.
 
 ======================  ==========  ==========  =====
 Figure                  tt          ss          Unit
 ======================  ==========  ==========  =====
-capture_setup           3.080       2.292       ns
-capture_hold            0.276       0.391       ns
+capture_setup           2.907       1.938       ns
+capture_hold            0.305       0.396       ns
 capture_q_changes       1           1
 capture_q_errors        0           0
-slice_paper_clk_high    0.920       1.708       ns
+slice_paper_clk_high    1.093       2.062       ns
 setup_address           0           0           ns
 setup_check             0           0
-slice_paper_clk_low     0.25        0.30        ns
+slice_paper_clk_low     0.20        0.25        ns
 ======================  ==========  ==========  =====
 
 The capture hold window assumes that G falls with CLK. Y falls 0.1 to 0.2 ns after CLK falls, and
@@ -761,22 +782,21 @@ case of bits 6 (b + d, two switches side by side) and 7 (c', one switch) of the 
 slice has no evaluation row, since its Y is not a port. The capture window stays with the array,
 because it needs the real G (``plan:margin:capture_window``).
 
-The figures below come from ``signoff run`` on the working tree that became commit 97857ef, and
-``.ci/run`` on a clean clone of commit b79681c gave the same figures. ``none`` marks a row that is
-left out.
+The figures below come from ``signoff run`` on the working tree that became commit COMMIT_B.
+``none`` marks a row that is left out.
 
 =====  ==========  ==================  ==================  ==================  ==================
 Bit    Head        Contention (V)      Sharing (V)         Recovery (%)        Noise (fC)
                    tt        ss        tt        ss        tt        ss        tt        ss
 =====  ==========  ==================  ==================  ==================  ==================
-0      xl_head_x1  0.651     0.596     0.582     0.452     98.4      93.4      9.99      9.12
-1      xl_head_x2  0.569     0.510     0.759     0.591     98.2      93.7      17.02     15.41
-2      xl_head_x2  0.562     0.502     0.813     0.636     98.9      96.4      9.58      8.68
-3      xl_head_x1  0.651     0.596     0.705     0.608     98.8      95.2      14.68     12.64
-4      xl_head_x1  0.705     0.648     0.837     0.695     99.5      98.7      10.46     9.61
-5      xl_head_x1  0.699     0.642     0.790     0.687     99.5      98.9      9.05      8.15
-6      xl_head_x1  0.745     0.685     none      none      none      none      9.21      8.30
-7      xl_head_x1  0.745     0.685     none      none      none      none      8.12      7.18
+0      xl_head_x1  0.651     0.596     0.778     0.662     98.6      95.7      9.98      9.11
+1      xl_head_x2  0.569     0.510     0.882     0.719     98.5      95.6      17.02     15.39
+2      xl_head_x2  0.562     0.502     0.857     0.675     99.0      96.7      9.58      8.68
+3      xl_head_x1  0.651     0.596     0.815     0.688     99.0      96.4      14.67     12.62
+4      xl_head_x1  0.705     0.648     0.837     0.695     99.5      98.7      10.46     9.60
+5      xl_head_x1  0.699     0.642     0.908     0.771     99.7      99.0      9.05      8.14
+6      xl_head_x1  0.745     0.685     none      none      none      none      9.21      8.28
+7      xl_head_x1  0.745     0.685     none      none      none      none      8.13      7.18
 =====  ==========  ==================  ==================  ==================  ==================
 
 The slices on ``xl_head_x2`` (bits 1 and 2, four switches in series) keep 0.51 V and 0.50 V of

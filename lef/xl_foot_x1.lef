@@ -14,7 +14,7 @@ MACRO xl_foot_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.7 0.405 2.04 ;
+        RECT 0.145 1.64 0.405 1.97 ;
     END
   END CLK
   PIN F
@@ -22,7 +22,7 @@ MACRO xl_foot_x1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.625 0.425 0.795 2.04 ;
+        RECT 0.625 0.425 0.795 3.185 ;
     END
   END F
   PIN VPWR
@@ -46,6 +46,7 @@ MACRO xl_foot_x1
       RECT 0 -0.085 1.38 0.085 ;
       RECT 0 3.995 1.38 4.165 ;
       RECT 0.195 0.085 0.365 1.435 ;
+      RECT 0.195 2.175 0.365 3.995 ;
   END
 END xl_foot_x1
 

@@ -76,7 +76,7 @@ MACRO xl_gate_paper
   OBS
     LAYER li1 ;
       RECT 0 -0.085 5.98 0.085 ;
-      RECT 0 3.995 5.98 4.165 ;
+      RECT 0 3.995 4.795 4.165 ;
       RECT 0 8.075 5.98 8.245 ;
       RECT 0.145 0.085 0.315 1.025 ;
       RECT 0.145 3.055 0.315 3.995 ;
@@ -103,12 +103,13 @@ MACRO xl_gate_paper
       RECT 3.415 2.175 3.585 3.995 ;
       RECT 3.845 0.77 4.015 3.185 ;
       RECT 3.995 4.165 4.165 5.935 ;
-      RECT 4.745 1.7 5.005 2.04 ;
+      RECT 4.745 1.64 5.005 1.97 ;
       RECT 4.745 6.19 5.005 6.52 ;
       RECT 4.795 0.085 4.965 1.435 ;
-      RECT 4.795 4.165 4.965 5.985 ;
+      RECT 4.795 2.175 4.965 5.985 ;
       RECT 4.795 6.72 4.965 8.075 ;
-      RECT 5.225 0.425 5.395 2.04 ;
+      RECT 4.965 3.995 5.98 4.165 ;
+      RECT 5.225 0.425 5.395 3.185 ;
       RECT 5.225 4.975 5.395 7.39 ;
       RECT 6.125 1.77 10.775 1.94 ;
       RECT 6.125 6.225 10.775 6.395 ;
@@ -135,7 +136,7 @@ MACRO xl_gate_paper
       RECT 2.39 6.18 6.37 6.44 ;
       RECT 3.29 1.755 3.61 2.015 ;
       RECT 3.77 2.97 4.09 3.23 ;
-      RECT 4.67 1.825 4.99 2.085 ;
+      RECT 4.67 1.755 4.99 2.015 ;
       RECT 5.15 1.725 6.37 1.985 ;
       RECT 6.78 6.72 10.7 7.92 ;
       RECT 7.43 5.82 8.005 6.08 ;
@@ -167,7 +168,7 @@ MACRO xl_gate_paper
       RECT 2.41 0.155 2.69 1.04 ;
       RECT 3.31 1.7 3.59 3.245 ;
       RECT 3.79 2.915 4.07 3.925 ;
-      RECT 4.69 1.77 4.97 4.605 ;
+      RECT 4.69 1.7 4.97 4.605 ;
       RECT 6.53 0 6.81 8.16 ;
       RECT 6.99 0 7.27 8.16 ;
       RECT 7.45 0 7.73 8.16 ;

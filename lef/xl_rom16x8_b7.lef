@@ -134,7 +134,7 @@ MACRO xl_rom16x8_b7
   OBS
     LAYER li1 ;
       RECT 0 -0.085 5.98 0.085 ;
-      RECT 0 3.995 5.98 4.165 ;
+      RECT 0 3.995 4.795 4.165 ;
       RECT 0 8.075 5.98 8.245 ;
       RECT 0.145 0.085 0.315 1.025 ;
       RECT 0.145 3.055 0.315 3.995 ;
@@ -165,12 +165,13 @@ MACRO xl_rom16x8_b7
       RECT 3.655 2.29 3.825 3.995 ;
       RECT 4.085 0.795 4.255 3.3 ;
       RECT 4.255 1.785 4.455 1.955 ;
-      RECT 4.745 1.7 5.005 2.04 ;
+      RECT 4.745 1.64 5.005 1.97 ;
       RECT 4.745 6.19 5.005 6.52 ;
       RECT 4.795 0.085 4.965 1.435 ;
-      RECT 4.795 4.165 4.965 5.985 ;
+      RECT 4.795 2.175 4.965 5.985 ;
       RECT 4.795 6.72 4.965 8.075 ;
-      RECT 5.225 0.425 5.395 2.04 ;
+      RECT 4.965 3.995 5.98 4.165 ;
+      RECT 5.225 0.425 5.395 3.185 ;
       RECT 5.225 4.975 5.395 7.39 ;
       RECT 6.125 3.125 8.035 3.295 ;
       RECT 6.125 4.86 8.035 5.03 ;
@@ -186,9 +187,9 @@ MACRO xl_rom16x8_b7
       RECT 1.93 6.16 6.05 6.42 ;
       RECT 2.075 1.755 3.665 1.985 ;
       RECT 2.83 7.175 5.47 7.44 ;
-      RECT 4.67 1.655 4.99 1.915 ;
-      RECT 5.15 1.06 6.37 1.32 ;
-      RECT 6.05 1.32 6.37 3.34 ;
+      RECT 4.67 1.595 4.99 1.855 ;
+      RECT 5.15 1.74 6.37 2 ;
+      RECT 6.05 2 6.37 3.34 ;
       RECT 6.05 4.815 6.37 6.42 ;
       RECT 6.66 5.355 8.06 7.92 ;
       RECT 7.685 4.46 8.21 4.72 ;
@@ -196,7 +197,7 @@ MACRO xl_rom16x8_b7
       RECT 13.41 7.79 13.73 7.92 ;
     LAYER met2 ;
       RECT 1.01 1.515 1.29 4.605 ;
-      RECT 4.69 1.515 4.97 1.97 ;
+      RECT 4.69 1.515 4.97 1.91 ;
       RECT 5.17 4.235 5.45 7.49 ;
       RECT 5.61 3.555 5.89 4.265 ;
     LAYER met3 ;

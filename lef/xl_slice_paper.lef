@@ -84,7 +84,7 @@ MACRO xl_slice_paper
   OBS
     LAYER li1 ;
       RECT 0 -0.085 8.74 0.085 ;
-      RECT 0 3.995 8.74 4.165 ;
+      RECT 0 3.995 7.555 4.165 ;
       RECT 0 8.075 8.74 8.245 ;
       RECT 0.145 0.085 0.315 1.025 ;
       RECT 0.145 3.055 0.315 3.995 ;
@@ -131,12 +131,13 @@ MACRO xl_slice_paper
       RECT 6.755 4.165 6.925 5.935 ;
       RECT 6.845 0.795 7.015 3.3 ;
       RECT 7.015 1.785 7.215 1.955 ;
-      RECT 7.505 1.7 7.765 2.04 ;
+      RECT 7.505 1.64 7.765 1.97 ;
       RECT 7.505 6.19 7.765 6.52 ;
       RECT 7.555 0.085 7.725 1.435 ;
-      RECT 7.555 4.165 7.725 5.985 ;
+      RECT 7.555 2.175 7.725 5.985 ;
       RECT 7.555 6.72 7.725 8.075 ;
-      RECT 7.985 0.425 8.155 2.04 ;
+      RECT 7.725 3.995 8.74 4.165 ;
+      RECT 7.985 0.425 8.155 3.185 ;
       RECT 7.985 4.975 8.155 7.39 ;
       RECT 8.885 1.77 13.535 1.94 ;
       RECT 8.885 6.225 13.535 6.395 ;
@@ -168,7 +169,7 @@ MACRO xl_slice_paper
       RECT 4.835 1.755 6.425 1.985 ;
       RECT 5.15 6.18 9.13 6.44 ;
       RECT 6.05 7.175 8.23 7.44 ;
-      RECT 7.43 1.825 7.75 2.085 ;
+      RECT 7.43 1.755 7.75 2.015 ;
       RECT 7.91 1.725 9.13 1.985 ;
       RECT 9.54 6.72 13.46 7.92 ;
       RECT 10.19 5.82 10.765 6.08 ;
@@ -202,7 +203,7 @@ MACRO xl_slice_paper
       RECT 3.31 0.41 3.59 3.245 ;
       RECT 3.77 1.515 4.05 8.005 ;
       RECT 4.69 4.235 4.97 7.495 ;
-      RECT 7.45 1.77 7.73 4.605 ;
+      RECT 7.45 1.7 7.73 4.605 ;
       RECT 7.93 7.12 8.21 8.005 ;
       RECT 9.29 0 9.57 8.16 ;
       RECT 9.75 0 10.03 8.16 ;

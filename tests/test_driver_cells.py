@@ -11,8 +11,9 @@ UM = 1000
 
 COMPARED = ["xl_inv_1", "xl_inv_4", "xl_buf_4", "xl_clkbuf_2", "xl_latq_1", "xl_head_x1", "xl_head_x2", "xl_pload_1"]
 ROW_CELLS = sorted(name for name, spec in cells.CELLS.items() if spec.row)
-# the heads' precharge pfets, on CLK, stay on the standard threshold
-PLAIN_PFETS = {"xl_head_x1": [(PFET, 1.0, 0.15)], "xl_head_x2": [(PFET, 1.0, 0.15)] * 2}
+# the precharge pfets of the heads and of the foot, on CLK, stay on the standard threshold
+PLAIN_PFETS = {"xl_head_x1": [(PFET, 1.0, 0.15)], "xl_head_x2": [(PFET, 1.0, 0.15)] * 2,
+               "xl_foot_x1": [(PFET, 1.0, 0.15)]}
 
 
 @functools.cache

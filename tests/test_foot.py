@@ -1,14 +1,12 @@
 import functools
-import math
 import re
 from pathlib import Path
 
 import klayout.db as db
-import numpy as np
 import pytest
 
 from exlatt import cells, draw, layers, liberty, template
-from exlatt.characterize import cell as characterised, deck, three_state
+from exlatt.characterize import cell as characterised, deck
 from exlatt.characterize.corners import Corner
 from tests.geometry import region
 from tests.hand import MODELS, corner_value, device_resistance, model_bin
@@ -55,29 +53,35 @@ def schematic_devices(path):
 
 
 def layout_devices(cell):
-    """Kind, W and L of every gate: poly over diffusion, n-type outside the nwell under nsdm."""
+    """Kind, W and L of every gate, from the bottom: poly over diffusion, n-type outside the nwell under nsdm and
+    p-type inside it under psdm."""
     diffusion = region(cell, layers.DIFF)
     gates = region(cell, layers.POLY) & diffusion
-    nwell, nsdm = region(cell, layers.NWELL), region(cell, layers.NSDM)
+    nwell, nsdm, psdm = region(cell, layers.NWELL), region(cell, layers.NSDM), region(cell, layers.PSDM)
     found = []
-    for gate in gates.each():
+    for gate in sorted(gates.each(), key=lambda gate: gate.bbox().bottom):
         area = db.Region(gate)
-        assert (area & nwell).is_empty() and (area - nsdm).is_empty()
+        if (area & nwell).is_empty():
+            assert (area - nsdm).is_empty()
+            kind = "sky130_fd_pr__nfet_01v8"
+        else:
+            assert (area - nwell).is_empty() and (area - psdm).is_empty()
+            kind = "sky130_fd_pr__pfet_01v8"
         box = gate.bbox()
         # the channel runs across the poly, so its length is the poly's width
-        found.append(("sky130_fd_pr__nfet_01v8", box.height() / UM, box.width() / UM))
+        found.append((kind, box.height() / UM, box.width() / UM))
     return found
 
 
 def test_devices_match_the_schematic():
     expected = schematic_devices(SCHEMATIC)
-    assert expected == [("sky130_fd_pr__nfet_01v8", 1.0, 0.15)]
+    assert expected == [("sky130_fd_pr__nfet_01v8", 1.0, 0.15), ("sky130_fd_pr__pfet_01v8", 1.0, 0.15)]
     assert layout_devices(built()[1]) == expected
 
 
-def test_no_pfet_and_no_hvtp():
+def test_the_precharge_device_has_no_hvtp():
     cell = built()[1]
-    assert (region(cell, layers.DIFF) & region(cell, layers.NWELL)).is_empty()
+    assert not (region(cell, layers.DIFF) & region(cell, layers.NWELL)).is_empty()
     assert region(cell, layers.HVTP).is_empty()
 
 
@@ -129,41 +133,10 @@ def test_nothing_but_f_beside_it():
     assert (region(cell, layers.MET1) & window).is_empty()
 
 
-# characterisation of an output pulled low
+# characterisation: F follows !CLK
 
-def test_enable_of_the_foot():
-    assert three_state.enables(SPEC, "F") == [three_state.Enable("F", "CLK", (), 1, 0)]
-
-
-def test_enable_run_starts_f_high():
-    item = three_state.enables(SPEC, "F")[0]
-    run, _ = three_state.enable_run(item, TT, 2, 1, characterised.SLEWS_NS, characterised.LOADS_PF)
-    assert run.params["ic_f"] == TT.vdd
-    assert run.params["l0_clk"] == 0
-    assert [run.params[f"l{index}_clk"] for index in (1, 2, 3)] == [TT.vdd, 0, TT.vdd]
-
-
-def test_disable_figures_of_a_pull_down():
-    item = three_state.enables(SPEC, "F")[0]
-    start, stop = 0.3e-9, 1.2e-9
-    time = np.linspace(0, stop, 40001)
-    falling = TT.vdd * (1 - np.clip((time - start) / 0.1e-9, 0, 1))
-    # the forcing source pushes current into F while the foot conducts, so its own current is negative
-    current = -100e-6 * (1 - np.clip((time - start - 20e-12) / 100e-12, 0, 1))
-    data = {"time": time, "v(n_clk)": falling, "i(vin_f_force)": current}
-    delay, _ = three_state.disable_figures(data, item, TT.vdd, (start, stop))
-    assert delay == pytest.approx(0.020, abs=5e-4)
-    data["i(vin_f_force)"] = -current
-    with pytest.raises(characterised.measure.MeasureError, match="wrong sign"):
-        three_state.disable_figures(data, item, TT.vdd, (start, stop))
-
-
-def test_device_nets(tmp_path):
-    netlist = tmp_path / "cell.spice"
-    netlist.write_text(".subckt xl_foot_x1 CLK F VPWR VGND\n"
-                       "X0 F CLK VGND VGND sky130_fd_pr__nfet_01v8 ad=0.285 w=1 l=0.15\n"
-                       "Cw0 F VPWR 3e-18\n.ends xl_foot_x1\n")
-    assert characterised.device_nets(netlist) == {"F", "CLK", "VGND"}
+def test_the_foot_is_characterised_as_an_inverter_of_clk():
+    assert SPEC.logic == {"F": "!CLK"} and not SPEC.three_state
 
 
 def test_built_liberty_of_the_foot():
@@ -171,24 +144,19 @@ def test_built_liberty_of_the_foot():
         assert path.is_file(), f"no {path.relative_to(ROOT)}: run make liberty first"
         library = liberty.Library(path, whole=True)
         cell = library.cell("xl_foot_x1")
-        assert [group.number("value") for group in cell.subgroups("leakage_power")] == [0, 0], corner
-        groups = {group.timing_type(): group for group in library.timing("xl_foot_x1", "F", "CLK")}
-        assert sorted(groups) == ["three_state_disable", "three_state_enable"]
-        assert groups["three_state_enable"].subgroups("cell_fall") and not groups["three_state_enable"].subgroups("cell_rise")
-        assert groups["three_state_disable"].subgroups("cell_rise") and not groups["three_state_disable"].subgroups("cell_fall")
+        assert all(group.number("value") > 0 for group in cell.subgroups("leakage_power")), corner
+        (group,) = library.timing("xl_foot_x1", "F", "CLK")
+        assert group.timing_type() in (None, "combinational"), corner
+        assert group.subgroups("cell_rise") and group.subgroups("cell_fall"), corner
 
 
-# disable delay, enable energy and F capacitance, which signoff's arcs check does not simulate
+# the precharge of F, against a run of the cell alone
 
-def built_table(timing_type, kind, slew_index, load_index):
+def built_table(kind, slew_index, load_index):
     assert BUILT["tt"].is_file(), f"no {BUILT['tt'].relative_to(ROOT)}: run make liberty first"
     library = liberty.Library(BUILT["tt"], whole=True)
-    if kind.endswith("_power"):
-        groups = library.internal_power("xl_foot_x1", "F", "CLK")
-    else:
-        groups = [group for group in library.timing("xl_foot_x1", "F", "CLK") if group.timing_type() == timing_type]
-    assert len(groups) == 1
-    table = library.table(groups[0], kind)
+    (group,) = library.timing("xl_foot_x1", "F", "CLK")
+    table = library.table(group, kind)
     return table.at(table.slews()[slew_index], table.loads()[load_index])
 
 
@@ -199,44 +167,36 @@ def separate_run(folder, lines):
     return deck.echoed(characterised.run_ngspice(Path(folder), "\n".join(deck_lines) + "\n"))
 
 
-def test_disable_delay_against_a_separate_run(tmp_path):
-    slew = characterised.SLEWS_NS[2]
-    vdd = TT.vdd
-    # the foot draws current out of the source that holds F, so the current rises to zero as it lets go
-    figures = separate_run(tmp_path, [
-        f"vclk clk 0 pwl(0 {vdd} 1n {vdd} {1 + slew}n 0)", f"vf f 0 {vdd / 2}", ".control", "tran 1p 2n 0 2p",
-        "meas tran enabled find i(vf) at=1n", "let half = enabled / 2",
-        f"meas tran input when v(clk)={vdd / 2} fall=1", "meas tran released when i(vf)=$&half rise=1 td=1n",
-        "let delay = released - input", f'echo "{deck.MARK} delay $&delay"', "quit", ".endc"])
-    assert built_table("three_state_disable", "cell_rise", 2, 0) == pytest.approx(figures["delay"] * 1e9, abs=0.002)
-
-
-def test_enable_energy_against_a_separate_run(tmp_path):
+def test_precharge_of_f_against_a_separate_run(tmp_path):
     slew, load = characterised.SLEWS_NS[2], characterised.LOADS_PF[1]
     vdd = TT.vdd
+    # the table's slews are full-swing ramp times, so the source ramps over the whole index value
     figures = separate_run(tmp_path, [
-        f"vclk clk 0 pwl(0 0 1n 0 {1 + slew}n {vdd})", f"cf f 0 {load}p", f".ic v(f)={vdd}", ".control",
-        "tran 1p 4n 0 2p", "meas tran charge integ i(vpwr) from=1n to=4n", f'echo "{deck.MARK} charge $&charge"',
-        "quit", ".endc"])
-    # F falls, so none of the load's energy comes from the supply
-    energy = -vdd * figures["charge"]
-    assert built_table("three_state_enable", "fall_power", 2, 1) == pytest.approx(energy * 1e12, rel=0.05)
+        f"vclk clk 0 pwl(0 {vdd} 1n {vdd} {1 + slew}n 0)", f"cf f 0 {load}p", ".control", "tran 1p 4n 0 2p",
+        f"meas tran input when v(clk)={vdd / 2} fall=1", f"meas tran output when v(f)={vdd / 2} rise=1",
+        "let delay = output - input", f'echo "{deck.MARK} delay $&delay"', "quit", ".endc"])
+    assert built_table("cell_rise", 2, 1) == pytest.approx(figures["delay"] * 1e9, rel=0.05)
 
 
-def small_signal_capacitance(folder, level):
-    frequency = 1e6
-    lines = ["vclk clk 0 0", f"vf f 0 dc {level} ac 1", ".control", f"ac lin 1 {frequency} {frequency}",
-             "let current = imag(i(vf))", f'echo "{deck.MARK} current $&current"', "quit", ".endc"]
-    return abs(separate_run(folder, lines)["current"]) / (2 * math.pi * frequency)
-
-
-def test_f_capacitance_against_small_signal(tmp_path):
-    assert BUILT["tt"].is_file(), f"no {BUILT['tt'].relative_to(ROOT)}: run make liberty first"
-    library = liberty.Library(BUILT["tt"], whole=True)
-    charged = library.pin("xl_foot_x1", "F").number("capacitance") * library.capacitance_scale() * 1e-12
-    low = small_signal_capacitance(tmp_path / "low", 0.0)
-    high = small_signal_capacitance(tmp_path / "high", TT.vdd)
-    assert min(low, high) * 0.95 <= charged <= max(low, high) * 1.05, (charged, low, high)
+def test_a_precharge_device_of_half_or_twice_the_width_falls_outside_the_band(tmp_path):
+    slew, load = characterised.SLEWS_NS[2], characterised.LOADS_PF[1]
+    vdd = TT.vdd
+    text = EXTRACTED.read_text()
+    delays = {}
+    for factor in (0.5, 2.0):
+        changed = re.sub(r"(sky130_fd_pr__pfet_01v8 .*\bw=)(\S+)", lambda match: f"{match[1]}{float(match[2]) * factor:g}",
+                         text)
+        netlist = tmp_path / f"foot_{factor:g}.spice"
+        netlist.write_text(changed)
+        lines = ["* xl_foot_x1 alone", *TT.model_lines(), f".include {netlist}", "xdut clk f vpwr 0 xl_foot_x1",
+                 f"vpwr vpwr 0 {vdd}", f"vclk clk 0 pwl(0 {vdd} 1n {vdd} {1 + slew}n 0)", f"cf f 0 {load}p",
+                 ".control", "tran 1p 4n 0 2p", f"meas tran input when v(clk)={vdd / 2} fall=1",
+                 f"meas tran output when v(f)={vdd / 2} rise=1", "let delay = output - input",
+                 f'echo "{deck.MARK} delay $&delay"', "quit", ".endc", ".end"]
+        delays[factor] = deck.echoed(characterised.run_ngspice(tmp_path / f"run_{factor:g}", "\n".join(lines) + "\n"))["delay"]
+    table = built_table("cell_rise", 2, 1)
+    for factor, delay in delays.items():
+        assert table != pytest.approx(delay * 1e9, rel=0.05), factor
 
 
 # on resistance against the model

@@ -465,5 +465,5 @@ def test_the_four_slices_pass_drc_and_lvs(signoff_report, check):
 
 def test_lvs_matched_every_device_of_the_papers_slice(signoff_report):
     items = {item["name"]: item for item in signoff_report["checks"]["lvs"]["items"]}
-    # 36 lattice devices, 2 in the head, 1 foot, 2 in the output inverter and 14 in the latch
-    assert items["xl_test_b2"]["text"] == "55 devices and 13 ports match"
+    # 36 lattice devices, 2 in the head, 2 in the foot, 2 in the output inverter and 14 in the latch
+    assert items["xl_test_b2"]["text"] == "56 devices and 13 ports match"

@@ -26,7 +26,7 @@ DEVICE_LINE = ("X2 xlattice_v_0_2 C xlattice_c_1_2 VGND sky130_fd_pr__nfet_01v8 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous"
 
 # the droop of the division run within 15 % of capacitive division; a factor of 2 in either capacitance moves the
-# hand droop by 23 % to 27 %
+# hand droop by 31 % to 32 %
 DROOP_BAND = 0.15
 
 
@@ -71,7 +71,7 @@ class Model:
             self.nodes |= {f"c_{row}_{column}", *switch_nodes(rows, columns, row, column)} - {"X", "F"}
         self.addresses = range(1 << len(names))
         self.joins = [self.join(address) for address in self.addresses]
-        charged = set().union(*(to_x for to_x, _, _ in self.joins))
+        charged = set().union(*(to_x | to_f for to_x, to_f, _ in self.joins))
         self.start = frozenset(self.nodes - charged)
 
     def join(self, address):
@@ -87,7 +87,8 @@ class Model:
         return group["X"] - {"X", "F"}, group["F"] - {"X", "F"}, conducts
 
     def precharge(self, low, address):
-        return low - self.joins[address][0]
+        # the head recharges the nodes joined to X, and the foot those joined to F
+        return low - self.joins[address][0] - self.joins[address][1]
 
     def access(self, low, address):
         to_x, to_f, _ = self.joins[address]
@@ -147,19 +148,21 @@ class Model:
 
 # search
 
-def test_the_crossed_lattice_shares_seven_nodes_at_11():
+def test_the_crossed_lattice_shares_five_nodes_at_11():
+    # 01 and 10, each evaluated, discharge the upper centres; the foot recharges the lower arms, which join F
     nodes = sharing.lattice_nodes(CROSSED)
     assert set(nodes) == Model(CROSSED, ("a", "b")).nodes
     event = sharing.search(CROSSED, ("a", "b"), {node: 1.0 for node in nodes})
     assert event.bits == "11"
-    assert event.nodes == ("h_0_0", "v_0_0", "w_0", "c_0_0", "e_0", "v_0_1", "c_0_1")
-    assert event.capacitance == 7.0
+    assert event.phases == ((0b01,), (0b10,), (0b00, 0b11))
+    assert event.nodes == ("h_0_0", "w_0", "c_0_0", "e_0", "c_0_1")
+    assert event.capacitance == 5.0
 
 
-def test_three_vectors_share_at_most_four_nodes_of_the_crossed_lattice():
+def test_three_vectors_share_at_most_three_nodes_of_the_crossed_lattice():
     model = Model(CROSSED, ("a", "b"))
-    assert len(model.largest(3)) == 4
-    assert len(model.largest(4)) == 7
+    assert len(model.largest(3)) == 3
+    assert len(model.largest(4)) == 5
 
 
 def test_the_crossed_event_is_a_legal_sequence():
@@ -482,7 +485,8 @@ def test_the_stated_cases_of_the_paper_gate_are_in_its_deck():
     _, capacitance = paper_event()
     stated = benches.stated_cases(gate, capacitance)
     assert [event.phases for event in stated] == [((0b0110,), (0b0110, 0b0101)),
-                                                  ((0b0000,), (0b1010, 0b0110), (0b0110, 0b0101))]
+                                                  ((0b0000,), (0b1010, 0b0110), (0b0110, 0b0101)),
+                                                  ((0b1110,), (0b0011, 0b0101))]
     events = benches.events_of(gate, extracted("xl_gate_paper"))
     searched = sharing.candidates(gate.matrix, gate.names, capacitance, benches.PER_FINAL)
     assert [event.phases for event in events] == [event.phases for event in searched] + [event.phases
@@ -490,6 +494,7 @@ def test_the_stated_cases_of_the_paper_gate_are_in_its_deck():
     deck = (ROOT / "benches/gate_paper_sharing.sp").read_text()
     assert "\n* 13: 0110 / 0110 0101; 0101 joins " in deck
     assert "\n* 14: 0000 / 1010 0110 / 0110 0101; 0101 joins " in deck
+    assert "\n* 15: 1110 / 0011 0101; 0101 joins " in deck
 
 
 @pytest.mark.parametrize("line, message", [
@@ -530,8 +535,8 @@ def two_sequences(tmp_path_factory):
     """The rows of a deck of a mild and a severe sequence of the paper's gate at tt, in both orders."""
     gate = gates.GATES["xl_gate_paper"]
     _, capacitance = paper_event()
-    mild = sharing.replay(gate.matrix, gate.names, capacitance, ((0b1100,), (0b0110, 0b1101)))
-    severe = sharing.replay(gate.matrix, gate.names, capacitance, ((0b0110,), (0b0110, 0b0101)))
+    mild = sharing.replay(gate.matrix, gate.names, capacitance, ((0b0110,), (0b0110, 0b0101)))
+    severe = sharing.replay(gate.matrix, gate.names, capacitance, ((0b1100,), (0b0011, 0b1101)))
     found = {}
     for order in ((mild, severe), (severe, mild)):
         folder = tmp_path_factory.mktemp("order")
@@ -567,11 +572,13 @@ def division_droop(joined, top):
 
 
 def test_the_division_run_droops_as_capacitive_division(tmp_path):
-    event, _ = paper_event()
+    event, capacitance = paper_event()
     text = extracted("xl_gate_paper").read_text()
-    top = sharing.node_capacitances(text, ["x"])["x"]
     joined = sharing.components(library.PAPER, sharing.assignment_of(PAPER_NAMES, event.final))
-    assert {node for node in sharing.lattice_nodes(library.PAPER) if joined[node] == joined["X"]} == set(event.nodes)
+    with_x = {node for node in sharing.lattice_nodes(library.PAPER) if joined[node] == joined["X"]}
+    assert set(event.nodes) < with_x
+    # the joined nodes that the precharge left high share X's charge with the low ones
+    top = sharing.node_capacitances(text, ["x"])["x"] + sum(capacitance[node] for node in with_x - set(event.nodes))
 
     hand = division_droop(event.capacitance, top)
     for changed in (division_droop(2 * event.capacitance, top), division_droop(event.capacitance / 2, top),
@@ -673,8 +680,10 @@ def test_the_command_writes_every_gate_from_its_own_netlist(tmp_path, monkeypatc
     for name in ("gate_paper_sharing.sp", "gate_paper_sharing_division.sp"):
         assert (tmp_path / "benches" / name).read_bytes() == (ROOT / "benches" / name).read_bytes()
     # each slice's event comes from its own capacitances
-    assert " 14.00 fF extracted" in (tmp_path / "benches/rom16x8_b0_sharing.sp").read_text()
-    assert " 22.00 fF extracted" in (tmp_path / "benches/rom16x8_b1_sharing.sp").read_text()
+    light = (tmp_path / "benches/rom16x8_b0_sharing.sp").read_text()
+    heavy_deck = (tmp_path / "benches/rom16x8_b1_sharing.sp").read_text()
+    assert " 11.00 fF extracted" in light and " 19.00 fF extracted" not in light
+    assert " 19.00 fF extracted" in heavy_deck
 
 
 def test_the_command_fails_on_a_missing_netlist_or_a_constant_bit_named(tmp_path, monkeypatch, capsys):

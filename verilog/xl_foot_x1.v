@@ -9,12 +9,11 @@ module xl_foot_x1 (
   , inout VGND
 `endif
 );
-  assign F = (~CLK) ? 1'bz : ~CLK;
+  assign F = ~CLK;
 
   specify
-    // xl12_tt_025C_1v80 the enable arcs' delay tables at the middle input transition (0.15 ns)
+    // xl12_tt_025C_1v80 cell_rise and cell_fall at the middle input transition (0.15 ns)
     // and at the load nearest 4 xl_inv_1 inputs (0.008 pF for 0.00968 pF)
-    // each enable delay stands for every edge of its path, as the model gives no disable delay
-    (CLK => F) = 0.050;
+    (CLK => F) = (0.095, 0.053);
   endspecify
 endmodule

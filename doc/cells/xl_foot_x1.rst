@@ -3,13 +3,13 @@
 xl_foot_x1
 ==========
 
-Foot of a footed dynamic gate.
+Foot of a footed dynamic gate, which pulls F low while CLK = 1 and precharges it while CLK = 0.
 
-======  ========  ==============
-Output  Function  High impedance
-======  ========  ==============
-F       ``!CLK``  ``!CLK``
-======  ========  ==============
+======  ========
+Output  Function
+======  ========
+F       ``!CLK``
+======  ========
 
 Pins
 ----
@@ -17,8 +17,8 @@ Pins
 ====  =========  =====  =========  =========
 Pin   Direction  Layer  C tt (fF)  C ss (fF)
 ====  =========  =====  =========  =========
-CLK   input      li1    1.63       1.58
-F     output     li1    0.948      1.04
+CLK   input      li1    3.05       2.99
+F     output     li1
 VPWR  inout      met1
 VGND  inout      met1
 ====  =========  =====  =========  =========
@@ -40,20 +40,19 @@ table points. The transition values of these libraries are full-swing ramp times
 (slew_derate_from_library 0.6), so the ramp is the index value 0.1 ns in their tables. Output
 transitions are given as 20 % to 80 % times in every column. The internal energy of an arc is the
 sum of its rise and fall energy. Where an arc has several timing or power groups, the largest value
-is given. The energy of an input alone is that of its edges while no output switches. Leakage is the
-mean over the input states.
+is given. Leakage is the mean over the input states.
 
-==========================================  ====  ==========  ==========
-Figure                                      Unit  tt          ss
-==========================================  ====  ==========  ==========
-CLK to F, fall delay                        ps    44.6        61.4
-CLK to F, fall transition                   ps    35.7        47.5
-CLK to F, internal energy, fall             fJ    -0.0165     -0.0131
-CLK to F, disable delay                     ps    -23.7       -26.4
-CLK alone, internal energy, rise plus fall  fJ    -0.0000510  -0.0000341
-CLK capacitance                             fF    1.63        1.58
-Leakage, mean over input states             pW    0           0
-==========================================  ====  ==========  ==========
+=========================================  ====  ====  ====
+Figure                                     Unit  tt    ss
+=========================================  ====  ====  ====
+CLK to F, rise delay                       ps    94.0  116
+CLK to F, fall delay                       ps    47.8  65.9
+CLK to F, rise transition                  ps    96.6  123
+CLK to F, fall transition                  ps    36.3  49.3
+CLK to F, internal energy, rise plus fall  fJ    7.39  6.37
+CLK capacitance                            fF    3.05  2.99
+Leakage, mean over input states            pW    256   1417
+=========================================  ====  ====  ====
 
 Specification
 -------------

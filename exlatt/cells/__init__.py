@@ -74,7 +74,8 @@ CELLS = {
                            summary="always-on weak pull-up of X, the load of a pseudo-NMOS gate of up to three "
                                    "switches in series", pull_up=("X",)),
     "xl_foot_x1": CellSpec("exlatt.cells.foot", "foot_x1", True, {"CLK": "INPUT", "F": "OUTPUT"}, {"F": "!CLK"},
-                           summary="foot of a footed dynamic gate", three_state={"F": "!CLK"}),
+                           summary="foot of a footed dynamic gate, which pulls F low while CLK = 1 and precharges it "
+                                   "while CLK = 0"),
     "xl_lattice_paper": CellSpec("exlatt.cells.lattice_paper", "build", False,
                                  lattice_pins(library.PAPER),
                                  summary="lattice of f = abc + a'b'c + ac'd' + a'c'd' between plates X and F"),

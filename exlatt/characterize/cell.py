@@ -79,17 +79,6 @@ def device_count(netlist):
     return sum(1 for line in Path(netlist).read_text().splitlines() if line[:1].upper() == "X")
 
 
-def device_nets(netlist):
-    """Nets on a terminal of any device of a flat netlist: the fields between the name and the model."""
-    nets = set()
-    for line in Path(netlist).read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0][:1].upper() == "X":
-            terminals = [field for field in fields[1:] if "=" not in field][:-1]
-            nets.update(terminals)
-    return nets
-
-
 def plan(spec, cell, corner):
     """The runs of one cell at one corner, and what each measures."""
     slews, loads = SLEWS_NS, LOADS_PF

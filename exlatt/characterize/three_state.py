@@ -270,23 +270,15 @@ def characterize(spec, cell, corner, netlist, folder, slews, loads):
         return characterised.CharacterizeError(f"{cell} {what} at {corner.name}: {error}")
 
     # leakage
-    # a cell whose VPWR reaches no device, as a foot's meets only the nwell, draws exactly nothing from it
-    unpowered = "VPWR" not in characterised.device_nets(netlist)
     leakage, leak = [], {}
     for state, label in states:
         condition = logic.when(state)
         if label not in echoed:
             raise fail(f"leakage {condition}", "no figure in the log")
-        power = -echoed[label] * corner.vdd
-        if unpowered:
-            if power != 0:
-                raise fail(f"leakage {condition}", f"supply current {echoed[label]:.4g} A flows, where VPWR reaches no device")
-            power = 0.0
-        else:
-            try:
-                power = characterised.supply_leakage(echoed[label], corner.vdd)
-            except measure.MeasureError as error:
-                raise fail(f"leakage {condition}", error) from None
+        try:
+            power = characterised.supply_leakage(echoed[label], corner.vdd)
+        except measure.MeasureError as error:
+            raise fail(f"leakage {condition}", error) from None
         for output in outputs:
             if logic.evaluate(logic.parse(spec.three_state[output]), dict(state)):
                 continue

@@ -1,10 +1,10 @@
 """Charge sharing in a footed dynamic gate: the discharged lattice nodes that one access can join to X.
 
-A node goes low when it joins F in evaluation, is recharged only when it joins X during the precharge, and otherwise
-keeps its value. A step is a vector applied during the precharge, or an access: a vector applied during the
-precharge and then evaluated. The search runs over every reachable set of low nodes until no new one appears, and
-ends with a vector of f = 0 that joins its nodes to X with no recharge, as a bound, although in the circuit it arrives
-a setup time before CLK rises.
+A node goes low when it joins F in evaluation, is recharged only when it joins X or F during the precharge, since
+the foot precharges F, and otherwise keeps its value. A step is a vector applied during the precharge, or an access:
+a vector applied during the precharge and then evaluated. The search runs over every reachable set of low nodes until
+no new one appears, and ends with a vector of f = 0 that joins its nodes to X with no recharge, as a bound, although
+in the circuit it arrives a setup time before CLK rises.
 """
 
 import dataclasses
@@ -102,10 +102,10 @@ def checked_masks(literals, names, capacitance):
 
 
 def start_state(table, width):
-    """The low nodes after a long precharge that walks every address: those that no address joins to X."""
+    """The low nodes after a long precharge that walks every address: those that no address joins to a plate."""
     charged = 0
-    for to_x, _, _ in table:
-        charged |= to_x
+    for to_x, to_f, _ in table:
+        charged |= to_x | to_f
     return ((1 << width) - 1) & ~charged
 
 
@@ -134,7 +134,8 @@ def reachable(literals, names, capacitance, bound=STATE_BOUND):
                 mask = low & table[address][0]
                 if (address, mask) not in found:
                     found[(address, mask)] = (len(found), joined_capacitance(mask), state)
-        steps = [(("precharge", address), (low & ~to_x, True)) for address, (to_x, _, _) in enumerate(table)]
+        steps = [(("precharge", address), (low & ~(to_x | to_f), True))
+                 for address, (to_x, to_f, _) in enumerate(table)]
         steps += [(("access", address), ((low & ~to_x) | to_f, False))
                   for address, (to_x, to_f, _) in enumerate(table)]
         for step, following in steps:
@@ -224,7 +225,7 @@ def replay(literals, names, capacitance, phases):
     for number_, phase in enumerate(phases):
         last = number_ == len(phases) - 1
         for address in phase[:-1]:
-            low &= ~table[address][0]
+            low &= ~(table[address][0] | table[address][1])
         if not last:
             to_x, to_f, _ = table[phase[-1]]
             low = (low & ~to_x) | to_f
