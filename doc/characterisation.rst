@@ -109,10 +109,10 @@ Three-state outputs
 
 A cell whose table entry gives a three-state condition (the heads, X floating while CLK and KB are
 both high) is characterised with its own runs, in one ngspice process for each corner. An input is
-an enable of an output where it alone turns the output's driver on and off, with the other inputs
-at one level. For the heads these are CLK with KB high and KB with CLK high. Every transient starts the output from an
-initial condition, and the deck holds a source behind a resistor on each three-state output,
-which stays at 1e20 ohm except in the runs that hold the output.
+an enable of an output where it alone turns the output's driver on and off, with the other inputs at
+one level. For the heads these are CLK with KB high and KB with CLK high. Every transient starts the
+output from an initial condition, and the deck holds a source behind a resistor on each three-state
+output, which stays at 1e20 ohm except in the runs that hold the output.
 
 ==========================  ============================================================================
 Figure                      Measurement

@@ -1,13 +1,14 @@
 Footed dynamic gate of the paper's function
 ===========================================
 
-``xl_gate_paper`` is the footed dynamic gate of f = abc + a'b'c + ac'd' + a'c'd' (the paper's
-Fig. 4c). The 3 x 3 lattice ``xl_lattice_paper`` pulls the dynamic node X down to the foot node F
-while CLK is high. ``xl_head_x1`` precharges X while CLK is low and keeps it high through its keeper,
+``xl_gate_paper`` is the footed dynamic gate of f = abc + a'b'c + ac'd' + a'c'd' (the paper's Fig.
+4c). The 3 x 3 lattice ``xl_lattice_paper`` pulls the dynamic node X down to the foot node F while
+CLK is high. ``xl_head_x1`` precharges X while CLK is low and keeps it high through its keeper,
 ``xl_foot_x1`` holds F at ground while CLK is high and precharges it while CLK is low, and an
 ``xl_inv_1`` drives Y from X and returns Y to the keeper's KB. The gate makes its own complement
-literals with one ``xl_inv_1`` for each address input. ``python3 -m exlatt.build xl_gate_paper`` draws it with the slice generator
-the package ``exlatt/slice/``, which will also build the slices of the ROM.
+literals with one ``xl_inv_1`` for each address input. ``python3 -m exlatt.build xl_gate_paper``
+draws it with the slice generator the package ``exlatt/slice/``, which will also build the slices of
+the ROM.
 
 =====  =========  =====  ============================================================
 Pin    Direction  Layer  Function
@@ -108,10 +109,10 @@ The mapping is made by ``make hd-mapping``, which writes the table below.
 Timing
 ------
 
-The evaluation row of the specification gives the delay from CLK rising to Y rising at every
-address with f = 1: 0.943 ns at tt and 1.812 ns at ss, both at address 1000, in ``signoff run`` on
-the working tree that became commit COMMIT_B. The weakest-vector search picks 0000 for the
-contention row. Both addresses conduct through the first column (c', 1, d') alone, but at 1000 the
-whole top row is on, so the arms and centres of all three top switches discharge through that one
-path. That extra capacitance is the likely cause of the slower evaluation. It was read from the
-literal matrix and not isolated in a separate run.
+The evaluation row of the specification gives the delay from CLK rising to Y rising at every address
+with f = 1: 0.943 ns at tt and 1.812 ns at ss, both at address 1000, in ``signoff run --only spec``
+on commit 49405dc. The weakest-vector search picks 0000 for the contention row. Both addresses
+conduct through the first column (c', 1, d') alone, but at 1000 the whole top row is on, so the arms
+and centres of all three top switches discharge through that one path. That extra capacitance is the
+likely cause of the slower evaluation. It was read from the literal matrix and not isolated in a
+separate run.

@@ -280,9 +280,8 @@ nfet_01v8 model bin for W = 1.0 um and L = 0.15 um, made as for the switch (0.80
 requires the testbench to lie between 0.9 and 1.3 times the hand figure, which catches a factor of
 two either way.
 
-The figures below come from ``signoff run signoff/exlatt.toml`` on the working tree that became
-commit COMMIT_B. The precharge device is off while CLK is at the supply, so they are those of the
-foot without it.
+The figures below come from ``signoff run signoff/exlatt.toml --only spec`` on commit 49405dc. The
+precharge device is off while CLK is at the supply, so they are those of the foot without it.
 
 ====================  ==========  ==========  =====
 Figure                tt          ss          Unit
@@ -451,7 +450,7 @@ gate_paper_contention   switching point of xl_inv_1 less X, keeper on against   
 gate_paper_evaluation   CLK rising to Y rising, slowest address with f = 1      <= 2      ns
 ======================  ======================================================  ========  =====
 
-The figures below come from ``signoff run`` on the working tree that became commit COMMIT_B. X
+The figures below come from ``signoff run --only spec`` on commit 49405dc. X
 and the slowest address are printed by the testbenches and have no row.
 
 ======================  ==========  ==========  =====
@@ -543,15 +542,15 @@ side of it. The recovery time of 2 ns is the gate's evaluation limit, after whic
 the noise row is the charge that a full-swing neighbour coupled to X by 1 fF injects at 1.8 V,
 which is about 20 um of met1 at minimum spacing alongside X in a block.
 
-The figures below come from ``signoff run`` on the working tree that became commit COMMIT_B. The
-worst sequence is the one that the testbench prints the lowest margin for.
+The figures below come from ``signoff run --only spec`` on commit 49405dc. The worst sequence is the
+one that the testbench prints the lowest margin for.
 
 ======================  ====================  ====================  =====
 Figure                  tt                    ss                    Unit
 ======================  ====================  ====================  =====
 gate_paper_sharing      0.650                 0.454                 V
 worst sequence          0100 / 0011 0101      1100 / 0011 1101
-gate_paper_recovery     98.39                 93.14                 %
+gate_paper_recovery     98.33                 93.14                 %
 gate_paper_noise        10.32                 9.434                 fC
 ======================  ====================  ====================  =====
 
@@ -562,37 +561,38 @@ against 98.39 %), so it became the third stated sequence. The two largest joins 
 vector are therefore not a proof of the worst sequence. The ROM's slices were not screened so.
 
 Capacitive division is checked on a second testbench, ``benches/gate_paper_sharing_division.sp``,
-with the largest join and the last vector 0.15 ns after CLK rises, when the precharge device is
-off and the literal inverters have followed. With the last vector at the edge itself, part of the
-joined nodes is still refilled (X falls to 1.03 V at tt, against 0.856 V 0.15 ns later).
+with the largest join and the last vector 0.15 ns after CLK rises, when the precharge device is off
+and the literal inverters have followed. With the last vector at the edge itself, part of the joined
+nodes is still refilled (X falls to 1.03 V at tt, against 0.856 V 0.15 ns later).
 ``tests/test_sharing.py`` runs it at tt and compares the droop of X with VDD times the low
 capacitance over the sum of the low capacitance, that of X and that of the joined nodes that the
-precharge left high, 0.957 V against 0.938 V, a ratio of 1.02. Doubling or halving either side
-moves the hand droop by 31 % to 32 %, so the test requires the ratio within 0.85 to 1.15, and
-shows that all four such errors fall outside. ``tests/test_noise.py`` runs the noise testbench at tt and compares
-its 9.54 fC with the charge that takes X from VDD to the switching point, 8.22 fF times
+precharge left high, 0.957 V against 0.938 V, a ratio of 1.02. Doubling or halving either side moves
+the hand droop by 31 % to 32 %, so the test requires the ratio within 0.85 to 1.15, and shows that
+all four such errors fall outside. ``tests/test_noise.py`` runs the noise testbench at tt and
+compares its 9.54 fC with the charge that takes X from VDD to the switching point, 8.22 fF times
 (1.8 - 0.863) V = 7.71 fC, a ratio of 1.24 within the required 0.8 to 1.5. The keeper refills X
-during and after the pulse, which accounts for the excess. Without the keeper, in a scratch run on
-a copy of the netlist, the testbench gave 7.05 fC.
+during and after the pulse, which accounts for the excess. Without the keeper, in a scratch run on a
+copy of the netlist, the testbench gave 7.05 fC.
 
 Keeper bounds
 -------------
 
-The keeper must be weak enough for the weakest conducting path to win (contention) and strong
-enough to restore X after charge sharing and noise. Schematics carry no junction areas, so both
-bounds are found on the netlists that ``signoff extract`` writes, with only the keeper's length
-changed (``python3 -m exlatt.benches.keeper``, ``make keeper``). Each head is bounded over every
-gate that it serves: ``xl_head_x1`` over ``xl_gate_paper`` and the ROM's slices on it, and
-``xl_head_x2`` over the ROM's slices on it. The sweep runs the testbenches of each gate's recovery,
-noise and contention rows at both sign-off corners for L from 0.7 um to 6 um at W = 0.42 um, and
-at the head's drawn length. Lengths below 0.7 um and above 6 um are not swept, because the kit's
-ss model of pfet_01v8_hvt at this width breaks there (see pfet model check). For each gate, the
-weakest keeper is the longest length at which its recovery and noise rows hold at both corners,
-and the strongest is the shortest at which its contention row holds. Each row must hold over one
-unbroken run of lengths from its end of the sweep, or the sweep is refused. A head's weakest keeper
-is the shortest of its gates' and its strongest the longest, and the record names the gate that
-sets each. The record below is written by the sweep, and its recovery figure is X 2 ns after CLK
-rises as a share of VDD. The sweep of commit 97857ef took 16 minutes on six workers (362 runs).
+The keeper must be weak enough for the weakest conducting path to win (contention) and strong enough
+to restore X after charge sharing and noise. Schematics carry no junction areas, so both bounds are
+found on the netlists that ``signoff extract`` writes, with only the keeper's length changed
+(``python3 -m exlatt.benches.keeper``, ``make keeper``). Each head is bounded over every gate that
+it serves: ``xl_head_x1`` over ``xl_gate_paper`` and the ROM's slices on it, and ``xl_head_x2`` over
+the ROM's slices on it. The sweep runs the testbenches of each gate's recovery, noise and contention
+rows at both sign-off corners for L from 0.7 um to 6 um at W = 0.42 um, and at the head's drawn
+length. Lengths below 0.7 um and above 6 um are not swept, because the kit's ss model of
+pfet_01v8_hvt at this width breaks there (see pfet model check). For each gate, the weakest keeper
+is the longest length at which its recovery and noise rows hold at both corners, and the strongest
+is the shortest at which its contention row holds. Each row must hold over one unbroken run of
+lengths from its end of the sweep, or the sweep is refused. A head's weakest keeper is the shortest
+of its gates' and its strongest the longest, and the record names the gate that sets each. The
+record below is written by the sweep, and its recovery figure is X 2 ns after CLK rises as a share
+of VDD. The sweep of commit 49405dc took about 26 minutes on eight workers (362 runs), its charge-
+sharing testbenches holding 8 to 16 sequences each.
 
 .. include:: generated/keeper_sweep.rst
 
@@ -601,19 +601,19 @@ Head        Drawn L     Weakest meeting recovery and  Strongest meeting contenti
                         noise
 ==========  ==========  ============================  ============================
 xl_head_x1  1.0 um      1.0 um, set by xl_gate_paper  0.7 um or shorter
-xl_head_x2  0.85 um     1.0 um, set by                0.7 um or shorter
+xl_head_x2  0.85 um     1.5 um, set by                0.7 um or shorter
                         xl_rom16x8_b1
 ==========  ==========  ============================  ============================
 
-The recovery row sets every lower bound. The drawn keeper of ``xl_head_x1`` sits on its bound at
-the resolution of the sweep, and that of ``xl_head_x2`` one step inside it. Lattices of one or two
-rows (bits 4 to 7) join little capacitance to X and meet their rows up to 6 um. The noise figure
-grows with L, because the longer keeper's channel adds capacitance to X, so the noise row bounds
-nothing here. ``tests/test_keeper.py`` recomputes each head's bound on the extracted netlist of the
-gate that sets it: the stated length meets both lower rows at both corners and the next swept
-length does not. The fault ``keeper_shrink`` draws and writes the keeper of ``xl_head_x1`` 1.5 um
-long, in both the head's generator and its schematic, and signoff must see it fail the recovery
-row.
+The recovery row sets every lower bound. The drawn keeper of ``xl_head_x1`` sits on its bound at the
+resolution of the sweep (93.1 % at ss at 1.0 um, 86.1 % at 1.5 um), and that of ``xl_head_x2`` two
+steps inside it. Lattices of one or two rows (bits 4 to 7) join little capacitance to X and meet
+their rows up to 6 um. The noise figure grows with L, because the longer keeper's channel adds
+capacitance to X, so the noise row bounds nothing here. ``tests/test_keeper.py`` recomputes each
+head's bound on the extracted netlist of the gate that sets it: the stated length meets both lower
+rows at both corners and the next swept length does not. The fault ``keeper_shrink`` draws and
+writes the keeper of ``xl_head_x1`` 1.5 um long, in both the head's generator and its schematic, and
+signoff must see it fail the recovery row.
 
 pfet model check
 ----------------
@@ -722,7 +722,7 @@ slice_paper_clk_low     least CLK low time, the address moving as CLK falls     
 
 The setup limit of 0.2 ns is a tenth of the gate's 2 ns evaluation limit, and the CLK low limit of
 0.5 ns is that setup plus the head's precharge limit of 0.3 ns. The figures below come from
-``signoff run`` on the working tree that became commit COMMIT_B.
+``signoff run --only spec`` on commit 49405dc.
 
 ======================  ==========  ==========  =====
 Figure                  tt          ss          Unit
@@ -782,7 +782,7 @@ case of bits 6 (b + d, two switches side by side) and 7 (c', one switch) of the 
 slice has no evaluation row, since its Y is not a port. The capture window stays with the array,
 because it needs the real G (``plan:margin:capture_window``).
 
-The figures below come from ``signoff run`` on the working tree that became commit COMMIT_B.
+The figures below come from ``signoff run --only spec`` on commit 49405dc.
 ``none`` marks a row that is left out.
 
 =====  ==========  ==================  ==================  ==================  ==================
