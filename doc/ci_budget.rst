@@ -5,12 +5,13 @@ CI runs ``bash .ci/run`` on a clean clone with an empty HOME and must end within
 2-core machine. Each step of the plan has a budget, which is replaced by a timed run as its part
 lands.
 
-The times below come from ``.ci/run`` on a clean clone of commit b79681c (the ROM's table, its
-eight bit slices and their margin rows), run under ``taskset -c 0,1`` to hold it to two cores. The
-whole run took 1345 s, nearly all of it ``make test``. The steps were not timed one by one in this
-run. Where a step prints its own time, that figure is given, and otherwise the figure of the run
-named in the row stands. The run of commit 6359d7b, before the ROM's slices, took 1018 s, that of
-commit 7b09f35 1104 s and that of commit ea47974 (the driver-row issue) 974 s.
+The times below come from ``.ci/run`` on a clean clone of commit 2c37570 (the foot's precharge of F
+and the charge-sharing testbenches of several sequences), run under ``taskset -c 0,1`` to hold it
+to two cores. The whole run took 2409 s, nearly all of it ``make test``. The steps were not timed
+one by one in this run. Where a step prints its own time, that figure is given, and otherwise the
+figure of the run named in the row stands. The run of commit b79681c, before the charge-sharing
+testbenches held several sequences, took 1345 s, that of commit 6359d7b 1018 s, that of commit
+7b09f35 1104 s and that of commit ea47974 (the driver-row issue) 974 s.
 
 ========================================  ==============  ===================================
 Step                                      Budget          Timed (2 cores)
@@ -20,37 +21,46 @@ layout, LEF, schematics and testbenches   1 min           3 s at 5eeceef (ten ce
                                                           generated testbenches, now 26 cells
                                                           and 37)
 extraction of every cell                  2 min           7 s at 5eeceef (``signoff extract``)
-characterisation, tt and ss               10 min          243 s for 28 cell corners, two at a
+characterisation, tt and ss               10 min          225 s for 28 cell corners, two at a
                                                           time; as printed at the slower
-                                                          corner: xl_latq_1 205 s, xl_head_x2
-                                                          99 s, xl_head_x1 94 s, xl_and2_1
-                                                          43 s, xl_foot_x1 38 s, the others less
+                                                          corner: xl_latq_1 201 s, xl_head_x2
+                                                          97 s, xl_head_x1 79 s, the others
+                                                          less
 Verilog and datasheets                    1 min           4 s at 5eeceef
 routed block                              6 min           90 s at 3b330a7 (44 instances of the
                                                           netlist, now 48, with the repair steps
                                                           and clock tree)
 signoff run, library without the ROM      12 min          not timed alone; its checks printed
-                                                          spec 547 s, arcs 276 s, logic 231 s
-                                                          and faults 44 s (seven faults), partly
-                                                          side by side, with the ROM's slices
+                                                          spec 1281 s, arcs 554 s, logic 544 s
+                                                          and faults 113 s (seven faults),
+                                                          partly side by side, with the ROM's
+                                                          slices
 ROM logic check, tt and ss                12 min          not built yet for the array; the logic
                                                           check of the eight slices at both
                                                           corners added about 100 s to the
                                                           logic check (130 s to 231 s)
-margins of the eight ROM slices           4 min           about 325 s: the spec check grew from
-                                                          223 s to 547 s with the 22 testbenches
-                                                          of the slices at both corners
-pytest                                    3 min           421 s (1237 tests, four listed misses)
+margins of the eight ROM slices           4 min           not timed alone; about 325 s in the
+                                                          run of b79681c, when each slice's
+                                                          charge-sharing testbench held one
+                                                          sequence, where it now holds 8 to 16
+pytest                                    3 min           700 s (1259 tests, four listed misses)
 ========================================  ==============  ===================================
 
-The margins of the ROM's slices are over their budget line of 4 minutes. On the loaded machine
-of the full local run (eight cores, the working tree that became commit 97857ef) the 44 runs of
-those testbenches took 730 s of run time, about 17 s each. The noise testbench, whose bisection
-runs 14 transients, takes the most, and the 1 mV DC sweep of the switching point runs over the
-whole slice in each contention, charge-sharing and noise testbench. pytest grew by about 100 s,
-of which about 100 s is the keeper test, which now recomputes the bounds of both heads (203 s in a
-run on four cores of the working tree of b79681c). The ROM slices' own tests take about 25 s,
-most of it signoff's drc and lvs of the four test slices and the drc of two stacked slices.
+The spec check grew from 547 s to 1281 s, because each charge-sharing testbench now runs one
+transient for each of its sequences: 15 for ``xl_gate_paper`` and 8 to 16 for the ROM's slices,
+89 at each corner in all, where there were 7. Each transient of the paper's gate took about 4 s on
+one core of an otherwise loaded machine. The sequences run one after another in one ngspice
+process, with the sources altered between them, because the same sequences as 14 copies of the
+gate in one transient took three times as long. The logic and arcs checks ran beside the spec
+check on the same two cores, so their times grew with its load. The margins of the ROM's slices
+stay over their budget line of 4 minutes. The noise testbench, whose bisection runs 14
+transients, and the 1 mV DC sweep of the switching point in each contention and noise testbench
+take much of the rest. pytest grew from 421 s to 700 s, most of it in
+``tests/test_keeper.py``, which recomputes the bounds of both heads on the charge-sharing
+testbenches (420 s for that file with three others on eight cores of the working tree that became
+commit 2c37570), and in ``tests/test_sharing.py``, which runs two decks of two sequences at tt. The ROM
+slices' own tests take about 25 s, most of it signoff's drc and lvs of the four test slices and the
+drc of two stacked slices.
 
 pytest is over its budget line, as in the run of commit 9d4026d (233 s) and that of 3b330a7
 (268 s), and stood at 320 s in the run of 6359d7b. In the run of 9d4026d the keeper test, which recomputes the keeper's bound on the
@@ -62,7 +72,7 @@ in the run of ea47974, with a second walk of the address-setup testbench at tt. 
 6359d7b the arcs check took 209 s with xl_head_x2 and xl_pload_1 added, and the spec check
 223 s with their five new testbenches. The checks run side by side on two
 cores, so each one's time also holds the others' load. The keeper sweep itself (``make
-keeper``, 42 runs) runs outside CI.
+keeper``, 362 runs, about 26 minutes on eight workers for commit 49405dc) runs outside CI.
 
 In the run of commit 5eeceef the signoff run extracts every cell, runs both DRC decks, LVS, the abutment rows, the Liberty and
 arcs checks, the logic check of ``xl_gate_paper`` with its 48 vectors and of ``xl_slice_paper``

@@ -25,7 +25,7 @@ LATTICE_PREFIX = "xlattice_"
 
 # the capacitance that a sequence joins ranks the sequences of one final vector only, because the time that the
 # precharge has to refill the joined nodes depends on which literals that vector moves; so every final vector
-# keeps its largest joins and each gets its own copy in the testbench
+# keeps its largest joins, and each gets a transient of its own in the testbench
 PER_FINAL = 2
 
 # the division run moves the last vector once CLK is high and the literal inverters have followed, because at the
@@ -219,10 +219,7 @@ def deck(gate, events, setup_ns, title="charge sharing at the least address setu
             f"set recovered_{number_} = $&x_recovered_v_{number_}",
             "destroy all"]
     numbers = range(1, len(events) + 1)
-    circuit = [line for net, _, _ in gate_benches.address_pins(gate)
-               for line in [f"V{net} {net} 0 {pwl(first[f'v{net}'], ramp)}"]]
-    if gate.latch:
-        circuit.append("Vg g 0 0")
+    source_of = {(name, inverted): f"v{net}" for net, name, inverted in gate_benches.address_pins(gate)}
     return "\n".join([
         f"* {gate.name} {title}, written by {COMMAND}",
         "",
@@ -233,7 +230,7 @@ def deck(gate, events, setup_ns, title="charge sharing at the least address setu
         "earlier addresses move as CLK falls",
         "Vpwr vpwr 0 {vdd}",
         gate_benches.instance(gate),
-        *circuit,
+        *gate_benches.pin_sources(gate, lambda name, inverted: pwl(first[source_of[(name, inverted)]], ramp)),
         f"Vclk clk 0 {pwl(first['vclk'], ramp)}",
         *gate_benches.y_load(gate, LOAD_FF),
         "",

@@ -109,6 +109,19 @@ def start_state(table, width):
     return ((1 << width) - 1) & ~charged
 
 
+def after_precharge(low, entry):
+    """The low nodes after a vector applied while CLK is low: the head recharges those joined to X, the foot those
+    joined to F. entry is the vector's row of masks()."""
+    to_x, to_f, _ = entry
+    return low & ~(to_x | to_f)
+
+
+def after_access(low, entry):
+    """The low nodes after a vector applied while CLK is low and then evaluated."""
+    to_x, to_f, _ = entry
+    return (low & ~to_x) | to_f
+
+
 def reachable(literals, names, capacitance, bound=STATE_BOUND):
     """Every joined set of discharged nodes that an access sequence can end in: {(final, mask): (order found,
     capacitance, trail)}, with the shortest trail to each, and the number of states visited. None when no address
@@ -134,10 +147,9 @@ def reachable(literals, names, capacitance, bound=STATE_BOUND):
                 mask = low & table[address][0]
                 if (address, mask) not in found:
                     found[(address, mask)] = (len(found), joined_capacitance(mask), state)
-        steps = [(("precharge", address), (low & ~(to_x | to_f), True))
-                 for address, (to_x, to_f, _) in enumerate(table)]
-        steps += [(("access", address), ((low & ~to_x) | to_f, False))
-                  for address, (to_x, to_f, _) in enumerate(table)]
+        steps = [(("precharge", address), (after_precharge(low, entry), True))
+                 for address, entry in enumerate(table)]
+        steps += [(("access", address), (after_access(low, entry), False)) for address, entry in enumerate(table)]
         for step, following in steps:
             if following in parent:
                 continue
@@ -222,13 +234,12 @@ def replay(literals, names, capacitance, phases):
     if table[final][2]:
         raise SharingError(f"the last vector {final:0{width}b} gives f = 1, so it shares nothing with X")
     low = start_state(table, len(order))
-    for number_, phase in enumerate(phases):
-        last = number_ == len(phases) - 1
+    for phase in phases[:-1]:
         for address in phase[:-1]:
-            low &= ~(table[address][0] | table[address][1])
-        if not last:
-            to_x, to_f, _ = table[phase[-1]]
-            low = (low & ~to_x) | to_f
+            low = after_precharge(low, table[address])
+        low = after_access(low, table[phase[-1]])
+    for address in phases[-1][:-1]:
+        low = after_precharge(low, table[address])
     mask = low & table[final][0]
     nodes = tuple(node for index, node in enumerate(order) if mask >> index & 1)
     return Event(tuple(names), tuple(tuple(phase) for phase in phases), final, nodes,
