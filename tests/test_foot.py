@@ -160,43 +160,37 @@ def built_table(kind, slew_index, load_index):
     return table.at(table.slews()[slew_index], table.loads()[load_index])
 
 
-def separate_run(folder, lines):
+def separate_run(folder, lines, netlist=EXTRACTED):
     assert EXTRACTED.is_file(), f"no {EXTRACTED.relative_to(ROOT)}: run make extract first"
-    deck_lines = ["* xl_foot_x1 alone", *TT.model_lines(), f".include {EXTRACTED}", "xdut clk f vpwr 0 xl_foot_x1",
+    deck_lines = ["* xl_foot_x1 alone", *TT.model_lines(), f".include {netlist}", "xdut clk f vpwr 0 xl_foot_x1",
                   f"vpwr vpwr 0 {TT.vdd}", *lines, ".end"]
     return deck.echoed(characterised.run_ngspice(Path(folder), "\n".join(deck_lines) + "\n"))
 
 
-def test_precharge_of_f_against_a_separate_run(tmp_path):
+def precharge_delay(folder, netlist=EXTRACTED):
+    """CLK falling to F rising at the middle slew of the tables into their second load, in ns."""
     slew, load = characterised.SLEWS_NS[2], characterised.LOADS_PF[1]
     vdd = TT.vdd
     # the table's slews are full-swing ramp times, so the source ramps over the whole index value
-    figures = separate_run(tmp_path, [
+    figures = separate_run(folder, [
         f"vclk clk 0 pwl(0 {vdd} 1n {vdd} {1 + slew}n 0)", f"cf f 0 {load}p", ".control", "tran 1p 4n 0 2p",
         f"meas tran input when v(clk)={vdd / 2} fall=1", f"meas tran output when v(f)={vdd / 2} rise=1",
-        "let delay = output - input", f'echo "{deck.MARK} delay $&delay"', "quit", ".endc"])
-    assert built_table("cell_rise", 2, 1) == pytest.approx(figures["delay"] * 1e9, rel=0.05)
+        "let delay = output - input", f'echo "{deck.MARK} delay $&delay"', "quit", ".endc"], netlist)
+    return figures["delay"] * 1e9
 
 
-def test_a_precharge_device_of_half_or_twice_the_width_falls_outside_the_band(tmp_path):
-    slew, load = characterised.SLEWS_NS[2], characterised.LOADS_PF[1]
-    vdd = TT.vdd
+def test_precharge_of_f_against_a_separate_run(tmp_path):
+    assert built_table("cell_rise", 2, 1) == pytest.approx(precharge_delay(tmp_path), rel=0.05)
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_a_precharge_device_of_half_or_twice_the_width_falls_outside_the_band(tmp_path, factor):
     text = EXTRACTED.read_text()
-    delays = {}
-    for factor in (0.5, 2.0):
-        changed = re.sub(r"(sky130_fd_pr__pfet_01v8 .*\bw=)(\S+)", lambda match: f"{match[1]}{float(match[2]) * factor:g}",
-                         text)
-        netlist = tmp_path / f"foot_{factor:g}.spice"
-        netlist.write_text(changed)
-        lines = ["* xl_foot_x1 alone", *TT.model_lines(), f".include {netlist}", "xdut clk f vpwr 0 xl_foot_x1",
-                 f"vpwr vpwr 0 {vdd}", f"vclk clk 0 pwl(0 {vdd} 1n {vdd} {1 + slew}n 0)", f"cf f 0 {load}p",
-                 ".control", "tran 1p 4n 0 2p", f"meas tran input when v(clk)={vdd / 2} fall=1",
-                 f"meas tran output when v(f)={vdd / 2} rise=1", "let delay = output - input",
-                 f'echo "{deck.MARK} delay $&delay"', "quit", ".endc", ".end"]
-        delays[factor] = deck.echoed(characterised.run_ngspice(tmp_path / f"run_{factor:g}", "\n".join(lines) + "\n"))["delay"]
-    table = built_table("cell_rise", 2, 1)
-    for factor, delay in delays.items():
-        assert table != pytest.approx(delay * 1e9, rel=0.05), factor
+    changed = re.sub(r"(sky130_fd_pr__pfet_01v8 .*\bw=)(\S+)", lambda match: f"{match[1]}{float(match[2]) * factor:g}",
+                     text)
+    netlist = tmp_path / "foot.spice"
+    netlist.write_text(changed)
+    assert built_table("cell_rise", 2, 1) != pytest.approx(precharge_delay(tmp_path / "run", netlist), rel=0.05)
 
 
 # on resistance against the model
