@@ -47,7 +47,10 @@ internal energy        supply energy over the window of each edge, less the leak
                        states before and after the output crossing, and less C V\ :sup:`2`
                        of the load where the output rises (pJ)
 leakage                operating point of every input state, supply current times the
-                       supply (nW); the cell's figure is the mean over the states
+                       supply (nW); the cell's figure is the mean over the states, at
+                       ngspice's default gmin of 1e-12 S, whose conductance across every
+                       junction adds to the devices' leakage, so the figure is an upper
+                       bound
 pin capacitance        charge delivered by the input source over the window of each edge,
                        divided by the supply, at 0.15 ns and 0.5 fF
 =====================  ===================================================================

@@ -195,6 +195,9 @@ rest of the field to the straps. Without that floor, a table whose lattices are 
 switches wide gets a field of seven straps, too few for the eight nets that its lattices use, and
 no order routes it (``tests/cases/rom16x8_constant.txt`` was such a table).
 
+The slices have no rated clock phases until the array is built, and those of ``xl_slice_paper`` do
+not carry over: with CLK high for 2.5 ns, bit 1 is read wrong at ss.
+
 ======================  ===========================================================
 Pin                     Shape
 ======================  ===========================================================

@@ -40,7 +40,8 @@ table points. The transition values of these libraries are full-swing ramp times
 (slew_derate_from_library 0.6), so the ramp is the index value 0.1 ns in their tables. Output
 transitions are given as 20 % to 80 % times in every column. The internal energy of an arc is the
 sum of its rise and fall energy. Where an arc has several timing or power groups, the largest value
-is given. Leakage is the mean over the input states.
+is given. Leakage is the mean over the input states at the default gmin, so it is an upper bound
+(see Characterisation).
 
 =========================================  ====  ====  ====
 Figure                                     Unit  tt    ss

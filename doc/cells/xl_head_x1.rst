@@ -42,7 +42,7 @@ table points. The transition values of these libraries are full-swing ramp times
 transitions are given as 20 % to 80 % times in every column. The internal energy of an arc is the
 sum of its rise and fall energy. Where an arc has several timing or power groups, the largest value
 is given. The energy of an input alone is that of its edges while no output switches. Leakage is the
-mean over the input states.
+mean over the input states at the default gmin, so it is an upper bound (see Characterisation).
 
 ==========================================  ====  ========  ========
 Figure                                      Unit  tt        ss

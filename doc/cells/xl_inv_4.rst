@@ -42,7 +42,8 @@ cell of the PDK is sky130_fd_sc_hd__inv_4. Its libraries hold 20 % to 80 % times
 (slew_derate_from_library 1), so the same ramp is the index value 0.06 ns there. Output transitions
 are given as 20 % to 80 % times in every column. The internal energy of an arc is the sum of its
 rise and fall energy. Where an arc has several timing or power groups, the largest value is given.
-Leakage is the mean over the input states.
+Leakage is the mean over the input states at the default gmin, so it is an upper bound (see
+Characterisation).
 
 =======================================  ====  ====  ====  ========  ========
 Figure                                   Unit  tt    ss    inv_4 tt  inv_4 ss

@@ -52,7 +52,7 @@ the sum of its rise and fall energy. Where an arc has several timing or power gr
 value is given. The energy of an input alone is that of its edges while no output switches. Setup
 and hold are read with the same ramp on both pins, for a rising and a falling data edge. A negative
 hold lets the data change that long before the enable edge. Leakage is the mean over the states of
-the inputs and of IQ.
+the inputs and of IQ at the default gmin, so it is an upper bound (see Characterisation).
 
 ========================================  ====  =====  =====  ==========  ==========
 Figure                                    Unit  tt     ss     dlxtp_1 tt  dlxtp_1 ss

@@ -39,7 +39,9 @@ Specification
 
 The cell has no Liberty model. signoff's logic check drives its extracted netlist with the cell's
 own 80 vectors and compares the outputs with its Verilog model. Testbenches that hold the cell are
-judged against these rows at every sign-off corner.
+judged against these rows at every sign-off corner. The slices have no rated clock phases until the
+array is built, and those of xl_slice_paper do not carry over: with CLK high for 2.5 ns, bit 1 is
+read wrong at ss.
 
 =====================  ===========================================================================================================================================================  =========
 Row                    Figure                                                                                                                                                       Limit

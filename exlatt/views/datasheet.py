@@ -29,6 +29,9 @@ SUPPLIES = ("VPWR", "VGND")
 # the point of every figure: a ramp with this 20 % to 80 % time (ns) into this load (pF)
 EDGE = 0.06
 LOAD = 0.01
+GMIN = "at the default gmin, so it is an upper bound (see Characterisation)."
+ROM_PHASES = ("The slices have no rated clock phases until the array is built, and those of xl_slice_paper do not "
+              "carry over: with CLK high for 2.5 ns, bit 1 is read wrong at ss.")
 
 # nearest sky130_fd_sc_hd cell, and its names of pins that differ from ours
 KIT_CELLS = {
@@ -393,6 +396,8 @@ def page(name, spec, sources):
                     f"cell's own {len(steps)} vectors and compares the outputs with its Verilog model.")
             if rows:
                 text += " Testbenches that hold the cell are judged against these rows at every sign-off corner."
+        if spec.function == "rom_slice":
+            text += " " + ROM_PHASES
         lines += ["Specification", "-------------", "", *paragraph(text)]
         if rows:
             lines += [*table(["Row", "Figure", "Limit"], rows), ""]
@@ -528,9 +533,9 @@ def figures_section(name, spec, sources):
         text.append("Setup and hold are read with the same ramp on both pins, for a rising and a falling data "
                     "edge. A negative hold lets the data change that long before the enable edge.")
     if spec.latch:
-        text.append(f"Leakage is the mean over the states of the inputs and of {STATE}.")
+        text.append(f"Leakage is the mean over the states of the inputs and of {STATE} {GMIN}")
     else:
-        text.append("Leakage is the mean over the input states.")
+        text.append(f"Leakage is the mean over the input states {GMIN}")
     return ["Figures", "-------", "", *paragraph(" ".join(text)), *table(header, rows), ""]
 
 
